@@ -6,14 +6,15 @@ import sys
 
 from cerloom import gallery, mirror
 
+FINGERS = 2
+
 
 def draw(layout, schematic):
     devices = schematic.mos()
     ratio = devices["MO"].nf // devices["MI"].nf
-    unit = devices["MI"].nf // mirror.input_units(ratio)
     return mirror.cascode_mirror(layout, "cascode_mirror_n", "nfet", ratio,
                                  devices["MI"].finger_w, devices["MI"].l,
-                                 devices["MCI"].finger_w, devices["MCI"].l, fingers=unit)
+                                 devices["MCI"].finger_w, devices["MCI"].l, fingers=FINGERS)
 
 
 if __name__ == "__main__":

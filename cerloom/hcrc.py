@@ -5,6 +5,11 @@
 V_GS(M1) - V_GS(M3). The sizes keep that above 4 U_T at every corner.
 The OTA has a PMOS input pair because its inputs sit only a few U_T above VSS.
 
+Each matched set (M1 and M2, M3 and M4, N1 and N2, P1 and P2, B and T) lies
+in one row that is the mirror image of its left half, so the devices of a set
+share one centroid and face each way equally often. B and T sit side by side
+at the centre of the OTA's row.
+
 Nets leave each group's ring on their met2 tracks, to the right, and drop on
 met3 to met2 buses below the groups. The rails drop from the rings' bottom sides.
 """
@@ -38,6 +43,7 @@ BUS_OFFSET = 1.00        # lowest group to the first bus
 PAD = VIA2 + 2 * rule("via2.5")  # met2 under a via and a via2
 
 PORTS = ["IN", "OUT", "IBP", "VDD", "VSS"]
+MATCHED = {"ota": [["P1", "P2"], ["B", "T"]]}
 ROUTED = ["IN", "OUT", "IBP", "X", "Y", "GATE", "DIODE", "VDD", "VSS"]
 
 
@@ -84,11 +90,21 @@ def devices(sizes):
     return found
 
 
+def alternate(first, second, count):
+    """count units in the order first, second, second, first, and so on."""
+    return [(first, second, second, first)[index % 4] for index in range(count)]
+
+
 def groups(sizes):
-    """(suffix, instance names, row, fingers) of each matched group, left to right."""
+    """(suffix, instance names, row, fingers) of each matched group, left to right.
+
+    The OTA's row is its input pair outside and its bias pair B and T inside,
+    each half the mirror image of the other.
+    """
     mirror, cascode, pair_nf, load, bias = (sizes[role][2] for role in ("mirror", "cascode", "pair", "load", "bias"))
+    half = alternate("P1", "P2", pair_nf) + alternate("B", "T", bias)
     return [
-        ("ota", ["P1", "P2", "B", "T"], ["B"] * bias + ["P1", "P2", "P2", "P1"] * (pair_nf // 2) + ["T"] * bias, 1),
+        ("ota", ["P1", "P2", "B", "T"], half + half[::-1], 1),
         ("load", ["N1", "N2"], ["N1", "N2", "N2", "N1"], load // 2),
         ("mirror", ["M1", "M2"], ["M1", "M2", "M2", "M1"], mirror // 2),
         ("cascode", ["M3", "M4"], ["M3", "M4", "M4", "M3"] * (cascode // 4), 2),
@@ -125,7 +141,7 @@ def hcrc_mirror(layout, name, mirror=SIZES["mirror"], cascode=SIZES["cascode"], 
     x, drops, rails = 0.0, {}, {}
     for suffix, names, row, fingers in groups(sizes):
         cell, pins = arrange(layout, f"{name}_{suffix}", {key: every[key] for key in names}, [row],
-                             fingers=fingers, outer="s", group=suffix)
+                             fingers=fingers, outer="s", group=suffix, matched=MATCHED.get(suffix))
         box = cell.dbbox()
         dx, dy = tech.snap(x - box.left), tech.snap(-box.bottom)
         top.place(cell, dx, dy)

@@ -8,19 +8,24 @@ from .device import Mos, check_size
 from .hcrc import hcrc_mirror  # noqa: F401, the regulated cascode lives in its own module
 
 RATIO_MAX = 8
+MATCHED = [["MI", "MO"], ["MCI", "MCO"]]
 
 
 # -----------------------------------------------------------------------------
 # Low-voltage cascode mirror
 # -----------------------------------------------------------------------------
-def input_units(ratio):
-    """Units of the input device in each row: one for an even ratio, two for an odd one."""
-    return 1 if ratio % 2 == 0 else 2
+def input_units(ratio, fingers=2):
+    """Units of the input device in each row: one for an even ratio of units with even fingers, else two.
+
+    A lone input unit sits at the row's centre, and only a unit of even fingers
+    faces each way equally often. Two units are each other's mirror image.
+    """
+    return 1 if ratio % 2 == 0 and fingers % 2 == 0 else 2
 
 
-def centred_pattern(ratio, single, many):
-    """Units of a 1:ratio pair in a symmetric row; an odd ratio takes two input units."""
-    if input_units(ratio) == 1:
+def centred_pattern(ratio, single, many, units=None):
+    """Units of a 1:ratio pair in a symmetric row, with one input unit at the centre or two mirrored ones."""
+    if (units or input_units(ratio)) == 1:
         side = [many] * (ratio // 2)
         return side + [single] + side
     half = [many] * ratio
@@ -43,8 +48,9 @@ def cascode_devices(kind, ratio, w, l, w_cas, l_cas, fingers=2):
     check_size(kind, w_cas, l_cas)
     rail = "VSS" if kind == "nfet" else "VDD"
 
-    mirror_row = centred_pattern(ratio, "MI", "MO")
-    cascode_row = centred_pattern(ratio, "MCI", "MCO")
+    units = input_units(ratio, fingers)
+    mirror_row = centred_pattern(ratio, "MI", "MO", units)
+    cascode_row = centred_pattern(ratio, "MCI", "MCO", units)
     input_fingers = mirror_row.count("MI") * fingers
     output_fingers = input_fingers * ratio
     specs = [
@@ -61,10 +67,13 @@ def cascode_devices(kind, ratio, w, l, w_cas, l_cas, fingers=2):
 def cascode_mirror(layout, name, kind, ratio, w, l, w_cas, l_cas, fingers=2, group="mirror"):
     """Draw a 1:ratio low-voltage cascode mirror: (cell, {net: (x, y, layer)}) like pair.arrange.
 
-    The mirror row and the cascode row are each symmetric about one centre
-    line, and one guard ring of the rail's tap holds both. Both rows start
-    each unit on a source, so the mirror row is one diffusion on the rail and
-    the cascode row's end dummies sit on MID_OUT.
+    The mirror row and the cascode row are each the mirror image of their
+    left halves, and one guard ring of the rail's tap holds both. MI matches
+    MO, and MCI matches MCO. With units of even fingers the mirror row is one
+    diffusion on the rail. With units of one finger, MI takes two units, and
+    the diffusion breaks beside them end in dummies on MID_IN and on the
+    cascode row's nets.
     """
     devices, rows = cascode_devices(kind, ratio, w, l, w_cas, l_cas, fingers)
-    return pair.common_centroid(layout, name, devices, rows, fingers=fingers, outer="s", group=group)
+    return pair.common_centroid(layout, name, devices, rows, fingers=fingers, outer="s", group=group,
+                                matched=MATCHED)

@@ -6,18 +6,28 @@
 Each device is split into units of a few fingers, and the rows list the units
 left to right by instance name. A unit shares diffusion with its neighbour
 where the facing terminals are one net, and the diffusion breaks elsewhere.
-Every row ends in one dummy gate at each end. The dummy shares diffusion with
-the end device, so both its diffusions are tied to the net that they abut and
-its gate to the off rail (VSS for NMOS, VDD for PMOS). LVS then drops it as a
-shorted dummy.
+Each unit is turned so that the row has the fewest breaks. A row that reads
+the same in both directions is drawn as its left half and that half's mirror
+image, and a second row that is the first reversed as the first row's point
+mirror. Every device of such a group has its centroid on the group's centre
+and as many source-left as drain-left fingers, wherever the breaks fall. Any
+other arrangement is checked as drawn, and a matched set whose devices differ
+in centroid or in finger direction raises ValueError.
+
+Every island of diffusion, at the row ends and at each break, ends in one
+dummy gate. The dummy shares diffusion with the unit beside it, so both its
+diffusions are tied to the net that they abut and its gate to the off rail
+(VSS for NMOS, VDD for PMOS). Sign-off LVS drops only a device whose drain,
+gate and source are one net, so a dummy on any other net is a device of the
+schematic and must be listed there.
 
 A two-row group has one channel for each row, between the rows. Nets that
 both rows use are joined across the channels by met3 jumpers.
 """
 
 from . import tech
-from .device import (FIRST_TRACK, JUMPER, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Row, check_size, draw_row,
-                     draw_tracks)
+from .device import (FIRST_TRACK, JUMPER, SD_WIDTH, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Row, check_size,
+                     draw_row, draw_tracks)
 from .guard import guard_ring
 from .tech import rule
 
@@ -25,6 +35,7 @@ RING_CLEARANCE = 0.50    # guard ring to anything it encloses
 JUMPER_PITCH = 0.70
 JUMPER_CLEAR = 0.45      # via2 to a via of the same track
 DUMMIES_MIN = 1
+FORMS = ("common_centroid", "interdigitated")
 
 
 # -----------------------------------------------------------------------------
@@ -36,19 +47,96 @@ def unit_columns(device, fingers, outer):
     return [first if i % 2 == 0 else second for i in range(fingers + 1)]
 
 
-def build_islands(devices, units, fingers, outer, rail, dummies):
-    """Islands of one row from its unit names; both ends get dummies gated by rail."""
+def orientations(device, fingers, outer):
+    """Diffusion nets of one unit in each way it can face, the outer terminal on the left first."""
+    columns = unit_columns(device, fingers, outer)
+    return [columns] if columns == columns[::-1] else [columns, columns[::-1]]
+
+
+def orient(devices, units, fingers, outer, closed=True):
+    """Diffusion nets of each unit, turned so that the units need the fewest diffusion breaks.
+
+    Among turns with as few breaks, the one that ends more islands on the outer
+    terminal wins. closed=False leaves the last unit's right end free, for a
+    half row that meets its own mirror image.
+    """
+    options = [orientations(devices[name], fingers, outer) for name in units]
+    outers = [getattr(devices[name], outer) for name in units]
+    costs = [(0, int(columns[0] != outers[0])) for columns in options[0]]
+    steps = []
+    for index in range(1, len(units)):
+        best = []
+        for columns in options[index]:
+            found = None
+            for previous, cost in enumerate(costs):
+                before = options[index - 1][previous]
+                if before[-1] == columns[0]:
+                    total = cost
+                else:
+                    off = int(before[-1] != outers[index - 1]) + int(columns[0] != outers[index])
+                    total = (cost[0] + 1, cost[1] + off)
+                if found is None or total < found[0]:
+                    found = (total, previous)
+            best.append(found)
+        costs = [total for total, _ in best]
+        steps.append([previous for _, previous in best])
+    if closed:
+        costs = [(cost[0], cost[1] + int(options[-1][k][-1] != outers[-1])) for k, cost in enumerate(costs)]
+    choice = min(range(len(costs)), key=lambda k: (costs[k], k))
+    chosen = [choice]
+    for step in reversed(steps):
+        chosen.append(step[chosen[-1]])
+    return [options[index][k] for index, k in enumerate(reversed(chosen))]
+
+
+def mirrored(columns):
+    """The diffusion nets of a run of units, seen from the other side."""
+    return [nets[::-1] for nets in reversed(columns)]
+
+
+def row_columns(devices, units, fingers, outer):
+    """Diffusion nets of every unit of one row, left to right.
+
+    A row that reads the same in both directions is its left half and that
+    half's mirror image, so its breaks are symmetric and every device's fingers
+    face each way equally often. A unit at the centre of such a row must then be
+    its own mirror image, which takes an even finger count.
+    """
+    if list(units) != list(units)[::-1]:
+        return orient(devices, units, fingers, outer)
+    half = list(units[:len(units) // 2])
+    centre = list(units[len(units) // 2:(len(units) + 1) // 2])
+    if centre and len(orientations(devices[centre[0]], fingers, outer)) > 1:
+        raise ValueError(f"the unit of {centre[0]} at the centre of the row has {fingers} finger"
+                         f"{'s' if fingers > 1 else ''}, an odd count, so its sources and drains cannot face "
+                         f"each way equally; give the units an even finger count or place {centre[0]} in two units")
+    left = orient(devices, half + centre, fingers, outer, closed=False)
+    return left + mirrored(left[:len(half)])
+
+
+def build_islands(devices, units, fingers, outer, rail, dummies, columns=None):
+    """Islands of one row from its unit names; every island ends in dummies gated by rail.
+
+    columns gives the diffusion nets of each unit when the caller has chosen
+    them; by default row_columns chooses.
+    """
+    columns = columns or row_columns(devices, units, fingers, outer)
     islands = []
-    for name in units:
-        device = devices[name]
-        columns = unit_columns(device, fingers, outer)
-        options = [columns, columns[::-1]]
-        if islands and islands[-1].columns[-1] in (options[0][0], options[1][0]):
-            chosen = options[0] if options[0][0] == islands[-1].columns[-1] else options[1]
-            islands[-1].columns.extend(chosen[1:])
-            islands[-1].gates.extend([(device.g, name)] * fingers)
+    for name, nets in zip(units, columns):
+        gates = [(devices[name].g, name)] * fingers
+        if islands and islands[-1].columns[-1] == nets[0]:
+            islands[-1].columns.extend(nets[1:])
+            islands[-1].gates.extend(gates)
         else:
-            islands.append(Island(list(columns), [(device.g, name)] * fingers))
+            islands.append(Island(list(nets), gates))
+
+    # a break ends both islands in dummies, so the units beside it see what the row ends see
+    for left, right in zip(islands, islands[1:]):
+        for _ in range(dummies):
+            left.columns.append(left.columns[-1])
+            left.gates.append((rail, None))
+            right.columns.insert(0, right.columns[0])
+            right.gates.insert(0, (rail, None))
     head, tail = islands[0], islands[-1]
     for _ in range(dummies):
         head.columns.insert(0, head.columns[0])
@@ -58,7 +146,7 @@ def build_islands(devices, units, fingers, outer, rail, dummies):
     return islands
 
 
-def check_group(devices, rows, fingers, dummies):
+def check_group(devices, rows, fingers, outer, dummies):
     if not 2 <= len(devices) <= 8:
         raise ValueError(f"a matched group holds two to eight devices, not {len(devices)}")
     if not 1 <= len(rows) <= 2:
@@ -67,6 +155,10 @@ def check_group(devices, rows, fingers, dummies):
         raise ValueError(f"each row end needs at least {DUMMIES_MIN} dummy, not {dummies}")
     if fingers < 1:
         raise ValueError(f"a unit has at least one finger, not {fingers}")
+    if outer not in ("s", "d"):
+        raise ValueError(f"outer terminal {outer!r} is not 's' or 'd'")
+    if not all(rows):
+        raise ValueError("every row holds at least one unit")
     kinds = {device.kind for device in devices.values()}
     if len(kinds) != 1:
         raise ValueError(f"a matched group is of one device type, not {', '.join(sorted(kinds))}")
@@ -89,7 +181,7 @@ def check_group(devices, rows, fingers, dummies):
 # Group
 # -----------------------------------------------------------------------------
 def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=None, ring=True, group=None,
-            twins=None):
+            twins=None, form="common_centroid", matched=None):
     """Draw a matched group: (cell, {net: (x, y, layer)}) with every net labelled.
 
     devices: {instance name: Mos}; rows: one or two lists of instance names,
@@ -98,21 +190,33 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     NMOS and n+ for PMOS, and carries the off rail, which is also every
     device's body. twins lists pairs of instance names whose nets get wires of
     equal length.
+
+    matched lists sets of instance names that must match (by default every
+    device of the group is one set), and form ("common_centroid" or
+    "interdigitated") sets how close their centroids must lie. A request whose
+    sets would not match raises ValueError naming the two devices.
     """
     devices = {device.name: device for device in devices} if isinstance(devices, (list, tuple)) else dict(devices)
-    check_group(devices, rows, fingers, dummies)
+    check_group(devices, rows, fingers, outer, dummies)
+    if form not in FORMS:
+        raise ValueError(f"form {form!r} is not one of {', '.join(FORMS)}")
+    sets = matched_sets(devices, matched)
     kind = next(iter(devices.values())).kind
     rail = rail or ("VSS" if kind == "nfet" else "VDD")
     bodies = {device.b for device in devices.values()}
     if bodies != {rail}:
         raise ValueError(f"every body of the group must be the ring net {rail}, not {', '.join(sorted(bodies))}")
 
+    # a second row that is the first reversed is drawn as the first's point mirror
+    columns = [row_columns(devices, units, fingers, outer) for units in rows]
+    if len(rows) == 2 and list(rows[1]) == list(rows[0])[::-1]:
+        columns[1] = mirrored(columns[0])
     canvas = Canvas(layout, name)
     row_list = []
-    for units in rows:
+    for units, nets in zip(rows, columns):
         sample = devices[units[0]]
         row_list.append(Row(kind, sample.finger_w, sample.l,
-                            build_islands(devices, units, fingers, outer, rail, dummies)))
+                            build_islands(devices, units, fingers, outer, rail, dummies, nets)))
 
     # rows of unequal width share one centre line
     widest = max(row.width() for row in row_list)
@@ -131,6 +235,7 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     if len(row_list) == 2:
         row_list[1].side, row_list[1].edge = -1, 0.0
         row_list[0].edge = 2 * FIRST_TRACK + (len(orders[0]) + len(orders[1]) - 1) * TRACK_PITCH
+    check_matching(row_list, devices, sets, form, fingers)
     for row, order in zip(row_list, orders):
         draw_row(canvas, row, order.index)
 
@@ -169,6 +274,72 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
         cy = sum(row.edge for row in row_list) / len(row_list)
         canvas.text("text", group, cx, cy)
     return canvas.cell, pins
+
+
+# -----------------------------------------------------------------------------
+# Centroids and finger directions
+# -----------------------------------------------------------------------------
+def matched_sets(devices, matched):
+    """The sets of instance names that must match; every device of the group by default."""
+    sets = [list(devices)] if matched is None else [list(names) for names in matched]
+    for names in sets:
+        unknown = [name for name in names if name not in devices]
+        if unknown:
+            raise ValueError(f"matched names devices {', '.join(unknown)} that the group does not hold")
+    return sets
+
+
+def finger_table(rows, devices):
+    """{device: (weighted x, weighted y, area, source-left less drain-left fingers)} from the rows as placed."""
+    table = {}
+    for row in rows:
+        for left, island in row.lefts():
+            for k, (_net, name) in enumerate(island.gates):
+                if name is None:
+                    continue
+                device, area = devices[name], row.w * row.l
+                x = left + SD_WIDTH + k * row.pitch + row.l / 2
+                y = row.y(row.w / 2)
+                facing = island.columns[k]
+                way = 0 if device.s == device.d else (1 if facing == device.s else -1)
+                sx, sy, total, ways = table.get(name, (0.0, 0.0, 0.0, 0))
+                table[name] = (sx + x * area, sy + y * area, total + area, ways + way)
+    return table
+
+
+def matching_faults(table, devices, sets, limit):
+    """Fault lines of matched sets whose centroids lie more than limit um apart or whose fingers face differently.
+
+    table is {device: (area-weighted x, area-weighted y, area, source-left less drain-left fingers)}.
+    A device whose source and drain are one net is not judged for direction.
+    """
+    faults = []
+    for names in sets:
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                (x1, y1, a1, w1), (x2, y2, a2, w2) = table[first], table[second]
+                distance = ((x1 / a1 - x2 / a2) ** 2 + (y1 / a1 - y2 / a2) ** 2) ** 0.5
+                if distance > limit + 1e-9:
+                    faults.append(f"{first} and {second} have centroids {distance:.3f} um apart, more than "
+                                  f"{limit:g} um")
+                one, other = devices[first], devices[second]
+                if one.s != one.d and other.s != other.d and abs(w1 / one.nf - w2 / other.nf) > 1e-9:
+                    faults.append(f"{first} and {second} face different ways: source-left less drain-left fingers "
+                                  f"{w1} of {one.nf} and {w2} of {other.nf}")
+    return faults
+
+
+def check_matching(rows, devices, sets, form, fingers):
+    """Raise ValueError where two devices of one matched set differ in centroid or finger direction.
+
+    A common-centroid set allows one grid step between centroids, and an
+    interdigitated set half a unit's pitch.
+    """
+    pitch = min(row.pitch for row in rows)
+    limit = tech.GRID if form == "common_centroid" else pitch * fingers / 2
+    faults = matching_faults(finger_table(rows, devices), devices, sets, limit)
+    if faults:
+        raise ValueError(f"the rows do not match: {faults[0]}")
 
 
 def twin_nets(devices, twins):
@@ -260,9 +431,10 @@ def placed(devices, rows):
 
 def interdigitated(layout, name, devices, pattern, fingers=1, **options):
     """One row, units in the order of pattern (a list of instance names)."""
-    return arrange(layout, name, devices, [list(pattern)], fingers=fingers, **options)
+    return arrange(layout, name, devices, [list(pattern)], fingers=fingers, form="interdigitated", **options)
 
 
 def common_centroid(layout, name, devices, rows, fingers=1, **options):
     """One or two rows, such as A B B A over B A A B, each a list of instance names."""
-    return arrange(layout, name, devices, [list(row) for row in rows], fingers=fingers, **options)
+    return arrange(layout, name, devices, [list(row) for row in rows], fingers=fingers, form="common_centroid",
+                   **options)
