@@ -5,8 +5,8 @@ PYTHON_BASE ?= python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := lvt_min translinear_core pmos_mirror row_end_drain mim_pair cascode_mirror_n hcrc_mirror_n \
-               unit_array_13
-MATCHED     := translinear_core pmos_mirror row_end_drain cascode_mirror_n hcrc_mirror_n
+               unit_array_13 cascode_mirror_n8 quad_cc_p
+MATCHED     := translinear_core pmos_mirror row_end_drain cascode_mirror_n hcrc_mirror_n cascode_mirror_n8 quad_cc_p
 GDS         := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all install layouts devices schematic check-matching test pytest signoff pending clean
