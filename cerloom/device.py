@@ -178,6 +178,16 @@ class Row:
                 for left, island in self.lefts() for k, (net, device) in enumerate(island.gates)]
 
 
+def gate_centre(x, l):
+    """x of the contacts of a gate from x to x + l.
+
+    An odd number of grid steps of L puts the gate's centre between two grid
+    points. The contacts then take the left one, so every cut keeps its full
+    size on the grid.
+    """
+    return tech.snap(x + l / 2 - tech.GRID / 4)
+
+
 def draw_row(canvas, row, track_of):
     """Draw row on canvas; track_of(net) gives the index of the net's track in the row's channel."""
     check_size(row.kind, row.w, row.l)
@@ -215,7 +225,7 @@ def draw_row(canvas, row, track_of):
 
     # gates with their contacts on the channel side
     for gx, net, _device in row.gate_list():
-        xc = gx + l / 2
+        xc = gate_centre(gx, l)
         canvas.rect("poly", gx, y(-POLY_END), gx + l, y(w + rule("poly.8")))
         contact = -(GATE_LICON[0] + GATE_LICON[1]) / 2
         canvas.square("licon", xc, y(contact), licon)
@@ -234,8 +244,8 @@ def draw_row(canvas, row, track_of):
             if k < len(island.gates) and island.gates[k][0] == island.gates[run][0]:
                 continue
             if k - 1 > run:
-                first = left + SD_WIDTH + run * row.pitch + l / 2
-                last = left + SD_WIDTH + (k - 1) * row.pitch + l / 2
+                first = gate_centre(left + SD_WIDTH + run * row.pitch, l)
+                last = gate_centre(left + SD_WIDTH + (k - 1) * row.pitch, l)
                 canvas.rect("li1", first, y(-LI_PAD[0]), last, y(-LI_PAD[1]))
             run = k
     return row

@@ -1,9 +1,10 @@
 # =============================================================================
-# test_device.py  Size limits of the LVT devices
+# test_device.py  Size limits and cuts of the LVT devices
 # =============================================================================
+import klayout.db as db
 import pytest
 
-from cerloom import device
+from cerloom import device, tech
 from conftest import new_layout
 
 KINDS = ["nfet", "pfet"]
@@ -53,3 +54,13 @@ def test_unknown_type_raises():
 def test_zero_fingers_raise():
     with pytest.raises(ValueError, match="fingers"):
         device.mos(new_layout(), "nfet", 1.0, 1.0, 0)
+
+
+@pytest.mark.parametrize("length", [0.555, 1.315, 1.32])
+def test_cuts_keep_their_size_at_any_length_on_the_grid(length):
+    layout = new_layout()
+    cell, _ = device.mos(layout, "nfet", 8.0, length, 8)
+    for name, size in (("licon", 0.17), ("mcon", 0.17), ("via", 0.15)):
+        index = layout.find_layer(*tech.layers()[name])
+        boxes = {(cut.bbox().width(), cut.bbox().height()) for cut in db.Region(cell.begin_shapes_rec(index)).each()}
+        assert boxes == {(round(size / tech.DBU),) * 2}, f"{name} cuts of L = {length} um: {boxes}"
