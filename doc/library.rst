@@ -31,9 +31,9 @@ below.
      - a closed contacted ring of p+ tap, or of n+ tap in its n-well
    * - ``interdigitated``, ``common_centroid``
      - ``pair``
-     - two to eight devices in one or two rows, a dummy at each row end, met2
-       channels, met3 jumpers and a guard ring; twin devices get mirrored
-       wiring
+     - two to eight devices in one or two rows, a dummy at each end of every
+       diffusion island, met2 channels, met3 jumpers and a guard ring; twin
+       devices get mirrored wiring
    * - ``cascode_mirror``
      - ``mirror``
      - a low-voltage cascode mirror of ratio 1 to 8, mirror and cascode rows
@@ -51,17 +51,58 @@ below.
      - ``rules``
      - rings, row-end dummies and group labels read back from a GDS
 
-A row-end dummy shares diffusion with the end device, so both its diffusions
-sit on that device's outer terminal and its gate on the off rail. LVS drops
-only a device whose drain, gate and source are one net, so every gallery
-schematic lists the dummies that keep a gate apart.
+The rows of a matched group list its units by instance name. A row that reads
+the same in both directions is drawn as its left half and that half's mirror
+image, and a second row that is the first reversed is drawn as the first
+row's point mirror. Every device of such a group has its centroid on the
+group's centre, exactly to the 5 nm grid, and as many fingers with the source
+on the left as with the drain on the left, wherever the diffusion breaks. A
+unit at the centre of a symmetric row must have an even finger count, so
+``cascode_mirror`` places a one-finger input device in two mirrored units.
+The generator checks every other arrangement as drawn. It raises
+``ValueError``, naming the two devices, when two devices of a matched set
+differ in centroid by more than one grid step (common centroid) or half a
+unit pitch (interdigitated), or in source-left less drain-left fingers per
+finger.
+
+The diffusion breaks wherever two neighbouring units face each other with
+different nets. Every island of diffusion, at a row end or at a break, ends in
+one dummy gate, so every unit sees the same edges. A dummy shares diffusion
+with the unit beside it, so both its diffusions sit on that unit's terminal
+and its gate on the off rail. LVS drops only a device whose drain, gate and
+source are one net, so every gallery schematic lists the dummies on any other
+net.
+
+Each break costs two dummy gates, which lengthen the row by 2 (L + 0.5) um.
+The table below gives the gallery cells whose area this changed, from
+``signoff run signoff/integrator.toml --only drc,lvs,pex`` at commit
+``cc4c775`` (one dummy at each row end only) and at commit ``efa77e0``. Every
+other gallery cell kept its area. The cascode row of ``cascode_mirror_n``
+gained two breaks, but its longer mirror row sets the cell's width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Breaks in each row
+     - Area before, um²
+     - Area after, um²
+   * - ``translinear_core``
+     - 7
+     - 1782.8
+     - 2707.1
+   * - ``hcrc_mirror_n``
+     - 0 to 4
+     - 3113.8
+     - 3301.0
 
 2. Gallery cells
 ----------------
 
 Every gallery cell below passes ``drc`` (the kit's KLayout deck and Magic's
-full rules), ``lvs`` and ``pex`` in ``signoff run signoff/integrator.toml``.
-The areas are sign-off's figures of that run.
+full rules), ``lvs`` and ``pex`` in ``signoff run signoff/integrator.toml
+--only drc,lvs,pex`` at commit ``efa77e0``, and the areas are sign-off's
+figures of that run.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +117,7 @@ The areas are sign-off's figures of that run.
    * - ``translinear_core``
      - M1 to M4 and M1P to M4P, W/L 30/1 in four fingers, two rows, each
        device centred on the array
-     - 1782.8
+     - 2707.1
    * - ``pmos_mirror``
      - 1:2 PMOS mirror, interdigitated
      - 213.5
@@ -91,16 +132,24 @@ The areas are sign-off's figures of that run.
      - 627.7
    * - ``hcrc_mirror_n``
      - NMOS regulated cascode mirror with its OTA
-     - 3113.8
+     - 3301.0
    * - ``unit_array_13``
      - 13 PMOS unit sources of W/L 2/4 in two point-symmetric rows
      - 3135.0
+   * - ``cascode_mirror_n8``
+     - NMOS 1:8 low-voltage cascode mirror of one-finger units, W/L 2.39/0.35
+       and cascode 3.2/0.35
+     - 441.1
+   * - ``quad_cc_p``
+     - four PMOS sources of W 2.36 um per finger, L 0.35 um, one finger a
+       unit, common centroid in two rows
+     - 264.8
 
 3. Mirrors
 ----------
 
 The figures below come from ``signoff sim signoff/integrator.toml BENCH`` on
-the extracted netlists, with the input current at 10 nA and 100 nA and the
+the netlists extracted at commit ``efa77e0``, with the input current at 10 nA and 100 nA and the
 output held at VDD/2. The error is the output against the ideal ratio, and the
 lowest output voltage is the one at which the output stays within 1 % of its
 value at VDD/2. No row of the specification bounds them.
@@ -124,21 +173,21 @@ at 150 mV.
      - 3976
      - 142.5
      - −0.026
-     - 411.1
+     - 410.7
      - 146.7
    * - ss
      - −0.039
-     - 3390
+     - 3393
      - 138.2
      - −0.085
      - 370.0
      - 138.6
    * - ff
-     - 0.729
-     - 4287
-     - 153.0
-     - 0.100
-     - 396.8
+     - −0.281
+     - 4338
+     - 153.2
+     - −0.001
+     - 397.6
      - 163.0
 
 The table below is from the bench ``hcrc`` on ``hcrc_mirror_n``, with a
@@ -155,31 +204,35 @@ The table below is from the bench ``hcrc`` on ``hcrc_mirror_n``, with a
      - R_out 100 nA, GΩ
      - V_min 100 nA, mV
    * - tt
-     - −0.073
-     - 95.0
+     - −0.075
+     - 94.9
      - 117.0
-     - −0.369
+     - −0.370
      - 7.0
      - 142.4
    * - ss
-     - −0.093
-     - 96.5
+     - −0.096
+     - 96.4
      - 97.8
      - −0.211
-     - 24.2
-     - 122.0
+     - 24.1
+     - 122.1
    * - ff
-     - −6.786
-     - 52.6
-     - 149.4
-     - −3.254
+     - −3.394
+     - 48.9
+     - 151.0
+     - −2.925
      - 1.1
      - 172.3
 
-At ff and 10 nA the regulated cascode's error of −6.8 % comes from junction
-leakage at 125 °C. The extracted net between M1 and M3 carries 14.25 um² of
-diffusion, and the same run without the junction areas gives −0.22 %.
-Breaking that net's diffusion less often would reduce it. On the schematic
+At ff and 10 nA the regulated cascode's error of −3.4 % comes from junction
+leakage at 125 °C. The bench's ff deck of that run, with every ``ad``,
+``as``, ``pd`` and ``ps`` removed from the extracted netlist and run by
+``ngspice -b``, gives −0.23 %. In the extracted netlist the drain net of M1
+(X) carries 33.9 um² of diffusion and that of M2 (Y) 26.0 um², summed over
+``ad`` and ``as``. The layout of commit ``cc4c775``, whose rows were not
+mirrored and whose breaks held no dummies, carried 26.0 and 9.25 um² and gave
+−6.8 %. On the schematic
 at tt and 10 nA, R_out is 284 GΩ, against 381 GΩ from equation 4 of the
 modulator paper's Section 3.2 with A, g_m4, g_ds4 and g_ds2 read from the
 operating point. ``tests/test_hcrc.py`` holds that comparison within a factor
