@@ -3,19 +3,26 @@
 # =============================================================================
 """N unit current sources with one gate G, one source rail and own drains.
 
-Each unit is split into two halves of equal fingers. The halves fill two
-rows of N columns, and the half in column c of the top row has its twin in
-column N - 1 - c of the bottom row. The halves are point-symmetric about the
-array centre, so every unit's centroid is that centre and linear gradients
-in x and y cancel for each unit. The top row is filled centre-out, left
-before right, so unit 1 takes the middle column and the highest units the
-row ends.
+Each unit is split into two halves of equal fingers, one half in each of two
+rows of N columns. The bottom row is the top row turned by 180 degrees about
+the array centre, diffusion columns included, so the two halves of a unit
+are point-symmetric. Every unit's centroid is then the array centre, and
+every unit has as many fingers with the source on the left as with the drain
+on the left. The top row is filled centre-out, left before right, so unit 1
+takes the middle column and the highest units the row ends.
+
+A half of an even number of fingers begins and ends on the source rail, and
+the halves of a row share one diffusion. A half of an odd number of fingers
+ends on its drain, so each such half has a diffusion of its own, one gate
+length from the next. Either way every half sees the same edges. Each row
+ends in a dummy gate on the end half's source diffusion when the halves
+share one, and on a diffusion of its own otherwise. A row of dummies lies
+above and below the active rows. Every dummy has its drain, gate and source
+on the rail, so LVS drops them.
 
 The two active rows face each other across their met2 channels, and met3
-jumpers join the channels. Each row ends in one dummy gate on the rail, and
-a row of dummies lies above and below, so every active gate has the same
-neighbours. Every dummy terminal is on the rail, so LVS drops them. An n+
-guard ring (p+ for NMOS) carries the rail.
+jumpers join the channels. A guard ring (p+ for NMOS, n+ for PMOS) carries
+the rail.
 """
 
 import numbers
@@ -23,7 +30,7 @@ import numbers
 from .device import (FIRST_TRACK, JUMPER, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Mos, Row, check_size,
                      draw_row, draw_tracks)
 from .guard import guard_ring
-from .pair import RING_CLEARANCE, build_islands, plan_jumpers
+from .pair import RING_CLEARANCE, plan_jumpers
 from .tech import rule
 
 DUMMY_GAP = 0.60         # diffusion of an active row to its dummy row, poly.2 between the poly ends
@@ -67,15 +74,21 @@ def centroid_errors(positions, pitch=1.0):
     return errors
 
 
-def check_centroid(positions, pitch=1.0):
-    """Raise ValueError unless every unit's centroid lies within one pitch of the array centre."""
+def check_centroid(positions, pitch=1.0, tolerance=1e-9):
+    """Raise ValueError unless every unit's centroid lies within tolerance pitches of the array centre."""
     errors = centroid_errors(positions, pitch)
-    far = [f"{name} ({error:.2f} pitches)" for name, error in errors.items() if error > 1.0 + 1e-9]
+    far = [f"{name} ({error:.2f} pitches)" for name, error in errors.items() if error > tolerance]
     if far:
-        raise ValueError(f"units off the array centre by more than one pitch: {', '.join(far)}")
+        raise ValueError(f"units off the array centre: {', '.join(far)}")
 
 
 def check_order(order, n):
+    """Two rows that hold every unit once each, the bottom row the top row reversed.
+
+    With one half in each row, a unit's centroid is the array centre exactly
+    when its bottom half takes the mirrored column, so the centroid check
+    tests the reversal.
+    """
     if len(order) != 2:
         raise ValueError(f"a unit array has two rows, not {len(order)}")
     expected = sorted(unit_names(n))
@@ -92,7 +105,8 @@ def unit_array(layout, name, n, unit_w, unit_l, kind="pfet", fingers=4, order=No
     """Draw n unit sources of unit_w by unit_l in fingers: (cell, {net: (x, y, layer)}, order).
 
     Unit k is named Uk and has drain Dk. order is two rows of unit names, one
-    entry per half; by default centre_out(n).
+    entry per half, the bottom row the top row reversed; by default
+    centre_out(n).
     """
     if not isinstance(n, numbers.Integral) or isinstance(n, bool) or n < 1:
         raise ValueError(f"a unit array holds at least one unit, not {n!r}")
@@ -108,8 +122,9 @@ def unit_array(layout, name, n, unit_w, unit_l, kind="pfet", fingers=4, order=No
              for unit in unit_names(n)}
     canvas = Canvas(layout, name)
 
-    # active rows across their channels
-    active = [Row(kind, w, unit_l, build_islands(units, names, fingers // 2, "s", rail, 1)) for names in order]
+    # active rows across their channels, the bottom one the top one turned about the centre
+    top_islands = half_islands(units, order[0], fingers // 2, rail)
+    active = [Row(kind, w, unit_l, top_islands), Row(kind, w, unit_l, turned(top_islands))]
     orders = []
     for row in active:
         nets = [net for island in row.islands for net in island.columns]
@@ -161,6 +176,35 @@ def unit_array(layout, name, n, unit_w, unit_l, kind="pfet", fingers=4, order=No
     if group:
         canvas.text("text", group, (active[0].x0 + right) / 2, active[0].edge / 2)
     return canvas.cell, pins, order
+
+
+def half_columns(device, fingers):
+    """Diffusion nets of one half, left to right, from the source."""
+    return [device.s if k % 2 == 0 else device.d for k in range(fingers + 1)]
+
+
+def half_islands(units, names, fingers, rail):
+    """Islands of the top row, halves left to right, with a dummy gated by rail at each end.
+
+    Halves of even fingers share one diffusion through their sources. A half
+    of odd fingers ends on its drain, so it takes a diffusion of its own, and
+    so does each end dummy.
+    """
+    dummy = (rail, None)
+    halves = [(half_columns(units[name], fingers), [(units[name].g, name)] * fingers) for name in names]
+    if fingers % 2 == 0:
+        columns, gates = [rail, rail], [dummy]
+        for half_nets, half_gates in halves:
+            columns += half_nets[1:]
+            gates += half_gates
+        return [Island(columns + [rail], gates + [dummy])]
+    return [Island([rail, rail], [dummy]), *(Island(list(nets), list(gates)) for nets, gates in halves),
+            Island([rail, rail], [dummy])]
+
+
+def turned(islands):
+    """islands turned by 180 degrees: the last island first, each read right to left."""
+    return [Island(island.columns[::-1], island.gates[::-1]) for island in reversed(islands)]
 
 
 def dummy_islands(row, rail):

@@ -43,7 +43,8 @@ below.
      - the weak-inversion regulated cascode with its OTA, four matched groups
    * - ``unit_array``
      - ``array``
-     - N unit sources in a common-centroid order with a ring of dummy units
+     - N unit sources in two point-symmetric rows, with dummies on the rail
+       around them and a guard ring
    * - ``mim_stripes``
      - ``capacitor``
      - matched ``cap_mim_m3_1`` units with equal metal on every side
@@ -95,6 +96,9 @@ The areas are sign-off's figures of that run.
    * - ``unit_array_13``
      - 13 PMOS unit sources of W/L 2/4 in two point-symmetric rows
      - 3135.0
+   * - ``unit_array_5n``
+     - 5 NMOS unit sinks of W/L 6.02/0.35 in two fingers, one finger a half
+     - 368.5
 
 3. Mirrors
 ----------
@@ -188,6 +192,21 @@ located.
 
 4. Unit array
 -------------
+
+``unit_array`` splits each unit into two halves of equal fingers and places
+one half in each of two rows. The bottom row is the top row turned by 180
+degrees about the array centre, diffusion columns included, so every unit's
+centroid is the array centre and every unit has as many fingers with its
+source on the left as with its drain on the left. A half of an even number
+of fingers begins and ends on the source rail, and the halves of a row share
+one diffusion. A half of an odd number of fingers ends on its drain and is
+drawn on a diffusion of its own, one gate length from the next, so no drain
+is shared with a dummy or a neighbour. Every unit therefore sees the same
+edges. Each row ends in a dummy gate whose drain, gate and source are all on
+the rail, a row of such dummies lies above and below the active rows, and a
+guard ring carries the rail. LVS drops every dummy, so the schematics of
+``unit_array_13`` (two fingers a half) and ``unit_array_5n`` (one finger a
+half) list none.
 
 The bench ``unit_array`` biases the 13 units of ``unit_array_13`` from a
 replica of one unit at 40 nA and holds every drain at VDD/2. The table below

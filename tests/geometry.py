@@ -68,6 +68,7 @@ class Drawn:
 
         nsd, psd = ndiff - poly, pdiff - poly
         ngate, pgate = ndiff & poly, pdiff & poly
+        self.layers |= {"nsd": nsd, "psd": psd}
         l2n.register(nsd, "nsd")
         l2n.register(psd, "psd")
         l2n.register(ngate, "ngate")
@@ -116,7 +117,7 @@ class Drawn:
         """Transistors grouped by row, each row sorted left to right."""
         rows = {}
         for transistor in self.transistors:
-            rows.setdefault(round(transistor.y, 2), []).append(transistor)
+            rows.setdefault(round(transistor.y / tech.DBU), []).append(transistor)
         return [sorted(row, key=lambda t: t.x) for _, row in sorted(rows.items())]
 
     def gates(self):
