@@ -214,8 +214,11 @@ def draw_row(canvas, row, track_of):
         row.stripes.append((xc, net))
 
     # gates with their contacts on the channel side
+    # An L of an odd number of grid steps puts the gate centre between grid
+    # points, so the centre itself is snapped; snapping each edge of a cut
+    # would narrow it below its size.
     for gx, net, _device in row.gate_list():
-        xc = gx + l / 2
+        xc = tech.snap(gx + l / 2)
         canvas.rect("poly", gx, y(-POLY_END), gx + l, y(w + rule("poly.8")))
         contact = -(GATE_LICON[0] + GATE_LICON[1]) / 2
         canvas.square("licon", xc, y(contact), licon)
@@ -234,8 +237,8 @@ def draw_row(canvas, row, track_of):
             if k < len(island.gates) and island.gates[k][0] == island.gates[run][0]:
                 continue
             if k - 1 > run:
-                first = left + SD_WIDTH + run * row.pitch + l / 2
-                last = left + SD_WIDTH + (k - 1) * row.pitch + l / 2
+                first = tech.snap(left + SD_WIDTH + run * row.pitch + l / 2)
+                last = tech.snap(left + SD_WIDTH + (k - 1) * row.pitch + l / 2)
                 canvas.rect("li1", first, y(-LI_PAD[0]), last, y(-LI_PAD[1]))
             run = k
     return row

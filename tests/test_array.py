@@ -10,7 +10,8 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from cerloom import array, netlist, spice
+from cerloom import array, netlist, spice, tech
+from cerloom.tech import rule
 from conftest import ROOT, new_layout
 from geometry import Drawn
 
@@ -270,6 +271,22 @@ def test_devices_kept_by_lvs_are_the_schematic(arrays, name):
         key = (device.kind, device.g, frozenset((device.s, device.d)), round(device.finger_w, 3), device.l)
         schematic[key] += device.nf
     assert drawn_devices == schematic
+
+
+# -----------------------------------------------------------------------------
+# Lengths of an odd number of grid steps
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("length", [3.705, 3.71])
+def test_every_cut_keeps_its_size(length):
+    # An L of an odd number of 5 nm steps puts each gate centre between grid points.
+    layout = new_layout()
+    cell, _, _ = array.unit_array(layout, "odd_length", 2, 2.99, length, kind="nfet", fingers=2)
+    sizes = {"licon": rule("licon.1"), "mcon": rule("ct.1"), "via": rule("via.1a"), "via2": rule("via2.1a")}
+    for layer, size in sizes.items():
+        boxes = [shape.dbbox() for shape in cell.shapes(layout.layer(*tech.layers()[layer])).each()]
+        assert boxes
+        odd = [box for box in boxes if (round(box.width(), 6), round(box.height(), 6)) != (size, size)]
+        assert not odd, f"{len(odd)} {layer} cuts are not {size} um square, the first {odd[0]}"
 
 
 # -----------------------------------------------------------------------------
