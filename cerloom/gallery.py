@@ -41,8 +41,16 @@ def build(name, draw, folder, schematic=None):
     if cell.name != name:
         raise ValueError(f"{name}: the generator named its top cell {cell.name}")
     path = folder / f"{name}.gds"
-    layout.write(str(path))
+    layout.write(str(path), write_options())
     return path
+
+
+def write_options():
+    """GDS options without the library and structure timestamps, so two builds of one source are equal."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    return options
 
 
 def main(name, draw, argv=None):
