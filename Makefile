@@ -6,7 +6,8 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := lvt_min translinear_core pmos_mirror row_end_drain mim_pair cascode_mirror_n hcrc_mirror_n \
                unit_array_13 unit_array_5n
-MATCHED     := translinear_core pmos_mirror row_end_drain cascode_mirror_n hcrc_mirror_n
+MATCHED     := translinear_core pmos_mirror row_end_drain cascode_mirror_n hcrc_mirror_n unit_array_13 \
+               unit_array_5n
 GDS         := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all install layouts devices schematic check-matching test pytest signoff pending clean
