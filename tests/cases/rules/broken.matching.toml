@@ -1,0 +1,4 @@
+# =============================================================================
+# broken.matching.toml  A table header left unclosed
+# =============================================================================
+[[group]
