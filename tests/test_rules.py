@@ -17,8 +17,8 @@ from drawing import CASES, gallery_cell
 CELLS = ROOT / "cells"
 MATCHED = ["translinear_core", "pmos_mirror", "row_end_drain", "cascode_mirror_n", "hcrc_mirror_n"]
 HCRC_MISS = ("listed miss: hcrc_mirror_n's generator draws M1/M2, P1/P2 and N1/N2 with centroids 4.25 and "
-             "2.25 um apart, B and T 40.5 um apart, and M1, P1 and N1 with two source-left fingers against "
-             "one of their twins")
+             "2.25 um apart, B and T 40.5 um apart, and M1, P1 and N1 with two source-left fingers where "
+             "M2, P2 and N2 have one source-left and one drain-left")
 
 
 def recipe(name):
