@@ -54,15 +54,11 @@ class Sizing:
     sink_l: float = 2.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     startup_w: float = 3.4      # 2.3 nA sink on each integrating node, which sets the DC gain
-    loss_w: float = 0.0         # designed loss copy; 0 leaves it out
-    loss_l: float = 20.0
 
     def check(self):
         if self.gain_m < 1:
             raise SizingError(f"output gain m = {self.gain_m}; it must be at least 1")
-        if self.loss_w and self.loss_w < tech.W_FINGER_MIN:
-            raise SizingError(f"the loss copy's W of {self.loss_w} um is below {tech.W_FINGER_MIN} um")
-        for name in ("loop_l", "pmos_l", "follower_l", "copy_l", "loss_l", "sink_l"):
+        for name in ("loop_l", "pmos_l", "follower_l", "copy_l", "sink_l"):
             value = getattr(self, name)
             if not tech.L_MIN - 1e-9 <= value <= tech.L_MAX + 1e-9:
                 raise SizingError(f"{name} = {value} um is outside {tech.L_MIN} to {tech.L_MAX} um")
@@ -88,7 +84,7 @@ def half(sizing, side):
     other = "" if side else "P"
     s = sizing
     n = lambda net: f"{net}{side}"
-    inp, out, loss = ("INP", "OUTP", "INN") if side else ("INN", "OUTN", "INP")
+    inp, out = ("INP", "OUTP") if side else ("INN", "OUTN")
     lines = [
         f"* loop {'M1P to M4P' if side else 'M1 to M4'}",
         _mos(f"M3{side}", inp, inp, "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
@@ -116,9 +112,6 @@ def half(sizing, side):
         _mos(f"MXD{side}", n("XD"), n("XD"), "VREF", "VSS", NFET, s.copy_w, s.copy_l, 2),
         _mos(f"MXS{other}", f"A{other}", n("XD"), "VREF", "VSS", NFET, s.copy_w, s.copy_l, 2),
     ]
-    if s.loss_w:
-        lines += ["* designed loss into the other half's input",
-                  _mos(f"PA{side}", loss, n("G1"), "VDD", "VDD", PFET, s.loss_w, s.loss_l)]
     lines += [
         "* constant sink, which sets the DC gain and keeps a half from resting at a rail",
         _mos(f"NK{side}", n("A"), "NB", "VSS", "VSS", NFET, s.startup_w, 2),
@@ -289,29 +282,6 @@ def static_offset(k_ratio, i_cm, dc_gain):
     2 (r - 1)/(r + 1) I_CM against their mean K, which the DC gain multiplies.
     """
     return dc_gain * 2 * (k_ratio - 1) / (k_ratio + 1) * i_cm
-
-
-# -----------------------------------------------------------------------------
-# Designed loss
-# -----------------------------------------------------------------------------
-def designed_loss(intrinsic_gain_db, low_db=32.0, high_db=38.0):
-    """Fraction of the differential output to feed back, from the loss already present.
-
-    intrinsic_gain_db maps corner to the DC gain without a designed loss. The
-    result is 0 when every corner already lies in the window, and the loss
-    that brings the highest corner to high_db otherwise. A corner already below
-    low_db cannot be mended by more loss and raises.
-    """
-    if not intrinsic_gain_db:
-        raise SizingError("no intrinsic DC gain was given")
-    low = min(intrinsic_gain_db.values())
-    if low < low_db:
-        corner = min(intrinsic_gain_db, key=intrinsic_gain_db.get)
-        raise SizingError(f"the DC gain at {corner} is {low:.1f} dB before any designed loss, below {low_db} dB")
-    high = max(intrinsic_gain_db.values())
-    if high <= high_db:
-        return 0.0
-    return 10 ** (-high_db / 20) - 10 ** (-high / 20)
 
 
 def main(argv=None):

@@ -94,30 +94,21 @@ def test_static_offset_sign_follows_the_ratio():
     assert sizing.static_offset(0.5, 40e-9, 50) == pytest.approx(-50 * 2 / 3 * 40e-9)
 
 
-def test_designed_loss_is_zero_inside_the_window():
-    assert sizing.designed_loss({"tt": 34.7, "ss": 34.2, "ff": 33.4}) == 0.0
-
-
-def test_designed_loss_brings_the_highest_corner_down():
-    loss = sizing.designed_loss({"tt": 40.0, "ss": 35.0})
-    assert 1 / (10 ** (-40 / 20) + loss) == pytest.approx(10 ** (38 / 20))
-    assert sizing.designed_loss({"ss": 35.0, "tt": 40.0}) == pytest.approx(loss)
-
-
-def test_designed_loss_refuses_a_corner_below_the_window():
-    with pytest.raises(sizing.SizingError, match="ff"):
-        sizing.designed_loss({"tt": 34.0, "ff": 31.9})
-    with pytest.raises(sizing.SizingError, match="no intrinsic"):
-        sizing.designed_loss({})
-
-
 def test_sizes_past_the_limits_raise():
     with pytest.raises(sizing.SizingError, match="loop_l"):
         sizing.Sizing(loop_l=0.345).check()
+    with pytest.raises(sizing.SizingError, match="pmos_l"):
+        sizing.Sizing(pmos_l=20.005).check()
     with pytest.raises(sizing.SizingError, match="output gain"):
         sizing.Sizing(gain_m=0).check()
-    with pytest.raises(sizing.SizingError, match="loss copy"):
-        sizing.Sizing(loss_w=0.415).check()
+
+
+def test_sizes_at_the_limits_pass():
+    sizing.Sizing(loop_l=0.35, pmos_l=20.0, gain_m=1).check()
+
+
+def test_schematic_holds_no_designed_loss(schematic):
+    assert not [name for name in schematic.instances if name.startswith("PA")]
 
 
 def test_thermal_voltage():
