@@ -3,14 +3,9 @@ Translinear leg headroom with a cascoded PMOS source
 * leg_headroom.sp  Headroom of one cascoded translinear leg
 * =============================================================================
 
-* -----------------------------------------------------------------------------
-* Corner
-* -----------------------------------------------------------------------------
-* The nominal run is a scratch copy with these three lines set to tt, 27 and
-* 0.80, so the deck itself always holds the slow cold case.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-.param supply = 0.76
+* The runner supplies the kit's models from $PDK_ROOT, the temperature and
+* {vdd} of a corner, as for every bench. Run it with
+* python -m cerloom.spice benches/leg_headroom.sp --corner ss (or tt).
 
 * Bin by finger width, as the kit's ngbehavior=hsa would. Without it a W=4
 * nf=4 PMOS takes the 3 to 5 um bin instead of the 1 to 3 um one.
@@ -19,12 +14,12 @@ Translinear leg headroom with a cascoded PMOS source
 .param quiescent = 40n
 .param multiple  = 1
 .csparam quiescent = {quiescent}
-.csparam supply    = {supply}
+.csparam supply    = {vdd}
 
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-VDD   vdd  0 {supply}
+VDD   vdd  0 {vdd}
 VLIFT lift 0 0.15
 
 * -----------------------------------------------------------------------------
@@ -75,15 +70,14 @@ foreach factor 1 2 4 8 18 35
   let source_gate_mv  = v(bias_source) * 1000
   let cascode_gate_mv = v(bias_cascode) * 1000
   echo
-  echo "multiple = $factor"
-  echo "target_na = $&target_na"
-  echo "drain_na = $&drain_na"
-  echo "ratio = $&ratio"
-  echo "vgs_mv = $&vgs_mv"
-  echo "source_vsd_mv = $&source_vsd_mv"
-  echo "cascode_vsd_mv = $&cascode_vsd_mv"
-  echo "source_gate_mv = $&source_gate_mv"
-  echo "cascode_gate_mv = $&cascode_gate_mv"
+  echo "target_na_$factor = $&target_na"
+  echo "drain_na_$factor = $&drain_na"
+  echo "ratio_$factor = $&ratio"
+  echo "vgs_mv_$factor = $&vgs_mv"
+  echo "source_vsd_mv_$factor = $&source_vsd_mv"
+  echo "cascode_vsd_mv_$factor = $&cascode_vsd_mv"
+  echo "source_gate_mv_$factor = $&source_gate_mv"
+  echo "cascode_gate_mv_$factor = $&cascode_gate_mv"
 end
 
 * smallest supply within 1 % of target
@@ -104,10 +98,9 @@ foreach factor 18 35
     let index = index + 1
   end
   echo
+  echo "vdd_min_found_$factor = $&found"
   if found
     echo "vdd_min_mv_$factor = $&minimum"
-  else
-    echo "vdd_min_mv_$factor = none below 1000"
   end
 end
 .endc

@@ -5,10 +5,12 @@
 with the resistor and capacitor corner of the locked corner swapped in.
 """
 
+import argparse
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +20,8 @@ from . import tech
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 RUN_LIMIT = 1800  # seconds; a hung run fails instead of holding CI
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SKEWS = ("low", "high")  # res and cap; a corner without them is nominal
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|unable to open|could not find a valid modelname|"
@@ -43,16 +47,49 @@ def corners(path=LIMITS):
     """{name: Corner} of the locked specification."""
     try:
         table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SimulationError(f"{path}: cannot read the corners ({error})") from None
+    rows = table.get("corner", [])
+    if not isinstance(rows, list):
+        raise SimulationError(f"{path}: corner is not a list of tables")
     found = {}
-    for row in table.get("corner", []):
-        found[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
-                                    {"high": "high", "low": "low"}.get(row.get("res"), "nom"),
-                                    {"high": "high", "low": "low"}.get(row.get("cap"), "nom"))
+    for row in rows:
+        corner = _corner(row, path)
+        if corner.name in found:
+            raise SimulationError(f"{path}: corner {corner.name} is given twice")
+        found[corner.name] = corner
     if not found:
         raise SimulationError(f"{path} names no corner")
     return found
+
+
+def _corner(row, path):
+    if not isinstance(row, dict):
+        raise SimulationError(f"{path}: a corner is not a table")
+    name = row.get("name")
+    if not isinstance(name, str) or not name.strip():
+        raise SimulationError(f"{path}: a corner has no name")
+    where = f"{path}: corner {name}"
+    for key in ("process", "vdd", "temp"):
+        if key not in row:
+            raise SimulationError(f"{where} has no {key}")
+    if row["process"] not in PROCESSES:
+        raise SimulationError(f"{where}: process {row['process']!r} is not one of {', '.join(PROCESSES)}")
+    numbers = {}
+    for key in ("vdd", "temp"):
+        value = row[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SimulationError(f"{where}: {key} = {value!r} is not a number")
+        numbers[key] = float(value)
+    if not numbers["vdd"] > 0:
+        raise SimulationError(f"{where}: vdd = {row['vdd']!r} is not above zero")
+    skews = {}
+    for key in ("res", "cap"):
+        value = row.get(key, "nom")
+        if key in row and value not in SKEWS:
+            raise SimulationError(f"{where}: {key} = {value!r} is not low or high")
+        skews[key] = value
+    return Corner(name, row["process"], numbers["vdd"], numbers["temp"], skews["res"], skews["cap"])
 
 
 def library(root=None):
@@ -134,3 +171,53 @@ def figures(text):
 
 def _path():
     return os.environ.get("PATH", "/usr/bin:/bin")
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def read_deck(path):
+    """(title, body) of a deck file, its closing .end dropped."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: cannot read the deck ({error})") from None
+    title, _, body = text.partition("\n")
+    lines = body.rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
+    if not title.strip() or not any(line.strip() and not line.startswith("*") for line in lines):
+        raise SimulationError(f"{path} holds no title line and netlist")
+    for line in lines:
+        if re.match(r"\s*\.(lib|temp)\b", line, re.I):
+            raise SimulationError(f"{path} sets its own {line.split()[0]}; the runner supplies the corner")
+    return title, "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cerloom.spice",
+                                     description="Run one deck at a corner of the specification on the kit's models.")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", required=True, metavar="NAME")
+    parser.add_argument("--folder", type=Path, help="run folder (default build/spice/DECK/CORNER)")
+    arguments = parser.parse_args(argv)
+    try:
+        table = corners()
+        if arguments.corner not in table:
+            raise SimulationError(f"unknown corner {arguments.corner}; the specification has {', '.join(table)}")
+        title, body = read_deck(arguments.deck)
+        folder = arguments.folder or ROOT / "build" / "spice" / arguments.deck.stem / arguments.corner
+        printed = run(title, body, table[arguments.corner], folder)
+        if not printed:
+            raise SimulationError(f"{arguments.deck} printed no figure at {arguments.corner}")
+    except (SimulationError, RuntimeError) as error:
+        print(f"spice: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
