@@ -4,6 +4,7 @@
 import json
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -20,15 +21,60 @@ def measured(tmp_path_factory):
 
 
 # -----------------------------------------------------------------------------
-# Figures
+# Figures against a deck written apart from devicedata
 # -----------------------------------------------------------------------------
-def test_tt_nfet_matches_single_device(measured):
-    nfet = measured["tt"]["nfet"]
-    assert devicedata.gate_voltage(nfet, 100e-9) == pytest.approx(0.417, abs=0.010)
-    assert devicedata.gate_voltage(nfet, 1e-9) == pytest.approx(0.251, abs=0.010)
-    slope = dict(map(tuple, nfet["density_vs_n"]))
-    assert slope[1e-9] == pytest.approx(1.27, abs=0.05)
-    assert 1.0 < nfet["n_weak"] <= slope[1e-9]
+# One 2/2 device at |V_DS| = 0.4 V, gate swept, read by ngspice's own meas.
+# The slope factor comes from the gate step between 0.8 and 1.25 times the
+# current.
+SINGLE = """
+VD d 0 {sign}0.4
+VG g 0 0
+X1 d g 0 0 sky130_fd_pr__{device}_01v8_lvt W=2 L=2 nf=1
+.control
+dc VG 0 {sign}0.8 {sign}0.0005
+let id = abs(i(VD))
+let vgs = abs(v(g))
+meas dc at_100n find vgs when id=100n
+meas dc at_1n find vgs when id=1n
+meas dc below_1n find vgs when id=0.8n
+meas dc above_1n find vgs when id=1.25n
+let n_1n = (above_1n - below_1n) / ({thermal} * ln(1.25 / 0.8))
+echo "vgs_100n = $&at_100n"
+echo "vgs_1n = $&at_1n"
+echo "n_1n = $&n_1n"
+.endc
+"""
+SINGLE_CASES = [("tt", "nfet"), ("ss", "nfet"), ("ff", "nfet"), ("tt", "pfet"), ("ss", "pfet")]
+
+
+@pytest.fixture(scope="session")
+def single(tmp_path_factory):
+    """{(corner, device): figures} of the independent deck."""
+    folder = tmp_path_factory.mktemp("single")
+    table = spice.corners()
+
+    def one(case):
+        corner, device = case
+        body = SINGLE.format(sign="-" if device == "pfet" else "", device=device,
+                             thermal=devicedata.thermal_voltage(table[corner]))
+        return case, spice.run(f"* single {device}, {corner}", body, table[corner], folder / "_".join(case))
+
+    with ThreadPoolExecutor(4) as pool:
+        return dict(pool.map(one, SINGLE_CASES))
+
+
+@pytest.mark.parametrize("corner, device", SINGLE_CASES)
+def test_gate_voltages_match_an_independent_deck(measured, single, corner, device):
+    figures, printed = measured[corner][device], single[(corner, device)]
+    assert devicedata.gate_voltage(figures, 100e-9) == pytest.approx(printed["vgs_100n"], abs=0.001)
+    assert devicedata.gate_voltage(figures, 1e-9) == pytest.approx(printed["vgs_1n"], abs=0.001)
+
+
+@pytest.mark.parametrize("corner, device", SINGLE_CASES)
+def test_slope_factor_matches_an_independent_deck(measured, single, corner, device):
+    slope = dict(map(tuple, measured[corner][device]["density_vs_n"]))
+    assert slope[1e-9] == pytest.approx(single[(corner, device)]["n_1n"], abs=0.005)
+    assert 1.0 < measured[corner][device]["n_weak"] <= slope[1e-9]
 
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
