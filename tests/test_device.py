@@ -3,10 +3,33 @@
 # =============================================================================
 import pytest
 
-from cerloom import device
+from cerloom import device, tech
 from conftest import new_layout
+from geometry import Drawn
 
 KINDS = ["nfet", "pfet"]
+
+
+def drawn_back(tmp_path, kind, w, l, fingers):
+    """The device drawn, written and read back: (Drawn, pins)."""
+    layout = new_layout()
+    cell, pins = device.mos(layout, kind, w, l, fingers)
+    path = tmp_path / f"{cell.name}.gds"
+    layout.write(str(path))
+    return Drawn(path, cell.name), pins
+
+
+def assert_drawn(cell, pins, kind, w, l, fingers):
+    gates = list(cell.gates().each())
+    assert len(gates) == fingers
+    for gate in gates:
+        box = gate.bbox()
+        assert gate.is_box(), "a gate is not a rectangle"
+        assert box.width() * tech.DBU == pytest.approx(l, abs=tech.DBU / 2), "gate length"
+        assert box.height() * tech.DBU == pytest.approx(w / fingers, abs=tech.DBU / 2), "W per finger"
+    assert [(t.kind, t.gate) for t in cell.transistors] == [("PMOS" if kind == "pfet" else "NMOS", "G")] * fingers
+    assert {frozenset((t.source, t.drain)) for t in cell.transistors} == {frozenset(("S", "D"))}
+    assert set(pins) == {"D", "G", "S"}
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -22,8 +45,9 @@ def test_length_just_below_minimum_raises(kind):
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_longest_length_draws(kind):
-    device.mos(new_layout(), kind, 0.42, 20.0, 1)
+def test_longest_length_draws(tmp_path, kind):
+    cell, pins = drawn_back(tmp_path, kind, 0.42, 20.0, 1)
+    assert_drawn(cell, pins, kind, 0.42, 20.0, 1)
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -33,8 +57,10 @@ def test_length_just_above_maximum_raises(kind):
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_narrowest_finger_draws(kind):
-    device.mos(new_layout(), kind, 0.42, 1.0, 1)
+@pytest.mark.parametrize("w, fingers", [(0.42, 1), (0.84, 2)])
+def test_narrowest_finger_draws(tmp_path, kind, w, fingers):
+    cell, pins = drawn_back(tmp_path, kind, w, 1.0, fingers)
+    assert_drawn(cell, pins, kind, w, 1.0, fingers)
 
 
 @pytest.mark.parametrize("kind", KINDS)

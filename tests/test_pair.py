@@ -3,9 +3,10 @@
 # =============================================================================
 import pytest
 
-from cerloom import pair
+from cerloom import pair, tech
 from conftest import new_layout
 from cerloom.device import Mos
+from geometry import Drawn
 
 
 def devices(count, nf=2):
@@ -17,9 +18,29 @@ def test_two_devices_draw():
     assert {"D0", "D1", "G0", "G1", "S", "VSS"} <= set(pins)
 
 
-def test_eight_devices_draw():
+def test_eight_devices_draw(tmp_path):
     names = list(devices(8))
-    pair.common_centroid(new_layout(), "eight", devices(8), [names, names[::-1]], fingers=1)
+    layout = new_layout()
+    cell, pins = pair.common_centroid(layout, "eight", devices(8), [names, names[::-1]], fingers=1)
+    layout.write(str(tmp_path / "eight.gds"))
+    drawn = Drawn(tmp_path / "eight.gds", "eight")
+
+    assert {f"{terminal}{i}" for terminal in "DG" for i in range(8)} | {"S", "VSS"} <= set(pins)
+    rows = drawn.rows()
+    assert len(rows) == 2
+    for row in rows:
+        assert row[0].gate == row[-1].gate == "VSS", "a row does not end in dummies"
+        active = [t for t in row if t.gate != "VSS"]
+        assert sorted(t.gate for t in active) == [f"G{i}" for i in range(8)], "each device has one finger a row"
+        for t in active:
+            assert {t.source, t.drain} == {"S", f"D{t.gate[1:]}"}, f"{t.gate} is wired to {t.source}, {t.drain}"
+
+    gates = list(drawn.gates().each())
+    assert len(gates) == 2 * 8 + 4
+    for gate in gates:
+        assert gate.is_box(), "a gate is not a rectangle"
+        assert gate.bbox().width() * tech.DBU == pytest.approx(1.0, abs=tech.DBU / 2), "gate length"
+        assert gate.bbox().height() * tech.DBU == pytest.approx(2.0, abs=tech.DBU / 2), "W per finger"
 
 
 def test_nine_devices_raise():
