@@ -6,9 +6,10 @@ import re
 import klayout.db as db
 import pytest
 
-from cerloom import gallery, hcrc, spice
+from cerloom import gallery, hcrc, sizing, spice
 from conftest import ROOT, gallery_module, new_layout
 from geometry import Drawn
+from margins import short_of
 
 NAME = "hcrc_mirror_n"
 SCHEMATIC = ROOT / "cells" / f"{NAME}.spice"
@@ -81,3 +82,37 @@ def test_output_resistance_follows_equation_four(tmp_path):
     gain = values["gmp"] / (values["gdsp"] + values["gdsn"])
     expected = gain * values["gm4"] / (values["gds4"] * values["gds2"])
     assert 0.5 < measured / expected < 2.0, f"bench {measured:.3g} ohm, equation 4 {expected:.3g} ohm"
+
+
+# -----------------------------------------------------------------------------
+# Headroom of M1 on the kit's models
+# -----------------------------------------------------------------------------
+# The drain of M1 sits at V_GS(M1) - V_GS(M3); the bench of benches/hcrc.sp at
+# three input currents.
+HEADROOM = """
+.param iin = 10n
+VDD  vdd 0 {vdd}
+IIN  vdd in {iin}
+IB   ibp 0 10n
+VOUT out 0 {vdd/2}
+XDUT in out ibp vdd 0 hcrc_mirror_n
+.control
+foreach input 1n 10n 100n
+  alterparam iin = $input
+  reset
+  op
+  let drain = v(xdut.x)
+  echo "drain_m1_$input = $&drain"
+end
+.endc
+"""
+CURRENTS = ["1n", "10n", "100n"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_drain_of_m1_keeps_4_ut(tmp_path, corner):
+    table = spice.corners()
+    figures = spice.run("hcrc headroom", f".include {SCHEMATIC}\n{HEADROOM}", table[corner], tmp_path)
+    floor = 4 * sizing.thermal_voltage(table[corner].temp)
+    short = short_of(figures, [f"drain_m1_{current}" for current in CURRENTS], floor)
+    assert not short, f"below {floor * 1e3:.1f} mV at {corner}: {short}"

@@ -10,6 +10,7 @@ import pytest
 
 from cerloom import devicedata, netlist, sizing, spice
 from conftest import ROOT
+from margins import over, ripple, short_of
 
 CORNERS = ("tt", "ss", "ff")
 LOOP = ["M1", "M2", "M3", "M4", "M1P", "M2P", "M3P", "M4P"]
@@ -61,10 +62,34 @@ meas tran final_na find difference at=0.8m
 .endc
 """
 
+# Both integrating nodes start far apart with the input at rest; Gear
+# integration, as trapezoidal steps ring from the forced start.
+RING = """
+.options method=gear
+.ic v(xdut.a)=0.2 v(xdut.ap)=0.7
+.control
+tran 0.2u 2m 0 0.2u uic
+let output = i(vop) - i(von)
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt output v(xdut.vref) v(xdut.df) v(xdut.b) v(xdut.bp) v(xdut.d4) v(xdut.d4p)
+.endc
+"""
+RING_WINDOW = (1.6e-3, 2.0e-3)
+RING_LIMITS = {"output": 1e-9} | {f"v(xdut.{net})": 1e-4 for net in ("vref", "df", "b", "bp", "d4", "d4p")}
+
 CREST = """
 .control
 dc VX 0 {stop} 0.0005
 let last = length(v(x)) - 1
+let vsd_p1 = v(vdd)[last] - v(xdut.d1)[last]
+let vsd_p1p = v(vdd)[last] - v(xdut.d1p)[last]
+let vsd_p2 = v(vdd)[last] - v(xdut.d2)[last]
+let vsd_p2p = v(vdd)[last] - v(xdut.d2p)[last]
+echo "vsd_p1 = $&vsd_p1"
+echo "vsd_p1p = $&vsd_p1p"
+echo "vsd_p2 = $&vsd_p2"
+echo "vsd_p2p = $&vsd_p2p"
 let vds_m1 = v(xdut.d1)[last] - v(xdut.vref)[last]
 let vds_m1p = v(xdut.d1p)[last] - v(xdut.vref)[last]
 let vds_m2 = v(xdut.d2)[last] - v(xdut.b)[last]
@@ -109,6 +134,7 @@ def runs(tmp_path_factory):
         jobs[("ac", None, corner)] = ("ac", patched(), bench("ac"))
         jobs[("response", None, corner)] = ("response", patched(), bench("ac").split(".control")[0] + RESPONSE)
         jobs[("start", None, corner)] = ("start", patched(), bench("ac").split(".control")[0] + START)
+        jobs[("ring", None, corner)] = ("ring", patched(), bench("ac").split(".control")[0] + RING)
         for name, stop in (("rest", "0.0005"), ("crest", "0.01")):
             jobs[(name, None, corner)] = (name, patched(), CREST_BENCH + CREST.replace("{stop}", stop))
         for device in LOOP:
@@ -179,6 +205,17 @@ def test_differential_mode_is_a_lossy_integrator(runs, corner):
 def test_halves_recover_from_a_split_start(runs, corner):
     assert abs(runs[("start", None, corner)][0]["final_na"]) < 20.0
 
+
+# -----------------------------------------------------------------------------
+# Follower stability, design review finding 16
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_limit_cycle_after_a_split_start(runs, corner):
+    # A limit cycle of the VREF or B followers keeps a peak-to-peak swing on
+    # their nodes and on the output over the last 0.4 ms.
+    swings = ripple(runs[("ring", None, corner)][1] / "ring.txt", list(RING_LIMITS), *RING_WINDOW)
+    assert not over(swings, RING_LIMITS), f"peak-to-peak from 1.6 to 2 ms: {swings}"
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_dc_gain_at_least_30_db(runs, corner):
     assert runs[("ac", None, corner)][0]["dc_gain_db"] >= 30.0
@@ -196,6 +233,23 @@ CREST_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.p
                pytest.param("tt", "crest"), pytest.param("ff", "rest"),
                pytest.param("ff", "crest", marks=pytest.mark.xfail(
                    strict=True, reason="M4P keeps only 85 mV, 2.5 UT, at the crest at ff and 125 C"))]
+
+
+# -----------------------------------------------------------------------------
+# PMOS diode headroom, design review finding 14
+# -----------------------------------------------------------------------------
+DIODES = ["vsd_p1", "vsd_p1p", "vsd_p2", "vsd_p2p"]
+DIODE_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.param("tt", "rest"),
+               pytest.param("tt", "crest"), pytest.param("ff", "rest"),
+               pytest.param("ff", "crest", marks=pytest.mark.xfail(
+                   strict=True, reason="at the crest at ff and 125 C P1 keeps 2.3 UT and P2P 3.4 UT"))]
+
+
+@pytest.mark.parametrize("corner, state", DIODE_CASES)
+def test_pmos_diodes_keep_6_ut(runs, corner, state):
+    floor = 6 * sizing.thermal_voltage(spice.corners()[corner].temp)
+    short = short_of(runs[(state, None, corner)][0], DIODES, floor)
+    assert not short, f"below {floor * 1e3:.0f} mV: { {name: round(value * 1e3, 1) for name, value in short.items()} }"
 
 
 @pytest.mark.parametrize("corner, state", CREST_CASES)
