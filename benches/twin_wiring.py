@@ -1,0 +1,79 @@
+# =============================================================================
+# twin_wiring.py  Wiring capacitance of twin nets in an extracted netlist
+# =============================================================================
+"""Each net's capacitance is the sum of every capacitor on it, and a net NAME
+is compared with its twin NAMEP.
+
+    build/venv/bin/python benches/twin_wiring.py build/signoff/integrator/netlists/translinear_core.spice
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$", re.I)
+
+
+class WiringError(ValueError):
+    pass
+
+
+def net_capacitance(path):
+    """{net: farads} summed over every capacitor card of the netlist."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WiringError(f"{path}: cannot read the netlist ({error})") from None
+    found = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or not words[0][0] in "Cc":
+            continue
+        if len(words) != 4:
+            raise WiringError(f"{path}:{number}: a capacitor card needs two nets and a value: {line.strip()}")
+        match = _VALUE.match(words[3])
+        if not match:
+            raise WiringError(f"{path}:{number}: {words[3]} is not a capacitance")
+        value = float(match.group(1)) * SCALE[match.group(2).lower()]
+        if not value > 0:
+            raise WiringError(f"{path}:{number}: capacitance {words[3]} is not above zero")
+        for net in words[1:3]:
+            found[net] = found.get(net, 0.0) + value
+    if not found:
+        raise WiringError(f"{path} holds no capacitor")
+    return found
+
+
+def twins(capacitance):
+    """[(net, twin, C of net, C of twin, difference in % of the smaller)], greatest difference first."""
+    rows = []
+    for net in sorted(capacitance):
+        twin = f"{net}P"
+        if twin in capacitance:
+            one, other = capacitance[net], capacitance[twin]
+            rows.append((net, twin, one, other, abs(one - other) / min(one, other) * 100))
+    if not rows:
+        raise WiringError("no net has a twin NAMEP among " + ", ".join(sorted(capacitance)))
+    return sorted(rows, key=lambda row: (-row[4], row[0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/twin_wiring.py", description=__doc__.split("\n\n")[0])
+    parser.add_argument("netlist", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        rows = twins(net_capacitance(arguments.netlist))
+    except WiringError as error:
+        print(f"twin_wiring: {error}", file=sys.stderr)
+        return 1
+    print(f"{'net':>8} {'twin':>8} {'net fF':>10} {'twin fF':>10} {'difference %':>13}")
+    for net, twin, one, other, difference in rows:
+        print(f"{net:>8} {twin:>8} {one * 1e15:>10.2f} {other * 1e15:>10.2f} {difference:>13.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

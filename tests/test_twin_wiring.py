@@ -1,0 +1,90 @@
+# =============================================================================
+# test_twin_wiring.py  Wiring capacitance of twin nets
+# =============================================================================
+import importlib.util
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "benches" / "twin_wiring.py"
+_spec = importlib.util.spec_from_file_location("twin_wiring", SCRIPT)
+twin_wiring = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(twin_wiring)
+
+NETLIST = """* pair, extracted
+.subckt pair G1 G1P D1 D1P VSS
+X0 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+Cw0 G1 VSS 10e-15
+Cw1 G1P VSS 10.5f
+Cw2 G1 G1P 1e-15
+Cw3 D1 VSS 2e-15
+Cw4 D1P VSS 2e-15
+.ends
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pair.spice"
+    path.write_text(text)
+    return path
+
+
+def test_every_capacitor_of_a_net_is_summed(tmp_path):
+    found = twin_wiring.net_capacitance(write(tmp_path, NETLIST))
+    assert found["G1"] == pytest.approx(11e-15)
+    assert found["G1P"] == pytest.approx(11.5e-15)
+    assert found["VSS"] == pytest.approx(24.5e-15)
+
+
+def test_greatest_difference_comes_first(tmp_path):
+    rows = twin_wiring.twins(twin_wiring.net_capacitance(write(tmp_path, NETLIST)))
+    assert [row[:2] for row in rows] == [("G1", "G1P"), ("D1", "D1P")]
+    assert rows[0][4] == pytest.approx(0.5 / 11 * 100)
+    assert rows[1][4] == 0
+
+
+@pytest.mark.parametrize("one, other", [(10e-15, 10.4e-15), (10.4e-15, 10e-15)])
+def test_difference_is_the_same_in_either_order(one, other):
+    rows = twin_wiring.twins({"G1": one, "G1P": other, "G2": 5e-15, "G2P": 5.1e-15})
+    assert rows[0][:2] == ("G1", "G1P")
+    assert rows[0][4] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("card, reason", [
+    ("Cw9 G1 VSS 1.2fF", "is not a capacitance"),
+    ("Cw9 G1 VSS abc", "is not a capacitance"),
+    ("Cw9 G1 1e-15", "needs two nets and a value"),
+    ("Cw9 G1 VSS 0", "is not above zero"),
+    ("Cw9 G1 VSS -1e-15", "is not above zero"),
+])
+def test_garbled_card_fails(tmp_path, card, reason):
+    with pytest.raises(twin_wiring.WiringError, match=reason):
+        twin_wiring.net_capacitance(write(tmp_path, NETLIST.replace(".ends", f"{card}\n.ends")))
+
+
+def test_netlist_without_capacitors_fails(tmp_path):
+    text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("C"))
+    with pytest.raises(twin_wiring.WiringError, match="holds no capacitor"):
+        twin_wiring.net_capacitance(write(tmp_path, text))
+
+
+def test_netlist_without_twins_fails():
+    with pytest.raises(twin_wiring.WiringError, match="no net has a twin"):
+        twin_wiring.twins({"A": 1e-15, "B": 1e-15})
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.spice")], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "cannot read the netlist" in result.stderr
+
+
+def test_command_prints_each_twin(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(write(tmp_path, NETLIST))], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[1].split() == ["G1", "G1P", "11.00", "11.50", "4.55"]
