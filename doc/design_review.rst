@@ -12,7 +12,8 @@ The first review of the architecture, *Design review of the first release*,
 found the failing cases below. Each row gives the fix made in the architecture,
 the test or run that covers it, and the state of that test in this project. A
 state of open means that the test does not exist yet, and the item stands in
-``signoff/pending``.
+``signoff/pending``. A figure of the failing case is the review's own estimate.
+Every other figure names its run, by the letter of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -33,18 +34,20 @@ state of open means that the test does not exist yet, and the item stands in
        the node keeps 4 U_T at every signal level.
      - Operating-point test on the schematic at ss and −40 °C, at rest and at
        the THD crest.
-     - passing at ss and tt: ``test_every_loop_device_keeps_4_ut``; listed
-       miss at the ff crest (finding 19)
+     - passing at rest at every corner and at the crest at ss and tt:
+       ``test_every_loop_device_keeps_4_ut`` (run A); listed miss at the ff
+       crest (finding 19)
    * - 2
      - One drain of W/L 30/1 at 50 nA on an integrating node limits the DC gain
-       to about 73, and two drains with the designed loss give 26 to 28 dB.
+       to about 73, and two drains with a designed loss give 26 to 28 dB.
      - high
      - Drains on the integrating nodes cascoded until their conductance is
        below a third of the designed loss at 125 °C.
      - ``ac.dc_gain_db`` on the schematic at three corners, and after
        extraction.
-     - passing on the schematic: ``dc_gain/schematic`` in sign-off and
-       ``test_dc_gain_at_least_30_db``; after extraction open
+     - passing on the schematic: ``dc_gain/schematic`` in sign-off reads
+       30.8 to 34.0 dB (run A), and ``test_dc_gain_at_least_30_db``; after
+       extraction open
    * - 3
      - A dummy with its diffusions on the rail shorts the end device's outer
        terminal to the rail.
@@ -53,8 +56,8 @@ state of open means that the test does not exist yet, and the item stands in
        the off rail.
      - Sign-off LVS of ``row_end_drain`` and ``translinear_core``, whose rows
        end on drains and on loop sources.
-     - passing: ``lvs`` in ``signoff run signoff/integrator.toml``, and
-       ``test_every_row_ends_in_dummies``
+     - passing: ``lvs`` in ``signoff run signoff/integrator.toml`` (run A),
+       and ``test_every_row_ends_in_dummies``
    * - 4
      - Doubling one device moves ω_u by (1 + r)/2 and offsets the output, so
        the fault can stay inside 60 to 140 kHz.
@@ -63,8 +66,8 @@ state of open means that the test does not exist yet, and the item stands in
        is never re-centred to catch the fault.
      - The patched schematic at three corners against the prediction, and the
        ``doubled_w`` fault.
-     - ``doubled_w`` caught by ``unity_gain_frequency/schematic``; the
-       prediction is a listed miss in 20 of 24 cases (finding 17)
+     - ``doubled_w`` caught by ``unity_gain_frequency/schematic`` (run A);
+       the prediction is a listed miss in 22 of 24 cases (run A, finding 17)
    * - 5
      - With m = 1 the class-AB halves swing 1,200 to 1, and the slope factor's
        drift gives −27 dB THD at ss and −33 dB at ff.
@@ -73,7 +76,8 @@ state of open means that the test does not exist yet, and the item stands in
        gates counted in C.
      - ``distortion.thd_db`` on the schematic at ss and ff before layout.
      - met on the schematic: ``thd/schematic`` in sign-off gives −43.5,
-       −41.5 and −40.9 dB at tt, ss and ff (section 6); after extraction open
+       −41.5 and −40.9 dB at tt, ss and ff (run A, section 6); after
+       extraction open
    * - 6
      - The matching check passes an empty constraints file, a row with two
        dummies at one end, and a group inside a neighbour's ring.
@@ -83,7 +87,7 @@ state of open means that the test does not exist yet, and the item stands in
      - Unit tests of those cases, a ring gap of one grid step and a garbled
        GDS.
      - passing: ``tests/test_rules.py``, ``make check-matching``, and the
-       ``missing_guard_ring`` and ``missing_dummy`` faults
+       ``missing_guard_ring`` and ``missing_dummy`` faults (run A)
    * - 7
      - The kit's mismatch gives an output offset of 170 to 530 % of I_b, and
        the enable and supply rows pass only on a matched netlist.
@@ -91,8 +95,8 @@ state of open means that the test does not exist yet, and the item stands in
      - The stretch row is printed as unmet. The long-form enable and supply
        benches run on 40 mismatch seeds.
      - The 40-sample ``offset`` row, and the long-form mismatch runs.
-     - measured: the stretch row reads 1167 % of I_b, and the mismatch runs
-       are in section 7
+     - measured: the stretch row reads a sigma of 989 % of I_b (run A), and
+       the mismatch runs are in section 7
    * - 8
      - The next release's rows keep ``signoff/pending`` non-empty, so the first
        release cannot be cut.
@@ -132,16 +136,16 @@ schematic must list its dummies in the same way.
      - high
      - Dummies are written in the schematic with their ties.
      - Sign-off LVS of ``row_end_drain`` and ``translinear_core``.
-     - passing: ``lvs`` in ``signoff run signoff/integrator.toml``
+     - passing: ``lvs`` in ``signoff run signoff/integrator.toml`` (run A)
 
 3. Cases of the second review
 -----------------------------
 
 A second review of the architecture and the specification raised three cases,
-found by reading. Each held for the architecture as written. None of the parts
-that they concern is built yet, so each stands as a project row of
-``signoff/integrator.toml`` with its rule in the row's description, and in
-``signoff/pending`` until its bench exists.
+found by reading, whose figures are the review's own estimates. Each held for
+the architecture as written. None of the parts that they concern is built yet,
+so each stands as a project row of ``signoff/integrator.toml`` with its rule in
+the row's description, and in ``signoff/pending`` until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +173,7 @@ that they concern is built yet, so each stands as a project row of
        and the enable bench keeps both input currents on before, during and
        after the EN edge.
      - ``enable_held``
-     - open, no bench yet; finding 21 shows the pins above the supply
+     - open, no bench yet; finding 21 saw the pins above the supply
    * - 12
      - With the kit's mismatch the output moves by several I_b after EN rises,
        with a time constant of at least 36 us, so most dies miss the 50 us
@@ -177,14 +181,13 @@ that they concern is built yet, so each stands as a project row of
      - The enable row holds on each of 40 mismatch samples. A start-up phase
        that keeps the same DC solution is one way to meet it.
      - ``enable_settling_mismatch``
-     - missed, 218 to 481 us over 40 samples
+     - missed, 218 to 481 us over 40 samples (run A)
 
 Case 10 was checked with one loop leg on the kit's models, in
 ``benches/leg_headroom.sp``. The leg has a 0.15 V lifted source, one
 ``nfet_01v8_lvt`` of W/L 30/1 as a diode, and a two-device ``pfet_01v8_lvt``
-source biased by a low-voltage cascode replica, at I_q = 40 nA. The run was
-``ngspice -b benches/leg_headroom.sp`` as committed (ss, −40 °C, 0.76 V), and
-once more with its three corner lines set to tt, 27 °C and 0.80 V. The table
+source biased by a low-voltage cascode replica, at I_q = 40 nA. The deck ran at
+the ss corner (−40 °C, 0.76 V) and at tt (27 °C, 0.80 V) in run D. The table
 below gives the leg current against its target.
 
 .. list-table::
@@ -197,42 +200,50 @@ below gives the leg current against its target.
      - 0.981 of target, cascode V_SD 116 mV
      - 1.000
    * - 18 I_q
-     - 0.876, cascode V_SD 32 mV
+     - 0.877, cascode V_SD 32 mV
      - 0.974
    * - 35 I_q
-     - 0.756, cascode V_SD 24 mV
+     - 0.757, cascode V_SD 25 mV
      - 0.928
    * - Supply for 1 % at 18 I_q
      - 0.970 V
-     - 0.870 V
+     - 0.875 V
 
-The source device of the stack stays near 4.5 to 5 U_T, and the cascode takes
-the whole shortfall. The ideal bench sinks of the replica pull the cascode gate
-below VSS from 8 I_q upwards, so a leg biased from real devices would lose
-more. The case therefore holds, and the integrator's sizing must choose a
-source structure that fits, such as one long device without a cascode or a
-smaller lift.
+At ss the source device of the stack keeps 4.4 to 5.0 U_T (88 to 101 mV, run
+D), and the cascode takes the whole shortfall. The ideal bench sinks of the
+replica pull the cascode gate below VSS from 8 I_q upwards at ss (run D), so a
+leg biased from real devices would lose more. The case therefore holds, and the
+integrator's sizing must choose a source structure that fits, such as one long
+device without a cascode or a smaller lift.
 
 4. Gallery measurements
 -----------------------
 
 The wiring of ``translinear_core`` was compared between twins in the
 extracted netlist that ``signoff run signoff/integrator.toml`` writes. Every
-capacitor of each net was summed by a one-off script, which the project does
-not keep. Each twin is
-drawn as the other's mirror image, with twin tracks side by side and swapped
-between the two channels, and twin jumpers at mirrored places. The twins'
-wiring capacitance then agrees within 1.5 % on every net but the gates of M4
-and M4P, which differ by 4.4 % (16.2 fF against 16.9 fF). That difference is
-coupling to neighbouring tracks, whose jumpers run on opposite sides. Before
-the twins were mirrored, the same comparison gave differences of up to 44 %.
+capacitor of each net is summed by ``benches/twin_wiring.py`` (run H). Each
+twin is drawn as the other's mirror image, with twin tracks side by side and
+swapped between the two channels, and twin jumpers at mirrored places. The
+twins' wiring capacitance then agrees within 1.6 % on every net but the gates
+of M4 and M4P, which differ by 4.4 % (16.2 fF against 16.9 fF). That
+difference is coupling to neighbouring tracks, whose jumpers run on opposite
+sides. A layout drawn before the twins were mirrored, which the project does
+not keep, differed far more.
+
+The regulated cascode ``hcrc_mirror_n`` holds the drain of M1 at
+V_GS(M1) − V_GS(M3), and its sizes must keep that at 4 U_T or more at every
+corner. ``test_drain_of_m1_keeps_4_ut`` runs the schematic on the kit's models
+at tt, ss and ff with 1, 10 and 100 nA at the input and 10 nA on the OTA, and
+passes at every point (run A).
 
 5. Findings of the schematic design
 -----------------------------------
 
 The integrator's schematic was designed on the kit's models at tt, ss and ff
 with the runs that ``tests/test_integrator.py`` repeats. The table below gives
-what the design met on the way, and where each case stands.
+what the design met on the way, and where each case stands. Cases seen on
+sizings or variants that the project does not keep are described without
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +256,24 @@ what the design met on the way, and where each case stands.
      - State
    * - 13
      - M2's current must be copied into the integrating node by a PMOS
-       diode. At ss the diode needs 0.55 V or more at the crest, and at ff a
-       ``pfet_01v8_lvt`` leaks 3.6 nA per square at V_GS = 0 with V_T0 of
-       0.16 V, so no plain diode serves both corners.
-     - Each PMOS diode is level-shifted by an NMOS follower of 200 squares at
-       0.5 nA, whose V_GS falls from about 0.26 V at ss to below zero at ff.
-     - ``test_dc_gain_at_least_30_db``
+       diode. At ss a plain diode takes too much of the supply at the crest,
+       and at ff a ``pfet_01v8_lvt`` leaks 3.6 nA per square at V_GS = 0 with
+       V_T0 of 0.16 V (run F), so no plain diode serves both corners.
+     - Each PMOS diode is level-shifted by an NMOS follower of 600 squares
+       (W/L 300/0.5) at 0.5 nA.
+     - ``test_dc_gain_at_least_30_db``, ``test_pmos_diodes_keep_6_ut``
      - fixed
    * - 14
      - A PMOS diode short of saturation compresses its copy, which acts as
-       negative loss. At ff, with 4.6 U_T across the diode, it cancelled the
-       circuit's own loss and the halves latched.
+       negative loss. At ff, with too little V_SD across the diode, it
+       cancelled the circuit's own loss and the halves latched.
      - The diodes keep 6 U_T or more at ff.
-     - ``test_differential_mode_is_a_lossy_integrator``
-     - fixed
+     - ``test_differential_mode_is_a_lossy_integrator``,
+       ``test_pmos_diodes_keep_6_ut`` at rest and at the crest at every
+       corner
+     - passing at rest at every corner and at the crest at tt and ss; listed
+       miss at the crest at ff, where P1 keeps 2.3 U_T and P2P 3.4 U_T (80.0
+       and 117.4 mV, run E)
    * - 15
      - A cross copy taken from the integrating node of the other half has no
        limit, while the PMOS supply of M2's current has one. Once the copy
@@ -269,85 +284,97 @@ what the design met on the way, and where each case stands.
      - fixed
    * - 16
      - The flipped followers that hold VREF and each shared source node B
-       oscillated, for VREF carries picofarads and they had no dominant pole.
-     - MIM capacitors of about 2 pF at the VREF follower's drain and 1 pF at
-       each D4 node.
-     - ``test_halves_recover_from_a_split_start``
-     - fixed
+       oscillated before the capacitors below were added, for VREF carries
+       picofarads and they had no dominant pole.
+     - MIM capacitors of 2.07 pF at the VREF follower's drain (CF) and
+       0.053 pF at each D4 node (C4, C4P) (run G).
+     - ``test_no_limit_cycle_after_a_split_start``, which holds the
+       peak-to-peak swing of the output to 1 nA and of VREF, DF, B, BP, D4 and
+       D4P to 0.1 mV from 1.6 to 2 ms after a split start;
+       ``test_halves_recover_from_a_split_start``
+     - passing at tt, ss and ff
    * - 17
-     - Doubling one loop device sets the halves about 1 uA apart, and the
-       crossing then falls well below (1 + r)/2 of its nominal value.
-     - No change to the design. Every loop device's doubling still leaves
-       60 to 140 kHz at ss.
+     - Doubling one loop device sets the halves apart by a static offset, and
+       the crossing then falls well below (1 + r)/2 of its nominal value.
+     - No change to the design. Every loop device's doubling leaves the 60 to
+       140 kHz band at one corner or more, in the prediction and in the
+       simulation.
      - ``test_one_sided_prediction_within_15_percent``,
        ``test_doubling_leaves_the_band_somewhere``
-     - listed miss
+     - listed miss in 22 of 24 cases of the prediction (run A);
+       ``test_doubling_leaves_the_band_somewhere`` passes for every device
+       (run A)
    * - 18
-     - With loop devices of L = 2 um the response followed m K I_b/(n U_T C)
-       up to about 20 kHz (272 to 282 kHz against 265 kHz predicted at tt),
-       and a second pole near 30 to 50 kHz pulled the crossing far below.
-       That pole was the compensation capacitor of each B follower: 2.2 pF
-       gave a crossing of 81.6 kHz, 0.27 pF gave 108.5 kHz, and the split
-       start still recovers with 0.05 pF, which is committed.
+     - The response followed m K I_b/(n U_T C) only at low frequency, and a
+       second pole pulled the crossing below it. That pole was the
+       compensation capacitor of each B follower. With 0.98 pF on each D4
+       node (attempt 6) the crossing read 96.5 kHz at tt, and with 0.053 pF
+       (attempt 9) 109.2 kHz (runs B and G). The split start still recovers
+       with 0.053 pF, which is committed (run A).
      - Pole located and moved. With L = 1 um the integrating region reads
-       136.4 kHz at tt against 199.5 kHz from the equation, a gap not yet
-       located.
+       136.4 kHz at tt against 199.5 kHz from the equation (run E), a gap not
+       yet located.
      - ``test_equation_matches_the_integrating_region_at_tt``,
        ``test_equation_matches_the_crossing_at_tt``
      - listed miss
    * - 19
-     - At the crest at ff and 125 °C, M4P keeps only 2.3 U_T.
+     - At the crest at ff and 125 °C, M4P keeps only 2.5 U_T (85.2 mV,
+       run E).
      - Open, with the ``crest_headroom`` row.
      - ``test_every_loop_device_keeps_4_ut``
      - listed miss
    * - 20
      - After EN rises the PMOS mirror gates, held at VDD while EN is low,
-       slew down on their 0.5 nA follower sinks across about 0.5 pF, so the
-       legs' currents grow by one e-fold in about 13 us at tt. The outputs
-       settle in 218, 573 and 129 us at tt, ss and ff.
+       slew down on their 0.5 nA follower sinks, so the legs' currents build
+       up slowly. The outputs settle in 218, 573 and 129 us at tt, ss and ff
+       (run A).
      - Open. The gates need a start-up path that is off in normal operation.
-       Holding VREF's sink on while EN is low changed nothing. Removing the
-       pull-ups halved the time at tt and ff but not at ss, and a coupling
-       capacitor from ENB to each gate made it slower. A pulse from EN that
-       pulls the gates down for a few microseconds brought ff to 31 to 51 us
-       but left tt and ss, where VREF's overshoot (finding 21) lifts the gates
-       again after the pulse.
+       Holding VREF's sink on while EN is low, removing the pull-ups, a
+       coupling capacitor from ENB to each gate, and a short pulse from EN
+       that pulls the gates down were tried on variants that the project does
+       not keep. None met the row at every corner, and after the pulse VREF's
+       overshoot (finding 21) lifted the gates again at tt and ss.
      - ``enable_settling/schematic`` in sign-off
      - missed
    * - 22
-     - The 2 nA sink on each integrating node, placed against the latch, is
-       itself a loss. Halving it raised the DC gain by 4 to 5 dB and made
-       THD worse by several dB, for THD here is set by the signal swing.
+     - The constant sink on each integrating node, placed against the latch,
+       is itself a loss. Raising it from 2.0 to 2.3 nA (attempts 10 and 12)
+       lowered the DC gain by 1.0 to 1.2 dB and improved THD by 1.4 to 1.7 dB
+       (run B), for THD here is set by the signal swing.
      - The sink is 2.3 nA and sets the DC gain to 30.8 to 34.0 dB, so THD
-       meets −40 dB with 0.9 dB to spare while the DC gain keeps 0.8 dB.
+       meets −40 dB with 0.9 dB to spare while the DC gain keeps 0.8 dB
+       (run A).
      - ``dc_gain/schematic`` and ``thd/schematic`` in sign-off
      - fixed
    * - 21
-     - In the first 40 to 60 us after EN rises, the input currents flow into
-       VREF before its follower sinks them, so VREF rises to 0.70 V at tt and
-       0.88 V at ss, and INP and INN rise above the supply. The follower's
-       PMOS source hangs on PB, which takes 5 to 10 us to come down from VDD
-       on 10 nA, so the follower is unpowered when the inputs start. A smaller
-       compensation capacitor on the follower changed nothing.
+     - Right after EN rises, the input currents flow into VREF before its
+       follower sinks them, so VREF rises and INP and INN rise above the
+       supply. The follower's PMOS source hangs on PB, which comes down from
+       VDD on 10 nA, so the follower is unpowered when the inputs start. A
+       smaller compensation capacitor on the follower changed nothing.
      - Open, with case 11 and the ``enable_held`` row. The start needs a
        sequence that holds VREF until the bias is up.
-     - ``benches/enable.sp`` with the inner nets probed
+     - ``benches/enable.sp`` with the inner nets probed, in runs that the
+       project does not keep
      - open
 
 The DC gain is set by the loss of the constant sink on each integrating node
 (finding 22), with the slope factor's drift and the mirrors' finite
-saturation adding to it, and reads 30.8 to 34.0 dB on the schematic. A
-fraction α of the output fed back is not needed, so α is zero and
-``cerloom.sizing`` leaves its copy out. The DC gain lies under the 32 to 38 dB
-window at ss, by 1.2 dB, because a higher gain costs THD there.
+saturation adding to it, and reads 30.8 to 34.0 dB on the schematic (run A).
+A fraction α of the output fed back is not needed, so α is zero and
+``cerloom.sizing`` draws no such copy. The DC gain at ss keeps only 0.8 dB
+above the 30 dB row (run A), because a higher gain costs THD there.
 
 6. Distortion attempts
 ----------------------
 
 The THD row was run on the schematic with ``benches/distortion.sp`` at every
-sizing below, each a ``cerloom.sizing`` variant of the one before, run at tt,
-ss and ff with the corners' capacitor models. The table gives the THD in dB
-and the sizing's worst other row. The last row is the committed sizing.
+sizing below, each a ``cerloom.sizing`` variant of the attempt that its change
+names, at tt, ss and ff with the corners' capacitor models. The table gives the
+THD in dB from run B, which reruns every attempt on the supply, ac and
+distortion benches, and the rows other than THD that miss or keep the least
+margin. Attempts 1, 6 and 12 write the device lines of the schematics committed
+at 53c4a99, 88ff8a1 and cc4c775, and attempt 12 is the committed sizing.
 
 .. list-table::
    :header-rows: 1
@@ -359,25 +386,27 @@ and the sizing's worst other row. The last row is the committed sizing.
      - ff
      - Other rows
    * - 1
-     - loop W/L 60/2 and 120/2, m = 4, PMOS 4/4, follower 100/0.5, MIM 28 um
+     - loop W/L 60/2 and 120/2, m = 4, PMOS 4/4, follower 100/0.5, MIM 28 um,
+       B follower capacitors of 0.98 pF, node sink 2.0 nA
      - −32.0
      - −30.0
      - −28.7
      - all met
    * - 2
-     - m = 6, MIM 36 um
+     - as 1 with m = 6, MIM 36 um
      - −34.7
      - −24.6
      - −22.2
      - all met
    * - 3
-     - loop W doubled, MIM 20 um
-     - −15.0
-     - −12.9
-     - failed
-     - no ff operating point
+     - as 2 with loop W doubled (120/2 and 240/2), MIM 20 um
+     - −13.3
+     - −12.8
+     - −2.5
+     - the ff operating point is off: supply 0.26 uA, DC gain −108 dB, no
+       crossing
    * - 4
-     - loop L = 1 um (30/1 and 60/1), m = 4, MIM 44 um
+     - as 1 with loop L = 1 um (30/1 and 60/1), MIM 44 um
      - −38.3
      - −39.6
      - −26.9
@@ -396,9 +425,9 @@ and the sizing's worst other row. The last row is the committed sizing.
      - all met
    * - 7
      - as 6 with loop W/L 40 and 80
-     - −35.9
-     - −34.2
-     - −34.6
+     - −36.2
+     - −34.3
+     - −35.0
      - all met
    * - 8
      - as 6 with PMOS 2.5/4
@@ -407,7 +436,7 @@ and the sizing's worst other row. The last row is the committed sizing.
      - −33.3
      - all met
    * - 9
-     - as 6 with the B followers' capacitors of 0.05 pF
+     - as 6 with B follower capacitors of 0.053 pF
      - −42.3
      - −39.7
      - −38.8
@@ -423,7 +452,7 @@ and the sizing's worst other row. The last row is the committed sizing.
      - −44.2
      - −42.3
      - −41.6
-     - DC gain 30.3 dB at ss
+     - all met, DC gain 30.3 dB at ss
    * - 12
      - as 10 with a node sink of 2.3 nA
      - −43.5
@@ -432,21 +461,22 @@ and the sizing's worst other row. The last row is the committed sizing.
      - all met
 
 Halving the loop devices' length, which quarters their gate capacitance at a
-given W/L, gave the first large step. The second came from the B followers'
-compensation capacitors, whose pole near 30 to 50 kHz also shaped the
-response at 1 kHz. At ff the PMOS diodes set the figure: a smaller PMOS
-density or a wider follower moves ff up and ss down by about the same amount.
-The last step traded DC gain for swing through the node sink. Attempt 12 is
-committed and meets the row at every corner on the schematic.
+given W/L, gave the first large step (attempts 1 and 5). The second came from
+the B followers' compensation capacitors (attempts 6 and 9), whose pole also
+shaped the response at 1 kHz. At ff the PMOS diodes set the figure: widening
+the unit PMOS from 2/4 to 2.5/4 (attempts 6 and 8) made ff 1.6 dB worse and ss
+0.9 dB better. The last step traded DC gain for swing through the node sink.
+Attempt 12 is committed and meets the row at every corner on the schematic
+(runs A and B).
 
 7. Die-level figures
 --------------------
 
-The figures below come from ``signoff sim signoff/integrator.toml BENCH
---schematic --samples 40`` at tt, on the kit's mismatch models with sign-off's
-fixed seeds, and from ``signoff run`` for the enable row. Where a figure was
-taken on the sizing of attempt 6, the table says so; the rest are of attempt
-12. None of them is bound by a row but the stretch row of the offset.
+The figures below are of attempt 12, the committed sizing, at tt on the kit's
+mismatch models with sign-off's fixed seeds. The supply and offset figures come
+from run C and the enable figures from run A. Of the mismatch figures only the
+offset (a stretch row) and the enable settling (the project row
+``enable_settling_mismatch``) are bound by a row.
 
 .. list-table::
    :header-rows: 1
@@ -455,19 +485,65 @@ taken on the sizing of attempt 6, the table says so; the rest are of attempt
      - Nominal
      - 40 mismatch samples
    * - Supply current, EN high
-     - 0.830 uA
-     - 0.755 to 2.640 uA, sigma 0.327 uA (attempt 6)
+     - 0.825 uA
+     - 0.751 to 2.263 uA, sigma 0.259 uA
    * - Supply current, EN low
-     - 0.07 nA
-     - 0.067 to 0.071 nA
+     - 0.072 nA
+     - 0.070 to 0.074 nA
    * - Output offset
-     - 0
-     - sigma 989 % of I_b
+     - below 0.0001 % of I_b
+     - −1577 to 3048 % of I_b, sigma 989 %
    * - Enable settling
      - 218 us
      - 218 to 481 us
 
 The offset sigma is above the 170 to 530 % that finding 7 estimated from the
-loop devices alone, since the PMOS mirrors of 9 um² add their own share. The
-offset lifts the class-AB currents, so many dies draw more than 1 uA. Case 12
-of the second review holds: no sample settles within 50 us.
+loop devices alone, since the PMOS mirrors of 9 um² (W/L 2.25/4) add their own
+share. The offset lifts the class-AB currents, so many dies draw more than
+1 uA. Case 12 of the second review holds: no sample settles within 50 us.
+
+8. Runs
+-------
+
+Each figure above names one of the runs below by its letter. Every run was made
+from the project's root on the commit given, which holds the command's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 12
+
+   * - Run
+     - Command
+     - Commit
+   * - A
+     - ``make && make test``: pytest (361 passed, 26 listed misses), the
+       matching check and ``signoff run signoff/integrator.toml``
+     - aaab913
+   * - B
+     - ``build/venv/bin/python benches/attempts.py``
+     - aaab913
+   * - C
+     - ``signoff sim signoff/integrator.toml supply --schematic --samples 40``,
+       ``signoff sim signoff/integrator.toml offset --schematic`` and
+       ``signoff sim signoff/integrator.toml offset --schematic --samples 0``
+     - aaab913
+   * - D
+     - ``build/venv/bin/python -m cerloom.spice benches/leg_headroom.sp
+       --corner ss``, and the same with ``--corner tt``
+     - aaab913
+   * - E
+     - ``build/venv/bin/python -m pytest tests/test_integrator.py --runxfail
+       -k "ff-crest or at_tt"``, whose failures print the figures
+     - aaab913
+   * - F
+     - ``make devices``, figures of ``build/devices/ff.json``
+     - aaab913
+   * - G
+     - ``build/venv/bin/python -c "from cerloom import sizing;
+       print(sizing.mim_cap(32, 32), sizing.mim_cap(22, 22),
+       sizing.mim_cap(5, 5))"``
+     - aaab913
+   * - H
+     - ``build/venv/bin/python benches/twin_wiring.py
+       build/signoff/integrator/netlists/translinear_core.spice`` after run A
+     - aaab913
