@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 RUN_LIMIT = 1800  # seconds; a hung run fails instead of holding CI
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SKEWS = ("low", "high")  # res and cap; a corner without them is nominal
+SKEWS = ("low", "high")  # res and cap, nominal when absent
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|unable to open|could not find a valid modelname|"

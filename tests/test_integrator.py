@@ -62,8 +62,8 @@ meas tran final_na find difference at=0.8m
 .endc
 """
 
-# Both integrating nodes start far apart with the input at rest; Gear
-# integration, as trapezoidal steps ring from the forced start.
+# Both integrating nodes start far apart with the input at rest. Gear steps
+# are used, since trapezoidal steps ring from the forced start.
 RING = """
 .options method=gear
 .ic v(xdut.a)=0.2 v(xdut.ap)=0.7
