@@ -35,8 +35,12 @@ def test_eight_devices_draw(tmp_path):
         for t in active:
             assert {t.source, t.drain} == {"S", f"D{t.gate[1:]}"}, f"{t.gate} is wired to {t.source}, {t.drain}"
 
+    # units pair up on the shared source, so each row holds four islands, each ending in two dummies
+    dummies = [t for row in rows for t in row if t.gate == "VSS"]
+    assert len(dummies) == 2 * 4 * 2
+    assert all(t.source == t.drain for t in dummies), "a dummy joins two nets"
     gates = list(drawn.gates().each())
-    assert len(gates) == 2 * 8 + 4
+    assert len(gates) == 2 * 8 + len(dummies)
     for gate in gates:
         assert gate.is_box(), "a gate is not a rectangle"
         assert gate.bbox().width() * tech.DBU == pytest.approx(1.0, abs=tech.DBU / 2), "gate length"
