@@ -2,7 +2,9 @@
 # hcrc.py  High compliance regulated cascode NMOS mirror
 # =============================================================================
 """The gates of M1, M2 and M3 are on IN, so the drain of M1 sits at
-V_GS(M1) - V_GS(M3). The sizes keep that above 4 U_T at every corner.
+V_GS(M1) - V_GS(M3). On the kit's models the default sizes keep that at
+4 U_T or more at tt, ss and ff with 1 to 100 nA at the input
+(test_drain_of_m1_keeps_4_ut).
 The OTA has a PMOS input pair because its inputs sit only a few U_T above VSS.
 
 Each matched set (M1 and M2, M3 and M4, N1 and N2, P1 and P2, B and T) lies

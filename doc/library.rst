@@ -50,7 +50,8 @@ below.
      - matched ``cap_mim_m3_1`` units with equal metal on every side
    * - matching check
      - ``rules``
-     - rings, row-end dummies and group labels read back from a GDS
+     - rings, row-end dummies, centroids, gate orientation, direction balance
+       and metal over matched devices, read back from a GDS
 
 The rows of a matched group list its units by instance name. A row that reads
 the same in both directions is drawn as its left half and that half's mirror
