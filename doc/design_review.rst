@@ -13,7 +13,7 @@ found the failing cases below. Each row gives the fix made in the architecture,
 the test or run that covers it, and the state of that test in this project. A
 state of open means that the test does not exist yet, and the item stands in
 ``signoff/pending``. A figure of the failing case is the review's own estimate.
-Every other figure names its run, by the letter of section 8.
+Every other figure names its run, by the letter of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +502,177 @@ loop devices alone, since the PMOS mirrors of 9 um² (W/L 2.25/4) add their own
 share. The offset lifts the class-AB currents, so many dies draw more than
 1 uA. Case 12 of the second review holds: no sample settles within 50 us.
 
-8. Runs
+8. Findings of the third review
+-------------------------------
+
+A third review read the documents and tests of commit cc4c775 against its
+sign-off run, read every gallery GDS back with KLayout's device extractor, and
+drew random generator parameters through ``signoff run --only drc,lvs``. The
+table below gives each of its findings, the fix, the test or run that covers
+it, and its state. Run I is the sign-off of the fixed gallery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 26 10
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - 23
+     - The README said that the integrator held its specification after
+       extraction. It has no layout and misses the enable row.
+     - The README states the schematic's figures and the open rows.
+     - Run A
+     - fixed
+   * - 24
+     - The pair generator's docstring said that LVS drops a row-end dummy as
+       a shorted dummy (section 2 shows that it does not).
+     - The docstring says that sign-off drops only a device whose drain, gate
+       and source are one net, so every schematic lists its dummies.
+     - ``lvs`` of every gallery cell in run I
+     - fixed
+   * - 25
+     - ``designed_loss`` was tested with DC gains that no run makes, and
+       raised with the signed-off ones.
+     - ``designed_loss``, ``loss_w`` and ``loss_l`` removed, as α is zero.
+     - ``test_schematic_holds_no_designed_loss``
+     - fixed
+   * - 26
+     - The device-data test compared with 0.417 V, 0.251 V and n = 1.27 from
+       a run not in the tree.
+     - Compared with a single-device deck written apart, at three corners.
+     - ``test_gate_voltages_match_an_independent_deck``,
+       ``test_slope_factor_matches_an_independent_deck``
+     - passing
+   * - 27
+     - This review's figures disagreed with the code and the runs (20 of 24,
+       1167 %, 2.3 U_T, 1 pF, 200 squares, a table of two attempts).
+     - Figures corrected, and each names a run of section 9.
+     - Runs A to H
+     - fixed
+   * - 28
+     - Finding 16's oscillation was judged at one instant, so a limit cycle
+       would pass.
+     - Peak-to-peak of the output and of VREF, DF, B, BP, D4 and D4P over
+       1.6 to 2 ms after a split start. Under Gear integration the committed
+       sizing settles with C4, C4P and CF removed too (a run outside the
+       suite), so no kept test shows that the capacitors are needed.
+     - ``test_no_limit_cycle_after_a_split_start`` at tt, ss and ff
+     - passing
+   * - 29
+     - Finding 14's 6 U_T across each PMOS diode at ff had no test.
+     - The test checks P1, P1P, P2 and P2P at rest and at the crest.
+     - ``test_pmos_diodes_keep_6_ut``
+     - listed miss at the ff crest: P1 keeps 2.3 U_T and P2P 3.4 U_T (run E)
+   * - 30
+     - The HCRC's claim of 4 U_T at M1's drain at every corner had no test.
+     - The test runs tt, ss and ff at 1, 10 and 100 nA.
+     - ``test_drain_of_m1_keeps_4_ut``
+     - passing
+   * - 31
+     - Silent fallbacks: the matching check read the first subcircuit when
+       the named one was missing, ``spice.corners`` read any unknown R or C
+       value as nom, and the check exempted every device named D from the
+       grouping rule.
+     - Each fails with one line. Dummies are named in the constraints'
+       ``exempt`` list.
+     - ``test_schematic_without_the_top_cell_fails``, ``tests/test_spice.py``,
+       ``test_dummies_need_their_exemption``
+     - passing
+   * - 32
+     - Three device and group tests asserted nothing beyond the absence of
+       an exception.
+     - Each reads gates, fingers, nets and pins back from what it draws.
+     - ``test_longest_length_draws``, ``test_narrowest_finger_draws``,
+       ``test_eight_devices_draw``
+     - passing
+   * - 33
+     - ``benches/leg_headroom.sp`` named the kit's path.
+     - Decks take the models from ``PDK_ROOT`` through
+       ``python -m cerloom.spice DECK --corner NAME``.
+     - ``test_no_bench_names_the_kit_itself``, ``test_kit_comes_from_pdk_root``
+     - passing
+   * - 34
+     - The matching check's failing cases were written to pytest's temporary
+       folder.
+     - Their constraints, schematics and drawing recipes are committed in
+       ``tests/cases/rules``. The GDS is written at test time.
+     - ``tests/test_rules.py``
+     - passing
+   * - 35
+     - ``hcrc_mirror_n`` had M1 and M2 4.25 um apart, P1 and P2 and N1 and
+       N2 2.25 um apart, and B and T 40.5 um apart. A 1:8 cascode mirror of
+       one-finger units had MI and MO 0.425 um apart.
+     - A row that reads the same both ways is drawn as its left half and that
+       half's mirror image, and a reversed second row as the first's point
+       mirror. B and T sit side by side at the centre of the OTA row. A
+       one-finger input device is drawn as two mirrored units.
+     - ``tests/test_matched_geometry.py``, ``make check-matching``, the new
+       gallery cell ``cascode_mirror_n8`` in run I
+     - fixed
+   * - 36
+     - Source and drain directions were not balanced: in a four-device PMOS
+       quad MA, MB and MD had every finger one way, and in the HCRC M1 was
+       0/2 and M2 1/1.
+     - Units are turned by the mirroring above, and the generator refuses
+       rows whose matched sets would differ in centroid or direction.
+     - ``test_quad_rows_repeated_match``,
+       ``test_hcrc_mirror_fingers_face_each_way_equally``, the new gallery
+       cell ``quad_cc_p`` in run I
+     - fixed
+   * - 37
+     - ``unit_array`` of five NMOS units of W/L 6.02/0.35 in two fingers
+       failed LVS (7 devices in the layout, 5 in the schematic), because its
+       row-end dummies landed on drains.
+     - The bottom row is the top row turned by 180°. A half of an odd number
+       of fingers, and each end dummy, has its own diffusion, so every dummy
+       lies on the rail.
+     - ``tests/test_array.py``, the new gallery cell ``unit_array_5n`` in run I
+     - fixed
+   * - 38
+     - Inner diffusion breaks had no dummy gate, so the inner units of
+       ``translinear_core`` faced isolation while its end units faced a
+       dummy.
+     - Every diffusion island ends in a dummy on the net that it abuts, and
+       the schematics list them. The area cost is in the library guide.
+     - ``test_every_active_gate_shares_both_diffusions``,
+       ``test_schematic_lists_every_dummy``, ``lvs`` in run I
+     - fixed
+   * - 39
+     - Two builds of one source differed in their GDS timestamps.
+     - The gallery writes GDS without timestamps.
+     - ``tests/test_gallery_bytes.py``
+     - passing
+   * - 40
+     - The matching check passed three faulted copies of ``row_end_drain``:
+       an AABB order, met3 over one matched device, and one finger turned by
+       90°.
+     - Checks of centroid, orientation, direction balance and metal over
+       matched devices, with the constraints' ``form`` and ``matched``.
+     - ``test_aabb_order_fails_on_centroids``,
+       ``test_met3_over_one_device_fails``,
+       ``test_turned_finger_fails_on_orientation``, and the limit cases of
+       ``tests/test_rules.py``
+     - passing
+   * - 41
+     - Random draws with an L of an odd number of 5 nm steps (for example
+       0.655 and 3.705 um) failed DRC, because each contact's edges were
+       snapped apart and the cut shrank below its size.
+     - The gate's centre is snapped before its contacts are drawn.
+     - ``test_cuts_keep_their_size_at_any_length_on_the_grid``,
+       ``test_every_cut_keeps_its_size``
+     - fixed
+
+The random draws were run with scratch configurations that the project does
+not keep: 30 unit arrays, 12 pair and cascode mirror groups and 6 two-row
+point-mirror groups passed DRC and LVS after the fix of finding 41. Ten
+random orders that do not read the same both ways were refused by the pair
+generator with a line naming the mismatched devices. No interdigitated group
+was drawn at random.
+
+9. Runs
 -------
 
 Each figure above names one of the runs below by its letter. Every run was made
