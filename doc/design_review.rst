@@ -717,3 +717,10 @@ from the project's root on the commit given, which holds the command's code.
      - ``build/venv/bin/python benches/twin_wiring.py
        build/signoff/integrator/netlists/translinear_core.spice`` after run A
      - aaab913
+   * - I
+     - ``bash .ci/run`` on a clean clone with an empty HOME: ``make`` and
+       ``make test``, with pytest (505 passed, 26 listed misses), the
+       matching check of nine matched cells and ``signoff run
+       signoff/integrator.toml`` (drc, lvs and pex pass on eleven cells, faults
+       3 of 3, SIGNOFF OPEN)
+     - 7ec1eed
