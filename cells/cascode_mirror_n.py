@@ -6,15 +6,9 @@ import sys
 
 from cerloom import gallery, mirror
 
-FINGERS = 2
-
 
 def draw(layout, schematic):
-    devices = schematic.mos()
-    ratio = devices["MO"].nf // devices["MI"].nf
-    return mirror.cascode_mirror(layout, "cascode_mirror_n", "nfet", ratio,
-                                 devices["MI"].finger_w, devices["MI"].l,
-                                 devices["MCI"].finger_w, devices["MCI"].l, fingers=FINGERS)
+    return mirror.cascode_from_schematic(layout, "cascode_mirror_n", schematic.mos(), fingers=2)
 
 
 if __name__ == "__main__":

@@ -6,15 +6,9 @@ import sys
 
 from cerloom import gallery, mirror
 
-FINGERS = 1
-
 
 def draw(layout, schematic):
-    devices = schematic.mos()
-    ratio = devices["MO"].nf // devices["MI"].nf
-    return mirror.cascode_mirror(layout, "cascode_mirror_n8", "nfet", ratio,
-                                 devices["MI"].finger_w, devices["MI"].l,
-                                 devices["MCI"].finger_w, devices["MCI"].l, fingers=FINGERS)
+    return mirror.cascode_from_schematic(layout, "cascode_mirror_n8", schematic.mos(), fingers=1)
 
 
 if __name__ == "__main__":

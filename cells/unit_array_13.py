@@ -6,17 +6,9 @@ import sys
 
 from cerloom import array, gallery
 
-COUNT = 13
-
 
 def draw(layout, schematic):
-    units = schematic.mos()
-    sample = units["U1"]
-    cell, pins, order = array.unit_array(layout, "unit_array_13", COUNT, sample.w, sample.l, kind=sample.kind,
-                                         fingers=sample.nf, group="dac")
-    for index, names in enumerate(order, start=1):
-        print(f"row {index}: {' '.join(names)}")
-    return cell, pins
+    return array.from_schematic(layout, "unit_array_13", schematic.mos(), group="dac")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ the rail.
 """
 
 import numbers
+import re
 
 from .device import (FIRST_TRACK, JUMPER, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Mos, Row, check_size,
                      draw_row, draw_tracks)
@@ -218,3 +219,13 @@ def bridge(canvas, kind, left, low, right, high):
     canvas.rect(implant, left - rule("nsd.5a"), low, right + rule("nsd.5a"), high)
     canvas.rect("lvtn", left - rule("lvtn.4b"), low, right + rule("lvtn.4b"), high)
 
+
+def from_schematic(layout, name, units, group):
+    """An array of the schematic's units U1 to Un, all of U1's size; prints its rows."""
+    count = sum(1 for unit in units if re.fullmatch(r"U\d+", unit))
+    sample = units["U1"]
+    cell, pins, order = unit_array(layout, name, count, sample.w, sample.l, kind=sample.kind, fingers=sample.nf,
+                                   group=group)
+    for index, names in enumerate(order, start=1):
+        print(f"row {index}: {' '.join(names)}")
+    return cell, pins

@@ -77,3 +77,10 @@ def cascode_mirror(layout, name, kind, ratio, w, l, w_cas, l_cas, fingers=2, gro
     devices, rows = cascode_devices(kind, ratio, w, l, w_cas, l_cas, fingers)
     return pair.common_centroid(layout, name, devices, rows, fingers=fingers, outer="s", group=group,
                                 matched=MATCHED)
+
+
+def cascode_from_schematic(layout, name, devices, fingers):
+    """A cascode mirror drawn from a schematic's MI, MO and MCI, with units of fingers."""
+    ratio = devices["MO"].nf // devices["MI"].nf
+    return cascode_mirror(layout, name, devices["MI"].kind, ratio, devices["MI"].finger_w, devices["MI"].l,
+                          devices["MCI"].finger_w, devices["MCI"].l, fingers=fingers)
