@@ -17,6 +17,7 @@ from . import tech
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+CONFIG = ROOT / "signoff" / "integrator.toml"
 RUN_LIMIT = 1800  # seconds; a hung run fails instead of holding CI
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -53,6 +54,16 @@ def corners(path=LIMITS):
     if not found:
         raise SimulationError(f"{path} names no corner")
     return found
+
+
+def project_corners(limits=LIMITS, config=CONFIG):
+    """{name: Corner} of the locked specification and the project's own corners after it."""
+    found = corners(limits)
+    added = corners(config)
+    clash = sorted(set(found) & set(added))
+    if clash:
+        raise SimulationError(f"{config} names corner {', '.join(clash)} again")
+    return found | added
 
 
 def library(root=None):
