@@ -28,10 +28,11 @@ XDUT vdd 0 en ibias inp inn outp outn integrator
 * -----------------------------------------------------------------------------
 * Measurement
 * -----------------------------------------------------------------------------
-* Each device below must stay saturated: the loops, mirrors, followers, sinks
-* and the VREF follower. Its margin is |V_DS| less 4 U_T at a static
-* differential input of +Ib/2 and of -Ib/2, each split as +-Ib/4. Diodes of
-* the bias are left out, since a diode is saturated by its own connection.
+* Each device below must stay saturated: the loops, mirrors, sinks and the
+* VREF follower. Its margin is |V_DS| less 4 U_T at a static differential
+* input of +Ib/2 and of -Ib/2, each split as +-Ib/4. The bias diodes and the
+* level-shift diodes F1 and F2 are left out, since a diode is saturated by
+* its own connection.
 * The long form prints every device's margin.
 .control
 let least = 1e9
@@ -49,11 +50,9 @@ foreach sign 1 -1
     let vds_ms = v(xdut.b)[last]
     let vds_p4 = v(vdd)[last] - v(xdut.d4)[last]
     let vds_p2 = v(vdd)[last] - v(xdut.d2)[last]
-    let vds_f2 = v(vdd)[last] - v(xdut.g2)[last]
     let vds_n2 = v(xdut.g2)[last]
     let vds_p2c = v(vdd)[last] - v(xdut.a)[last]
     let vds_p1 = v(vdd)[last] - v(xdut.d1)[last]
-    let vds_f1 = v(vdd)[last] - v(xdut.g1)[last]
     let vds_n1 = v(xdut.g1)[last]
     let vds_p1o = v(vdd)[last] - v(outn)[last]
     let vds_p1x = v(vdd)[last] - v(xdut.xd)[last]
@@ -67,11 +66,9 @@ foreach sign 1 -1
     let vds_msp = v(xdut.bp)[last]
     let vds_p4p = v(vdd)[last] - v(xdut.d4p)[last]
     let vds_p2p = v(vdd)[last] - v(xdut.d2p)[last]
-    let vds_f2p = v(vdd)[last] - v(xdut.g2p)[last]
     let vds_n2p = v(xdut.g2p)[last]
     let vds_p2cp = v(vdd)[last] - v(xdut.ap)[last]
     let vds_p1p = v(vdd)[last] - v(xdut.d1p)[last]
-    let vds_f1p = v(vdd)[last] - v(xdut.g1p)[last]
     let vds_n1p = v(xdut.g1p)[last]
     let vds_p1op = v(vdd)[last] - v(outp)[last]
     let vds_p1xp = v(vdd)[last] - v(xdut.xdp)[last]
@@ -83,7 +80,7 @@ foreach sign 1 -1
     let vds_pf = v(vdd)[last] - v(xdut.df)[last]
     let vds_mf = v(xdut.df)[last] - v(xdut.vref)[last]
     let vds_mfs = v(xdut.vref)[last]
-  foreach device m3 m2 m4 m1 ms p4 p2 f2 n2 p2c p1 f1 n1 p1o p1x mxd mxsp nk m3p m2p m4p m1p msp p4p p2p f2p n2p p2cp p1p f1p n1p p1op p1xp mxdp mxs nkp mnp pd pf mf mfs
+  foreach device m3 m2 m4 m1 ms p4 p2 n2 p2c p1 n1 p1o p1x mxd mxsp nk m3p m2p m4p m1p msp p4p p2p n2p p2cp p1p n1p p1op p1xp mxdp mxs nkp mnp pd pf mf mfs
     let margin = (vds_{$device} - 4 * ut) * 1000
     if long
       echo "margin of $device at sign $sign: $&margin mV"

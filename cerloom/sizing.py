@@ -42,18 +42,28 @@ class Sizing:
     loop_l: float = 1.0         # length of M1 to M4
     loop_w13: float = 30.0      # M1 and M3
     loop_w24: float = 60.0      # M2 and M4, densities set apart by two
-    pmos_w: float = 2.25        # unit PMOS of the mirrors, W/L = 0.56
+    pmos_w: float = 3.4         # unit PMOS of the mirrors, W/L = 0.85
     pmos_l: float = 4.0
-    follower_w: float = 300.0   # level shift of the PMOS diodes
+    output_w: float = 3.4       # unit of the output mirror P1O, one finger each
+    output_l: float = 4.0
+    source_w: float = 1.4       # P4, source of M4, about 28 nA
+    source_l: float = 4.0
+    shift: str = "pmos"         # level shift of the PMOS diodes: a PMOS diode, or an NMOS follower
+    shift_w: float = 24.0       # PMOS diode of the level shift, bulk on its source
+    shift_l: float = 1.0
+    follower_w: float = 300.0   # NMOS follower of the level shift, when chosen
     follower_l: float = 0.5
-    follower_sink_w: float = 0.75  # 0.5 nA from the reference diode
+    follower_sink_w: float = 2.25  # 1.5 nA from the reference diode
+    follower_sink_l: float = 2.0
     copy_w: float = 30.0        # NMOS mirror of the cross copy
     copy_l: float = 4.0
+    copy_source: str = "VREF"   # source rail of the cross copy's NMOS mirror
     cap_side: float = 52.0      # integrating MIM, square
     comp_side: float = 5.0      # dominant pole of each B follower; larger slows the integrator
-    sink_l: float = 2.0         # follower sink of each B node, W = 0.42
+    sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
-    startup_w: float = 3.4      # 2.3 nA sink on each integrating node, which sets the DC gain
+    vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
+    startup_w: float = 2.85     # 1.9 nA sink on each integrating node, which sets the DC gain
     loss_w: float = 0.0         # designed loss copy; 0 leaves it out
     loss_l: float = 20.0
 
@@ -62,7 +72,8 @@ class Sizing:
             raise SizingError(f"output gain m = {self.gain_m}; it must be at least 1")
         if self.loss_w and self.loss_w < tech.W_FINGER_MIN:
             raise SizingError(f"the loss copy's W of {self.loss_w} um is below {tech.W_FINGER_MIN} um")
-        for name in ("loop_l", "pmos_l", "follower_l", "copy_l", "loss_l", "sink_l"):
+        for name in ("loop_l", "pmos_l", "output_l", "source_l", "follower_l", "follower_sink_l", "copy_l", "loss_l",
+                     "sink_l", "shift_l", "vref_diode_l"):
             value = getattr(self, name)
             if not tech.L_MIN - 1e-9 <= value <= tech.L_MAX + 1e-9:
                 raise SizingError(f"{name} = {value} um is outside {tech.L_MIN} to {tech.L_MAX} um")
@@ -89,6 +100,12 @@ def half(sizing, side):
     s = sizing
     n = lambda net: f"{net}{side}"
     inp, out, loss = ("INP", "OUTP", "INN") if side else ("INN", "OUTN", "INP")
+
+    def shifter(name, drain, gate):
+        if s.shift == "pmos":
+            return _mos(f"{name}{side}", n(gate), n(gate), n(drain), n(drain), PFET, s.shift_w, s.shift_l)
+        return _mos(f"{name}{side}", "VDD", n(drain), n(gate), "VSS", NFET, s.follower_w, s.follower_l, 20)
+
     lines = [
         f"* loop {'M1P to M4P' if side else 'M1 to M4'}",
         _mos(f"M3{side}", inp, inp, "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
@@ -97,24 +114,24 @@ def half(sizing, side):
         _mos(f"M1{side}", n("D1"), n("A"), "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
         "* follower sink of the shared source node",
         _mos(f"MS{side}", n("B"), n("D4"), "VSS", "VSS", NFET, 0.42, s.sink_l),
-        _mos(f"P4{side}", n("D4"), "PB", "VDD", "VDD", PFET, 2, 4),
+        _mos(f"P4{side}", n("D4"), "PB", "VDD", "VDD", PFET, s.source_w, s.source_l),
         _cap(f"C4{side}", n("D4"), "VSS", s.comp_side),
         "* supply of M2's current, level-shifted diode",
         _mos(f"P2{side}", n("D2"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
-        _mos(f"F2{side}", "VDD", n("D2"), n("G2"), "VSS", NFET, s.follower_w, s.follower_l, 20),
-        _mos(f"N2{side}", n("G2"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, 2),
+        shifter("F2", "D2", "G2"),
+        _mos(f"N2{side}", n("G2"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
         _mos(f"P2C{side}", n("A"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         _mos(f"S2{side}", n("G2"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* output mirror, level-shifted diode",
         _mos(f"P1{side}", n("D1"), n("G1"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
-        _mos(f"F1{side}", "VDD", n("D1"), n("G1"), "VSS", NFET, s.follower_w, s.follower_l, 20),
-        _mos(f"N1{side}", n("G1"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, 2),
-        _mos(f"P1O{side}", out, n("G1"), "VDD", "VDD", PFET, s.pmos_w * s.gain_m, s.pmos_l, s.gain_m),
+        shifter("F1", "D1", "G1"),
+        _mos(f"N1{side}", n("G1"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
+        _mos(f"P1O{side}", out, n("G1"), "VDD", "VDD", PFET, s.output_w * s.gain_m, s.output_l, s.gain_m),
         _mos(f"S1{side}", n("G1"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* cross copy to the other half, through this half's output mirror",
         _mos(f"P1X{side}", n("XD"), n("G1"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
-        _mos(f"MXD{side}", n("XD"), n("XD"), "VREF", "VSS", NFET, s.copy_w, s.copy_l, 2),
-        _mos(f"MXS{other}", f"A{other}", n("XD"), "VREF", "VSS", NFET, s.copy_w, s.copy_l, 2),
+        _mos(f"MXD{side}", n("XD"), n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
+        _mos(f"MXS{other}", f"A{other}", n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
     ]
     if s.loss_w:
         lines += ["* designed loss into the other half's input",
@@ -131,7 +148,8 @@ def half(sizing, side):
 
 def schematic_text(sizing=None):
     s = (sizing or Sizing()).check()
-    fixed = ", ".join(f"{f.name}={getattr(s, f.name):g}" for f in fields(s))
+    value = lambda name: getattr(s, name) if isinstance(getattr(s, name), str) else f"{getattr(s, name):g}"
+    fixed = ", ".join(f"{f.name}={value(f.name)}" for f in fields(s))
     lines = [
         "* integrator  generated by cerloom.sizing (python -m cerloom.sizing); change the sizing there",
         f"* sizing: {fixed}",
@@ -150,7 +168,7 @@ def schematic_text(sizing=None):
         _mos("SPB", "PB", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* VREF, flipped voltage follower",
         _mos("PD", "VG", "PB", "VDD", "VDD", PFET, 0.5, 4),
-        _mos("MD", "VG", "VG", "VSS", "VSS", NFET, 0.42, 1.6),
+        _mos("MD", "VG", "VG", "VSS", "VSS", NFET, 0.42, s.vref_diode_l),
         _mos("PF", "DF", "PB", "VDD", "VDD", PFET, 1, 4),
         _mos("MF", "DF", "VG", "VREF", "VSS", NFET, 55, 1, 4),
         _mos("MFS", "VREF", "DF", "VSS", "VSS", NFET, 8, 1, 2),
