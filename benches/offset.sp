@@ -11,8 +11,8 @@ Integrator output offset at zero differential input
 VDD  vdd  0 {vdd}
 VEN  en   0 {vdd}
 IB   0 ibias {ib}
-IINP 0 inp   {ib}
-IINN 0 inn   {ib}
+IINP 0 inp   dc {ib} ac 0.5
+IINN 0 inn   dc {ib} ac -0.5
 VOP  outp omp 0
 VON  outn omn 0
 VMP  omp  0 {vdd/2}
@@ -23,9 +23,16 @@ XDUT vdd 0 en ibias inp inn outp outn integrator
 * Measurement
 * -----------------------------------------------------------------------------
 .csparam ib = {ib}
+* The input-referred offset is the output offset over the sample's own gain
+* at 1 Hz, the DC gain of the ac bench.
 .control
 op
 let output_offset_pct = (i(vop) - i(von)) / ib * 100
 echo "output_offset_pct = $&output_offset_pct"
+set offset = "$&output_offset_pct"
+ac lin 1 1 1
+let dc_gain = abs(i(vop) - i(von))
+let input_offset_pct = $offset / dc_gain
+echo "input_offset_pct = $&input_offset_pct"
 .endc
 .end

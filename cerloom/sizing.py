@@ -279,6 +279,129 @@ def unity_gain(subcircuit, ib, n, temp_c, corner_cap="nom", gate_per_um2=0.0, si
 
 
 # -----------------------------------------------------------------------------
+# Unity gain of the loop as built
+# -----------------------------------------------------------------------------
+def built_unity_gain(subcircuit, m4_current, n, temp_c, corner_cap="nom", gate_per_um2=0.0, side=""):
+    """omega_u = m K I_M4 / (n U_T C), rad/s, with the current that M4 carries.
+
+    Equations 15 to 18 of the paper take I_b as M4's current. Here M4 carries
+    the current of its PMOS source P4, which the bias ratio alone does not give.
+    """
+    if not m4_current > 0:
+        raise SizingError(f"M4's current of {m4_current:g} A is not positive")
+    devices = subcircuit.mos()
+    cap = integrating_cap(subcircuit, side, corner_cap, gate_per_um2)
+    return output_gain(devices, side) * loop_k(devices, side) * m4_current / (n * thermal_voltage(temp_c) * cap)
+
+
+def slope_factor(figures, density):
+    """n of one device type at a current density (A per square), from its measured table."""
+    try:
+        table = sorted(figures["density_vs_n"])
+    except (KeyError, TypeError):
+        raise SizingError("the device figures hold no density_vs_n table") from None
+    if len(table) < 2 or not density > 0:
+        raise SizingError(f"no slope factor at {density:g} A per square")
+    logs = [math.log(row[0]) for row in table]
+    point = min(max(math.log(density), logs[0]), logs[-1])
+    for index in range(len(table) - 1):
+        if logs[index] <= point <= logs[index + 1]:
+            share = (point - logs[index]) / (logs[index + 1] - logs[index])
+            return table[index][1] + share * (table[index + 1][1] - table[index][1])
+    raise SizingError(f"no slope factor at {density:g} A per square")
+
+
+# -----------------------------------------------------------------------------
+# Mirror gates, design review findings 9 and 10
+# -----------------------------------------------------------------------------
+# Each PMOS mirror gate, the device whose current sets it, and its sink
+GATES = {"G1": ("P1", "N1"), "G2": ("P2", "N2")}
+
+
+def gate_cap(devices, net, cap_per_um2):
+    """Gate capacitance on net, F, from each device type's capacitance per um2."""
+    on = [device for device in devices.values() if device.g == net]
+    if not on:
+        raise SizingError(f"no gate sits on {net}")
+    try:
+        return sum(cap_per_um2[device.kind] * device.w * device.l for device in on)
+    except KeyError as missing:
+        raise SizingError(f"no gate capacitance is given for {missing.args[0]}") from None
+
+
+def transconductance(current, device, figures, ut):
+    """g_m of device at current, S, by the EKV law with the measured n and I_spec."""
+    if not current > 0:
+        raise SizingError(f"{device.name} carries {current:g} A, which is not positive")
+    density = current / squares(device)
+    ic = inversion_coefficient(current, figures["i_spec_per_square"], squares(device))
+    return gm_over_id(ic, slope_factor(figures, density), ut) * current
+
+
+def gate_pole(devices, net, current, figures, cap_per_um2, ut):
+    """Pole of a mirror gate, Hz: g_m of the device that sets it over the gate's capacitance."""
+    if net not in GATES:
+        raise SizingError(f"{net} is not a mirror gate of the integrator")
+    device = devices[GATES[net][0]]
+    return transconductance(current, device, figures, ut) / (2 * math.pi * gate_cap(devices, net, cap_per_um2))
+
+
+def gate_slew(quiescent, amplitude, frequency, device, figures, ut, points=720):
+    """Greatest rate, V/s, at which a class-AB half's mirror gate falls over one period.
+
+    The half carries (d + sqrt(d^2 + 4 I_q^2))/2 for a core difference
+    d = amplitude sin(wt), and its gate moves by dI/g_m. A PMOS gate falls
+    while its current rises, and only its sink pulls it down then.
+    """
+    if not (quiescent > 0 and amplitude >= 0 and frequency > 0 and points >= 8):
+        raise SizingError("the slew needs a positive quiescent current, amplitude and frequency")
+    omega = 2 * math.pi * frequency
+    fastest = 0.0
+    for step in range(points):
+        phase = omega * step / (points * frequency)
+        difference = amplitude * math.sin(phase)
+        root = math.sqrt(difference ** 2 + 4 * quiescent ** 2)
+        current = (difference + root) / 2
+        rate = amplitude * omega * math.cos(phase) / 2 * (1 + difference / root)
+        fastest = max(fastest, rate / transconductance(current, device, figures, ut))
+    return fastest
+
+
+def least_ratio(ratios):
+    """(name, ratio) of the smallest of {name: ratio}; an empty or unreadable map raises."""
+    if not ratios:
+        raise SizingError("no gate was given")
+    bad = [name for name, value in ratios.items() if not isinstance(value, (int, float)) or math.isnan(value)]
+    if bad:
+        raise SizingError(f"the ratio of {', '.join(map(str, bad))} is not a number")
+    name = min(ratios, key=ratios.get)
+    return name, ratios[name]
+
+
+def check_gate_poles(poles, unity_hz, factor=3.0):
+    """Every pole in {net: Hz} at least factor times the unity-gain frequency; the least ratio."""
+    if not unity_hz > 0:
+        raise SizingError(f"the unity-gain frequency of {unity_hz:g} Hz is not positive")
+    name, ratio = least_ratio({net: pole / unity_hz for net, pole in poles.items()})
+    if ratio < factor:
+        raise SizingError(f"the pole of {name} is {ratio:.3f} times the unity-gain frequency, below {factor:g}")
+    return name, ratio
+
+
+def check_sinks(sinks, factor=3.0):
+    """Every sink current at least factor times C_G dV_G/dt; sinks maps net to (current, C_G dV_G/dt)."""
+    ratios = {}
+    for net, (current, needed) in sinks.items():
+        if not needed > 0:
+            raise SizingError(f"the slew current of {net} is {needed:g} A, not positive")
+        ratios[net] = current / needed
+    name, ratio = least_ratio(ratios)
+    if ratio < factor:
+        raise SizingError(f"the sink of {name} carries {ratio:.3f} times C_G dV_G/dt, below {factor:g}")
+    return name, ratio
+
+
+# -----------------------------------------------------------------------------
 # One-sided change, design review finding 4
 # -----------------------------------------------------------------------------
 def loop_factor(device, factor):

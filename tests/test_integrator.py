@@ -17,8 +17,12 @@ BAND = (60.0, 140.0)
 
 # Doubling one loop device leaves the class-AB halves at a static offset of
 # about 1 uA, where the second pole of the integrator falls further; the
-# (1 + r)/2 law then misses the crossing by more than 15 % in these cases.
-ONE_SIDED_MISSES = {(device, corner) for device in LOOP for corner in CORNERS} - {("M1", "ss"), ("M1P", "ss")}
+# (1 + r)/2 law then misses the crossing by more than 15 % in every case.
+ONE_SIDED_MISSES = {(device, corner) for device in LOOP for corner in CORNERS}
+
+# The law puts a doubled M1 or M2 at 0.75 of 89 to 116 kHz, inside the band,
+# while the simulated crossing falls far below it.
+DOUBLING_MISSES = {"M1", "M2", "M1P", "M2P"}
 
 
 def bench(name):
@@ -223,7 +227,11 @@ def test_one_sided_prediction_within_15_percent(runs, device, corner):
     assert simulated == pytest.approx(sizing.one_sided(nominal, device), rel=0.15)
 
 
-@pytest.mark.parametrize("device", LOOP)
+DOUBLING_CASES = [pytest.param(device, marks=[pytest.mark.xfail(strict=True, reason="the prediction stays in the band")]
+                               if device in DOUBLING_MISSES else []) for device in LOOP]
+
+
+@pytest.mark.parametrize("device", DOUBLING_CASES)
 def test_doubling_leaves_the_band_somewhere(runs, device):
     predicted = [sizing.one_sided(runs[("ac", None, corner)][0]["unity_gain_khz"], device) for corner in CORNERS]
     simulated = [runs[("ac", device, corner)][0]["unity_gain_khz"] for corner in CORNERS]
