@@ -471,3 +471,396 @@ The offset sigma is above the 170 to 530 % that finding 7 estimated from the
 loop devices alone, since the PMOS mirrors of 9 um² add their own share. The
 offset lifts the class-AB currents, so many dies draw more than 1 uA. Case 12
 of the second review holds: no sample settles within 50 us.
+
+8. Second revision of the schematic
+-----------------------------------
+
+The second revision answers the project's issue on real dies, skewed process
+and the equation. The kit's corners sf and fs (27 °C, 0.80 V, nominal R and C)
+were added to ``signoff/integrator.toml``, with the project rows
+``supply_mismatch`` and ``crest_headroom``. The committed sizing of this
+revision levels each PMOS diode with a PMOS diode in its own well (F1, F2)
+instead of an NMOS follower, carries 1.5 nA in each gate sink, feeds M4 from a
+narrower P4 (1.4/4), widens the mirror units to 3.4/4, lengthens each B sink to
+6 um and the VREF diode to 5.6 um, and sinks 1.9 nA from each integrating node.
+
+The table below gives the committed schematic at commit 41f2cbe, from
+``signoff sim signoff/integrator.toml supply ac distortion headroom
+--schematic --corner tt,ss,ff,sf,fs -j 3`` and, for the mismatch figures,
+``signoff sim signoff/integrator.toml supply offset --schematic --corner tt
+--samples 40 -j 3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Supply current
+     - 0.771 uA
+     - 0.768 uA
+     - 0.784 uA
+     - 0.840 uA
+     - 0.715 uA
+     - ≤ 1 uA
+   * - Unity-gain frequency
+     - 102.1 kHz
+     - 116.2 kHz
+     - 89.0 kHz
+     - 119.7 kHz
+     - 89.9 kHz
+     - 60 to 140 kHz
+   * - DC gain
+     - 32.76 dB
+     - 32.05 dB
+     - 34.30 dB
+     - 34.35 dB
+     - 31.36 dB
+     - ≥ 30 dB
+   * - THD
+     - −47.9 dB
+     - −41.5 dB
+     - −43.2 dB
+     - −45.5 dB
+     - −50.4 dB
+     - ≤ −40 dB
+   * - ``crest_headroom``
+     - 37.6 mV
+     - −21.8 mV (N1)
+     - −83.5 mV (P1)
+     - 26.1 mV
+     - 48.9 mV
+     - ≥ 0 mV
+   * - ``supply_mismatch``, 40 samples
+     - 0.703 to 3.115 uA, 14 over 1 uA
+     -
+     -
+     -
+     -
+     - ≤ 1 uA each
+   * - Output offset, 40 samples
+     - sigma 1105 % of I_b, input-referred sigma 21.3 % of I_b
+     -
+     -
+     -
+     -
+     - stretch, 2 %
+
+Every binding row but enable is met at five corners on the schematic. The DC
+gain keeps 1.36 dB at fs and THD 1.47 dB at ss, each short of the 1.5 dB that
+extraction needs. The rows ``crest_headroom`` and ``supply_mismatch`` are
+missed, and each stands as out of reach with the records below.
+
+8.1 Supply against a static offset
+----------------------------------
+
+A static differential input stands in for an input-referred offset. It was
+swept at tt on the schematic of commit cc4c775 and on the committed one, with
+the ac bench's circuit, a DC sweep of the input difference and the VDD
+current, run by ``cerloom.spice.run`` from a driver that the project does not
+keep. The table gives the supply and the output difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Static input
+     - Supply, cc4c775
+     - Output, cc4c775
+     - Supply, 41f2cbe
+     - Output, 41f2cbe
+   * - 0
+     - 825 nA
+     - 0
+     - 771 nA
+     - 0
+   * - 4 nA
+     - 880 nA
+     - 179 nA
+     - 830 nA
+     - 174 nA
+   * - 8 nA
+     - 1029 nA
+     - 357 nA
+     - 984 nA
+     - 347 nA
+   * - 12 nA
+     - 1234 nA
+     - 536 nA
+     - 1191 nA
+     - 520 nA
+   * - 20 nA
+     - 1725 nA
+     - 891 nA
+     - 1671 nA
+     - 860 nA
+   * - 30 nA
+     - 2383 nA
+     - 1324 nA
+     - 2304 nA
+     - 1272 nA
+
+Past a few nanoamperes the supply rises by 1.4 to 1.5 times the output
+offset. The output legs draw m times the sum of the two halves' currents, which
+is at least the output difference itself, so the offset's cost cannot fall
+below one. The rest (P1, P1X, P2 and P2C) falls as c/m with c near 3, so a
+larger m with a smaller quiescent current lowers it, and a smaller m raises it.
+The limit of 1 uA is reached at a static input of about 8 nA. The 40 samples
+give an input-referred sigma of 21.3 % of I_b, 8.5 nA, and the largest of 40
+draws lies near 2.4 sigma, 20 nA, where the supply is about 1.7 uA. Passing
+every sample needs the input-referred sigma near 3 nA, about 2.8 times lower,
+with the DC gain held at 31.5 dB or more. Four times the PMOS mirror area
+(attempt 2 below) took the unity gain to 52 kHz and THD to −22.4 dB at ff,
+through the mirror gates' pole, and a core at half the current with m = 12
+(attempt 7) brought the supply to 1 of 10 samples over 1 uA but THD to
+−21.8 dB at ff. The row stands as out of reach.
+
+8.2 Attempts of the second revision
+-----------------------------------
+
+Each attempt is ``cerloom.sizing.Sizing`` of commit 41f2cbe with the change
+given, written by ``schematic_text`` and run at five corners through the
+bodies of ``benches/supply.sp``, ``benches/ac.sp``, ``benches/distortion.sp``
+(THD by ``benches/fft.py``) and ``benches/headroom.sp`` by ``cerloom.spice.run``,
+three runs at a time, from a driver that the project does not keep. The supply
+over mismatch is that runner's tt mismatch section with ``.option seed`` 1 to
+10, not sign-off's seeds. Attempt 1 is the schematic of commit cc4c775. The
+headroom of attempts 9 to 18 was read on the bench before its device list
+dropped F1 and F2, and each figure given is of another device. Attempt 17 is
+committed, and its sign-off figures agree with these within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 10 10 14 14
+
+   * - Attempt
+     - Change
+     - THD at tt, ss, ff, sf, fs (dB)
+     - Least DC gain
+     - Unity gain
+     - Least headroom
+     - Supply, 10 samples
+   * - 1
+     - committed schematic of cc4c775
+     - −43.5, −41.5, −40.9, −32.1, −32.8
+     - 30.8 dB (ss)
+     - 78 to 98 kHz
+     - −80 mV (ff, F1)
+     - 0.843 to 1.307 uA, 6 over
+   * - 2
+     - mirror units 4.5/8
+     - −49.0, −43.3, −22.4, −28.1, −35.3
+     - 30.7 dB (ss)
+     - 52 to 69 kHz
+     - −65 mV (ff, F1P)
+     - 0.851 to 1.184 uA, 4 over
+   * - 3
+     - followers of W = 150 um
+     - −44.4, −42.4, −37.0, −36.6, −33.1
+     - 31.0 dB (ss)
+     - 80 to 119 kHz
+     - −77 mV (fs, P1P)
+     - 0.854 to 1.326 uA, 6 over
+   * - 4
+     - gate sinks of 1.5 nA
+     - −42.8, −40.6, −33.1, −37.9, −33.4
+     - 31.0 dB (fs)
+     - 93 to 124 kHz
+     - −89 mV (ff, P1)
+     - 0.867 to 1.352 uA, 6 over
+   * - 5
+     - m = 4, MIM 42.5 um
+     - −43.1, −41.9, −38.3, −31.2, −31.6
+     - 27.2 dB (ss)
+     - 79 to 98 kHz
+     - −80 mV (ff, F1)
+     - 0.700 to 1.067 uA, 3 over
+   * - 6
+     - node sinks of 1.9 nA
+     - −41.3, −38.9, −38.9, −29.0, −32.1
+     - 32.3 dB (ss)
+     - 78 to 98 kHz
+     - −86 mV (ff, F1P)
+     - 0.876 to 1.470 uA, 6 over
+   * - 7
+     - m = 12 with output units 1.125/4, mirror units 2.25/8, P4 1/8, MIM 36.8 um
+     - −38.5, −38.8, −21.8, −34.3, −32.9
+     - 29.5 dB (ss)
+     - 68 to 83 kHz
+     - −126 mV (ff, M4)
+     - 0.811 to 1.014 uA, 1 over
+   * - 8
+     - as 7 with node sinks of 1.3 nA
+     - −33.4, −32.2, −13.3, −26.5, −28.4
+     - 34.6 dB (ss)
+     - 5 to 82 kHz
+     - −137 mV (ff, M4)
+     - 0.882 to 1.201 uA, 6 over; ff latched
+   * - 9
+     - 1 with PMOS diode shift 2/1 and the cross copy's sources on VSS
+     - −22.6, −27.1, −11.7, −20.3, −35.7
+     - 31.4 dB (fs)
+     - 116 to 171 kHz
+     - −216 mV (ff, MXD)
+     - 0.852 to 1.357 uA, 6 over
+   * - 10
+     - 7 with the changes of 9
+     - −39.9, −38.7, −20.4, −38.8, −40.9
+     - 30.2 dB (fs)
+     - 140 to 191 kHz
+     - −272 mV (ff, MXDP)
+     - 0.838 to 1.038 uA, 4 over
+   * - 11
+     - 1 with PMOS diode shift 6/1 and gate sinks of 1.5 nA
+     - −47.8, −41.2, −45.2, −44.5, −52.3
+     - 31.6 dB (fs)
+     - 116 to 177 kHz
+     - −66 mV (ff, P1P)
+     - not run
+   * - 12
+     - 7 with the changes of 11
+     - −39.9, −38.7, −21.0, −38.6, −41.1
+     - 30.3 dB (fs)
+     - 139 to 202 kHz
+     - −131 mV (ff, M4P)
+     - not run
+   * - 13
+     - 14 with mirror units 6.75/4
+     - −50.1, −42.2, −37.7, −48.3, −50.7
+     - 31.7 dB (fs)
+     - 85 to 110 kHz
+     - −97 mV (ff, P1P)
+     - 0.835 to 1.189 uA, 6 over
+   * - 14
+     - 11 with shift diode 24/1, P4 1.4/4, node sinks of 1.9 nA, VREF diode 5.6 um, B sinks 6 um long
+     - −46.8, −40.2, −46.5, −43.8, −50.8
+     - 31.1 dB (fs)
+     - 89 to 123 kHz
+     - −72 mV (ff, P1)
+     - 0.803 to 1.277 uA, 5 over
+   * - 15
+     - 14 with mirror units 4.5/4, output units 2.25/2, node sinks of 1.8 nA
+     - −37.5, −35.7, −33.8, −37.2, −37.6
+     - 35.3 dB (fs)
+     - 130 to 171 kHz
+     - −91 mV (ff, P1P)
+     - 1.029 to 1.480 uA, 10 over
+   * - 16
+     - 15 with gate sinks of 2 nA and shift diode 32/1
+     - −37.6, −35.8, −34.5, −37.3, −37.7
+     - 35.2 dB (fs)
+     - 130 to 173 kHz
+     - −87 mV (ff, P1P)
+     - 1.046 to 1.497 uA, 10 over
+   * - 17
+     - 14 with mirror units 3.4/4 (committed)
+     - −47.9, −41.5, −43.2, −45.5, −50.4
+     - 31.4 dB (fs)
+     - 89 to 120 kHz
+     - −84 mV (ff, P1)
+     - 0.818 to 1.181 uA, 6 over
+   * - 18
+     - 14 with gate sinks of 2 nA and shift diode 32/1
+     - −47.0, −40.2, −48.0, −44.0, −51.0
+     - 31.0 dB (fs)
+     - 89 to 124 kHz
+     - −67 mV (ff, P1P)
+     - 0.817 to 1.319 uA, 6 over
+
+The PMOS diode shift cured the skewed corners. Its drop is a PMOS V_SG, so the
+loop's drains follow the PMOS instead of the NMOS, and THD at sf and fs went
+from −32 dB to −45 and −50 dB. With output units of L = 2 um beside a diode
+of L = 4 um the unity gain and the supply rose by about 1.5 times (attempts 15
+and 16), while wider mirror units of the diode's length did not raise them
+(attempt 13), so the output mirror keeps the diode's length. Moving the cross copy's sources to VSS leaves
+MXD near zero V_GS at the ff trough, where it leaks (attempts 9 and 10).
+
+The headroom row cannot be met by sizing alone. At the ff trough a PMOS mirror
+device holds about 66 mV of V_SG, under 4 U_T (137 mV), and a diode shift
+cannot raise its V_SD above its V_SG. At the ss crest the same device needs
+about 0.7 V, which leaves its gate sink under 4 U_T (80 mV). Wider PMOS units
+help ss and hurt ff (attempt 13), narrower ones the reverse, and an NMOS
+follower shift (attempt 1) fails at the skewed corners instead.
+
+8.3 Leads and findings of the revision
+--------------------------------------
+
+The table below gives each lead of the issue and findings 9 and 10 of the
+review of the revised plan, with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 24 16
+
+   * - Case
+     - Fix or state
+     - Test or run
+     - State
+   * - 86 % of the offset's variance comes from the PMOS mirrors, and the offset
+       lifts the class-AB currents past 1 uA on most dies.
+     - Sweep of supply against a static offset (8.1). The supply rises by 1.4
+       to 1.5 times the output offset. Larger mirrors and a smaller core
+       current were tried (attempts 2 and 7).
+     - ``supply_mismatch`` in sign-off
+     - out of reach, 14 of 40 over 1 uA
+   * - Each mirror gate falls on a 0.5 nA sink.
+     - Sinks of 1.5 nA (N1, N2) with the shift diode widened to keep its drop.
+     - ``test_every_sink_carries_three_times_the_gate_slew_at_ff``
+     - passing
+   * - The NMOS follower shift moves the loop's drain window with the skew
+       between NMOS and PMOS.
+     - PMOS diode shift, its bulk on its source.
+     - ``thd/schematic`` at sf and fs in sign-off
+     - met, −45.5 and −50.4 dB
+   * - M4 carries P4's current, not I_b.
+     - ``cerloom.sizing.built_unity_gain`` takes M4's current from the
+       operating point.
+     - ``test_m4_carries_less_than_its_bias_ratio``,
+       ``test_equation_within_15_percent_of_the_integrating_region``
+     - passing; listed miss
+   * - At the static crest, devices outside the loop lose saturation too.
+     - ``benches/headroom.sp`` lists 37 devices and names the one that sets
+       the margin.
+     - ``crest_headroom`` in sign-off
+     - out of reach, −21.8 mV at ss and −83.5 mV at ff
+   * - Finding 9: every mirror gate's pole at ff above three times the unity
+       gain.
+     - ``cerloom.sizing.gate_pole`` and ``check_gate_poles``. G1 reads 2.45
+       times at ff, for eight PMOS units and the shift diode sit on it.
+     - ``test_every_mirror_gate_pole_is_three_unity_gains_at_ff``
+     - listed miss
+   * - Finding 10: every follower sink at least three times C_G dV_G/dt at the
+       ff crest.
+     - ``cerloom.sizing.gate_slew`` and ``check_sinks``.
+     - ``test_every_sink_carries_three_times_the_gate_slew_at_ff``
+     - passing
+
+8.4 Equation
+------------
+
+``cerloom.sizing.built_unity_gain`` gives ω_u = m K I_M4/(n U_T C), with M4's
+own current and n of M1 from its operating point (I_D over g_m U_T).
+``tests/test_equation.py`` runs it at tt on the committed schematic at commit
+0418852: M4 carries 24.9 nA against 28 nA from the bias ratio, n reads 1.31
+against 1.27 from the device sweep, and C is the MIM with the gates of M1 and
+M4. The equation gives 122 kHz against 105.1 kHz for the integrating region,
+16 % above it, so the test stands as a listed miss. Of the former gap of 32 %
+(199.5 against 136.4 kHz), M4's current accounts for a factor of 0.81 and the
+slope factor of the L = 1 um device for 0.97. The remaining 16 % is not
+located. The integrating region is flat within 1 % from 18 to 56 kHz, so a
+higher pole does not explain it, and the translinear products of the two loops
+agree within 3.4 % at rest.
+
+8.5 One-sided change
+--------------------
+
+``tests/test_integrator.py`` was run on the committed schematic at commit
+0418852. Doubling M1 or M2 is predicted at 0.75 of 89 to 116 kHz, that is 66.8
+to 87.2 kHz, inside the band, while the simulated crossing falls to 14 kHz at
+ss. ``test_doubling_leaves_the_band_somewhere`` is therefore a listed miss for
+M1, M2, M1P and M2P, and ``test_one_sided_prediction_within_15_percent`` is a
+listed miss in all 24 cases. The planted fault doubles M3P, which the law
+moves by 1.5 to 134 to 174 kHz.
