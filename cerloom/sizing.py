@@ -70,6 +70,10 @@ class Sizing:
     def check(self):
         if self.gain_m < 1:
             raise SizingError(f"output gain m = {self.gain_m}; it must be at least 1")
+        if self.shift not in ("pmos", "nmos"):
+            raise SizingError(f"level shift {self.shift!r} is neither 'pmos' nor 'nmos'")
+        if self.copy_source not in ("VREF", "VSS"):
+            raise SizingError(f"the cross copy's source {self.copy_source!r} is neither VREF nor VSS")
         if self.loss_w and self.loss_w < tech.W_FINGER_MIN:
             raise SizingError(f"the loss copy's W of {self.loss_w} um is below {tech.W_FINGER_MIN} um")
         for name in ("loop_l", "pmos_l", "output_l", "source_l", "follower_l", "follower_sink_l", "copy_l", "loss_l",
