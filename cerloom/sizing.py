@@ -42,23 +42,38 @@ class Sizing:
     loop_l: float = 1.0         # length of M1 to M4
     loop_w13: float = 30.0      # M1 and M3
     loop_w24: float = 60.0      # M2 and M4, densities set apart by two
-    pmos_w: float = 2.25        # unit PMOS of the mirrors, W/L = 0.56
+    pmos_w: float = 3.4         # unit PMOS of the mirrors, W/L = 0.85
     pmos_l: float = 4.0
-    follower_w: float = 300.0   # level shift of the PMOS diodes
+    output_w: float = 3.4       # unit of the output mirror P1O, one finger each
+    output_l: float = 4.0
+    source_w: float = 1.4       # P4, source of M4, about 28 nA
+    source_l: float = 4.0
+    shift: str = "pmos"         # level shift of the PMOS diodes: a PMOS diode, or an NMOS follower
+    shift_w: float = 24.0       # PMOS diode of the level shift, bulk on its source
+    shift_l: float = 1.0
+    follower_w: float = 300.0   # NMOS follower of the level shift, when chosen
     follower_l: float = 0.5
-    follower_sink_w: float = 0.75  # 0.5 nA from the reference diode
+    follower_sink_w: float = 2.25  # 1.5 nA from the reference diode
+    follower_sink_l: float = 2.0
     copy_w: float = 30.0        # NMOS mirror of the cross copy
     copy_l: float = 4.0
+    copy_source: str = "VREF"   # source rail of the cross copy's NMOS mirror
     cap_side: float = 52.0      # integrating MIM, square
     comp_side: float = 5.0      # dominant pole of each B follower; larger slows the integrator
-    sink_l: float = 2.0         # follower sink of each B node, W = 0.42
+    sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
-    startup_w: float = 3.4      # 2.3 nA sink on each integrating node, which sets the DC gain
+    vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
+    startup_w: float = 2.85     # 1.9 nA sink on each integrating node, which sets the DC gain
 
     def check(self):
         if self.gain_m < 1:
             raise SizingError(f"output gain m = {self.gain_m}; it must be at least 1")
-        for name in ("loop_l", "pmos_l", "follower_l", "copy_l", "sink_l"):
+        if self.shift not in ("pmos", "nmos"):
+            raise SizingError(f"level shift {self.shift!r} is neither 'pmos' nor 'nmos'")
+        if self.copy_source not in ("VREF", "VSS"):
+            raise SizingError(f"the cross copy's source {self.copy_source!r} is neither VREF nor VSS")
+        for name in ("loop_l", "pmos_l", "output_l", "source_l", "follower_l", "follower_sink_l", "copy_l", "sink_l",
+                     "shift_l", "vref_diode_l"):
             value = getattr(self, name)
             if not tech.L_MIN - 1e-9 <= value <= tech.L_MAX + 1e-9:
                 raise SizingError(f"{name} = {value} um is outside {tech.L_MIN} to {tech.L_MAX} um")
@@ -85,6 +100,12 @@ def half(sizing, side):
     s = sizing
     n = lambda net: f"{net}{side}"
     inp, out = ("INP", "OUTP") if side else ("INN", "OUTN")
+
+    def shifter(name, drain, gate):
+        if s.shift == "pmos":
+            return _mos(f"{name}{side}", n(gate), n(gate), n(drain), n(drain), PFET, s.shift_w, s.shift_l)
+        return _mos(f"{name}{side}", "VDD", n(drain), n(gate), "VSS", NFET, s.follower_w, s.follower_l, 20)
+
     lines = [
         f"* loop {'M1P to M4P' if side else 'M1 to M4'}",
         _mos(f"M3{side}", inp, inp, "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
@@ -93,26 +114,24 @@ def half(sizing, side):
         _mos(f"M1{side}", n("D1"), n("A"), "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
         "* follower sink of the shared source node",
         _mos(f"MS{side}", n("B"), n("D4"), "VSS", "VSS", NFET, 0.42, s.sink_l),
-        _mos(f"P4{side}", n("D4"), "PB", "VDD", "VDD", PFET, 2, 4),
+        _mos(f"P4{side}", n("D4"), "PB", "VDD", "VDD", PFET, s.source_w, s.source_l),
         _cap(f"C4{side}", n("D4"), "VSS", s.comp_side),
         "* supply of M2's current, level-shifted diode",
         _mos(f"P2{side}", n("D2"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
-        _mos(f"F2{side}", "VDD", n("D2"), n("G2"), "VSS", NFET, s.follower_w, s.follower_l, 20),
-        _mos(f"N2{side}", n("G2"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, 2),
+        shifter("F2", "D2", "G2"),
+        _mos(f"N2{side}", n("G2"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
         _mos(f"P2C{side}", n("A"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         _mos(f"S2{side}", n("G2"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* output mirror, level-shifted diode",
         _mos(f"P1{side}", n("D1"), n("G1"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
-        _mos(f"F1{side}", "VDD", n("D1"), n("G1"), "VSS", NFET, s.follower_w, s.follower_l, 20),
-        _mos(f"N1{side}", n("G1"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, 2),
-        _mos(f"P1O{side}", out, n("G1"), "VDD", "VDD", PFET, s.pmos_w * s.gain_m, s.pmos_l, s.gain_m),
+        shifter("F1", "D1", "G1"),
+        _mos(f"N1{side}", n("G1"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
+        _mos(f"P1O{side}", out, n("G1"), "VDD", "VDD", PFET, s.output_w * s.gain_m, s.output_l, s.gain_m),
         _mos(f"S1{side}", n("G1"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* cross copy to the other half, through this half's output mirror",
         _mos(f"P1X{side}", n("XD"), n("G1"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
-        _mos(f"MXD{side}", n("XD"), n("XD"), "VREF", "VSS", NFET, s.copy_w, s.copy_l, 2),
-        _mos(f"MXS{other}", f"A{other}", n("XD"), "VREF", "VSS", NFET, s.copy_w, s.copy_l, 2),
-    ]
-    lines += [
+        _mos(f"MXD{side}", n("XD"), n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
+        _mos(f"MXS{other}", f"A{other}", n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
         "* constant sink, which sets the DC gain and keeps a half from resting at a rail",
         _mos(f"NK{side}", n("A"), "NB", "VSS", "VSS", NFET, s.startup_w, 2),
         "* integrating capacitor and its precharge",
@@ -124,7 +143,8 @@ def half(sizing, side):
 
 def schematic_text(sizing=None):
     s = (sizing or Sizing()).check()
-    fixed = ", ".join(f"{f.name}={getattr(s, f.name):g}" for f in fields(s))
+    value = lambda name: getattr(s, name) if isinstance(getattr(s, name), str) else f"{getattr(s, name):g}"
+    fixed = ", ".join(f"{f.name}={value(f.name)}" for f in fields(s))
     lines = [
         "* integrator  generated by cerloom.sizing (python -m cerloom.sizing); change the sizing there",
         f"* sizing: {fixed}",
@@ -143,7 +163,7 @@ def schematic_text(sizing=None):
         _mos("SPB", "PB", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* VREF, flipped voltage follower",
         _mos("PD", "VG", "PB", "VDD", "VDD", PFET, 0.5, 4),
-        _mos("MD", "VG", "VG", "VSS", "VSS", NFET, 0.42, 1.6),
+        _mos("MD", "VG", "VG", "VSS", "VSS", NFET, 0.42, s.vref_diode_l),
         _mos("PF", "DF", "PB", "VDD", "VDD", PFET, 1, 4),
         _mos("MF", "DF", "VG", "VREF", "VSS", NFET, 55, 1, 4),
         _mos("MFS", "VREF", "DF", "VSS", "VSS", NFET, 8, 1, 2),
@@ -251,6 +271,129 @@ def unity_gain(subcircuit, ib, n, temp_c, corner_cap="nom", gate_per_um2=0.0, si
     cap = integrating_cap(subcircuit, side, corner_cap, gate_per_um2)
     return (output_gain(devices, side) * loop_k(devices, side) * bias_current(devices, ib)
             / (n * thermal_voltage(temp_c) * cap))
+
+
+# -----------------------------------------------------------------------------
+# Unity gain of the loop as built
+# -----------------------------------------------------------------------------
+def built_unity_gain(subcircuit, m4_current, n, temp_c, corner_cap="nom", gate_per_um2=0.0, side=""):
+    """omega_u = m K I_M4 / (n U_T C), rad/s, with the current that M4 carries.
+
+    Equations 15 to 18 of the paper take I_b as M4's current. Here M4 carries
+    the current of its PMOS source P4, which the bias ratio alone does not give.
+    """
+    if not m4_current > 0:
+        raise SizingError(f"M4's current of {m4_current:g} A is not positive")
+    devices = subcircuit.mos()
+    cap = integrating_cap(subcircuit, side, corner_cap, gate_per_um2)
+    return output_gain(devices, side) * loop_k(devices, side) * m4_current / (n * thermal_voltage(temp_c) * cap)
+
+
+def slope_factor(figures, density):
+    """n of one device type at a current density (A per square), from its measured table."""
+    try:
+        table = sorted(figures["density_vs_n"])
+    except (KeyError, TypeError):
+        raise SizingError("the device figures hold no density_vs_n table") from None
+    if len(table) < 2 or not density > 0:
+        raise SizingError(f"no slope factor at {density:g} A per square")
+    logs = [math.log(row[0]) for row in table]
+    point = min(max(math.log(density), logs[0]), logs[-1])
+    for index in range(len(table) - 1):
+        if logs[index] <= point <= logs[index + 1]:
+            share = (point - logs[index]) / (logs[index + 1] - logs[index])
+            return table[index][1] + share * (table[index + 1][1] - table[index][1])
+    raise SizingError(f"no slope factor at {density:g} A per square")
+
+
+# -----------------------------------------------------------------------------
+# Mirror gates, design review findings 9 and 10
+# -----------------------------------------------------------------------------
+# Each PMOS mirror gate, the device whose current sets it, and its sink
+GATES = {"G1": ("P1", "N1"), "G2": ("P2", "N2")}
+
+
+def gate_cap(devices, net, cap_per_um2):
+    """Gate capacitance on net, F, from each device type's capacitance per um2."""
+    on = [device for device in devices.values() if device.g == net]
+    if not on:
+        raise SizingError(f"no gate sits on {net}")
+    try:
+        return sum(cap_per_um2[device.kind] * device.w * device.l for device in on)
+    except KeyError as missing:
+        raise SizingError(f"no gate capacitance is given for {missing.args[0]}") from None
+
+
+def transconductance(current, device, figures, ut):
+    """g_m of device at current, S, by the EKV law with the measured n and I_spec."""
+    if not current > 0:
+        raise SizingError(f"{device.name} carries {current:g} A, which is not positive")
+    density = current / squares(device)
+    ic = inversion_coefficient(current, figures["i_spec_per_square"], squares(device))
+    return gm_over_id(ic, slope_factor(figures, density), ut) * current
+
+
+def gate_pole(devices, net, current, figures, cap_per_um2, ut):
+    """Pole of a mirror gate, Hz: g_m of the device that sets it over the gate's capacitance."""
+    if net not in GATES:
+        raise SizingError(f"{net} is not a mirror gate of the integrator")
+    device = devices[GATES[net][0]]
+    return transconductance(current, device, figures, ut) / (2 * math.pi * gate_cap(devices, net, cap_per_um2))
+
+
+def gate_slew(quiescent, amplitude, frequency, device, figures, ut, points=720):
+    """Greatest rate, V/s, at which a class-AB half's mirror gate falls over one period.
+
+    The half carries (d + sqrt(d^2 + 4 I_q^2))/2 for a core difference
+    d = amplitude sin(wt), and its gate moves by dI/g_m. A PMOS gate falls
+    while its current rises, and only its sink pulls it down then.
+    """
+    if not (quiescent > 0 and amplitude >= 0 and frequency > 0 and points >= 8):
+        raise SizingError("the slew needs a positive quiescent current, amplitude and frequency")
+    omega = 2 * math.pi * frequency
+    fastest = 0.0
+    for step in range(points):
+        phase = omega * step / (points * frequency)
+        difference = amplitude * math.sin(phase)
+        root = math.sqrt(difference ** 2 + 4 * quiescent ** 2)
+        current = (difference + root) / 2
+        rate = amplitude * omega * math.cos(phase) / 2 * (1 + difference / root)
+        fastest = max(fastest, rate / transconductance(current, device, figures, ut))
+    return fastest
+
+
+def least_ratio(ratios):
+    """(name, ratio) of the smallest of {name: ratio}; an empty or unreadable map raises."""
+    if not ratios:
+        raise SizingError("no gate was given")
+    bad = [name for name, value in ratios.items() if not isinstance(value, (int, float)) or math.isnan(value)]
+    if bad:
+        raise SizingError(f"the ratio of {', '.join(map(str, bad))} is not a number")
+    name = min(ratios, key=ratios.get)
+    return name, ratios[name]
+
+
+def check_gate_poles(poles, unity_hz, factor=3.0):
+    """Every pole in {net: Hz} at least factor times the unity-gain frequency; the least ratio."""
+    if not unity_hz > 0:
+        raise SizingError(f"the unity-gain frequency of {unity_hz:g} Hz is not positive")
+    name, ratio = least_ratio({net: pole / unity_hz for net, pole in poles.items()})
+    if ratio < factor:
+        raise SizingError(f"the pole of {name} is {ratio:.3f} times the unity-gain frequency, below {factor:g}")
+    return name, ratio
+
+
+def check_sinks(sinks, factor=3.0):
+    """Every sink current at least factor times C_G dV_G/dt; sinks maps net to (current, C_G dV_G/dt)."""
+    ratios = {}
+    for net, (current, needed) in sinks.items():
+        if not needed > 0:
+            raise SizingError(f"the slew current of {net} is {needed:g} A, not positive")
+        ratios[net] = current / needed
+    name, ratio = least_ratio(ratios)
+    if ratio < factor:
+        raise SizingError(f"the sink of {name} carries {ratio:.3f} times C_G dV_G/dt, below {factor:g}")
+    return name, ratio
 
 
 # -----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ from . import tech
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+CONFIG = ROOT / "signoff" / "integrator.toml"
 RUN_LIMIT = 1800  # seconds; a hung run fails instead of holding CI
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SKEWS = ("low", "high")  # res and cap, nominal when absent
@@ -90,6 +91,16 @@ def _corner(row, path):
             raise SimulationError(f"{where}: {key} = {value!r} is not low or high")
         skews[key] = value
     return Corner(name, row["process"], numbers["vdd"], numbers["temp"], skews["res"], skews["cap"])
+
+
+def project_corners(limits=LIMITS, config=CONFIG):
+    """{name: Corner} of the locked specification and the project's own corners after it."""
+    found = corners(limits)
+    added = corners(config)
+    clash = sorted(set(found) & set(added))
+    if clash:
+        raise SimulationError(f"{config} names corner {', '.join(clash)} again")
+    return found | added
 
 
 def library(root=None):
