@@ -15,6 +15,7 @@ from pathlib import Path
 KIT = "sky130A"
 GRID = 0.005
 DBU = 0.001
+WIDE = 3.0               # metal wider than this takes m1.3ab, m2.3ab, m3.3cd and m4.5ab
 
 # -----------------------------------------------------------------------------
 # Device limits
@@ -65,6 +66,7 @@ RULES = {
     "m1.2":       0.14,    # met1 spacing
     "m1.4":       0.03,    # met1 enclosure of mcon
     "m1.5":       0.06,    # met1 enclosure of mcon, one direction
+    "m1.3ab":     0.28,    # met1 spacing to met1 wider than 3 um (Magic met1.3b)
     "m1.6":       0.083,   # met1 area, um2
     "via.1a":     0.15,    # via size
     "via.2":      0.17,    # via spacing
@@ -73,7 +75,9 @@ RULES = {
     "m2.1":       0.14,    # met2 width
     "m2.2":       0.14,    # met2 spacing
     "m2.4":       0.055,   # met2 enclosure of via
+    "m2.3ab":     0.28,    # met2 spacing to met2 wider than 3 um (Magic met2.3b)
     "m2.5":       0.085,   # met2 enclosure of via, one direction
+    "m2.6":       0.0676,  # met2 area, um2
     "via2.1a":    0.20,    # via2 size
     "via2.2":     0.20,    # via2 spacing
     "via2.4":     0.04,    # met2 enclosure of via2
@@ -82,13 +86,14 @@ RULES = {
     "m3.2":       0.30,    # met3 spacing
     "m3.4":       0.065,   # met3 enclosure of via2
     "m3.3cd":     0.40,    # met3 spacing to met3 wider than 3 um
+    "m3.6":       0.24,    # met3 area, um2
     "capm.1":     1.00,    # capm width
     "capm.2a":    0.84,    # capm spacing
     "capm.2b":    1.20,    # spacing of bottom plates, capm grown by capm.3
     "capm.3":     0.14,    # met3 enclosure of capm
     "capm.4":     0.14,    # capm enclosure of via3
     "capm.5":     0.14,    # capm spacing to via3 outside it
-    "capm.8":     0.10,    # capm spacing to via2, Magic rules
+    "capm.8":     0.14,    # capm spacing to via2, Magic rules (0.10 from via2 grown by via2.4)
     "capm.11":    1.34,    # capm spacing to unrelated met3, Magic rules (KLayout deck 0.5)
     "via3.1":     0.20,    # via3 size
     "via3.2":     0.20,    # via3 spacing
@@ -97,6 +102,8 @@ RULES = {
     "m4.1":       0.30,    # met4 width
     "m4.2":       0.30,    # met4 spacing
     "m4.3":       0.065,   # met4 enclosure of via3
+    "m4.4a":      0.24,    # met4 area, um2
+    "m4.5ab":     0.40,    # met4 spacing to met4 wider than 3 um (Magic met4.5b)
     "nsd.5a":     0.125,   # nsdm and psdm enclosure of diff and tap
     "nsd.1":      0.38,    # nsdm and psdm width and spacing
     "lvtn.1a":    0.38,    # lvtn width
@@ -128,6 +135,7 @@ _NAMES = {
     "met3": "met3.drawing",
     "met3.label": "met3.label",
     "met3.pin": "met3.pin",
+    "met4.label": "met4.label",
     "capm": "capm.drawing",
     "via3": "via3.drawing",
     "met4": "met4.drawing",
