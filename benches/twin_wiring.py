@@ -2,9 +2,11 @@
 # twin_wiring.py  Wiring capacitance of twin nets in an extracted netlist
 # =============================================================================
 """Each net's capacitance is the sum of every capacitor on it, and a net NAME
-is compared with its twin NAMEP.
+is compared with its twin NAMEP. With --limit, every pair that differs by
+more than the limit is printed and the command fails.
 
     build/venv/bin/python benches/twin_wiring.py build/signoff/integrator/netlists/translinear_core.spice
+    build/venv/bin/python benches/twin_wiring.py --limit 1 build/signoff/integrator/netlists/routed_halves.spice
 """
 
 import argparse
@@ -60,19 +62,31 @@ def twins(capacitance):
     return sorted(rows, key=lambda row: (-row[4], row[0]))
 
 
+def beyond(rows, limit):
+    """Lines for the rows of twins() whose difference exceeds limit, in %."""
+    if not limit > 0:
+        raise WiringError(f"the limit of {limit} % is not above zero")
+    return [f"{net} and {twin} differ by {difference:.2f} %, more than {limit:g} %"
+            for net, twin, _, _, difference in rows if difference > limit]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/twin_wiring.py", description=__doc__.split("\n\n")[0])
     parser.add_argument("netlist", type=Path)
+    parser.add_argument("--limit", type=float, help="largest difference allowed, in %%")
     arguments = parser.parse_args(argv)
     try:
         rows = twins(net_capacitance(arguments.netlist))
+        faults = beyond(rows, arguments.limit) if arguments.limit is not None else []
     except WiringError as error:
         print(f"twin_wiring: {error}", file=sys.stderr)
         return 1
     print(f"{'net':>8} {'twin':>8} {'net fF':>10} {'twin fF':>10} {'difference %':>13}")
     for net, twin, one, other, difference in rows:
         print(f"{net:>8} {twin:>8} {one * 1e15:>10.2f} {other * 1e15:>10.2f} {difference:>13.2f}")
-    return 0
+    for fault in faults:
+        print(f"twin_wiring: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

@@ -88,3 +88,26 @@ def test_command_prints_each_twin(tmp_path):
                             text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[1].split() == ["G1", "G1P", "11.00", "11.50", "4.55"]
+
+
+@pytest.mark.parametrize("one, other, over", [(100e-15, 100.99e-15, False), (100.99e-15, 100e-15, False),
+                                              (100e-15, 101.01e-15, True), (101.01e-15, 100e-15, True)])
+def test_limit_takes_a_pair_just_past_it_in_either_order(one, other, over):
+    rows = twin_wiring.twins({"A": one, "AP": other, "B": 5e-15, "BP": 5e-15})
+    faults = twin_wiring.beyond(rows, 1.0)
+    assert faults == (["A and AP differ by 1.01 %, more than 1 %"] if over else [])
+
+
+@pytest.mark.parametrize("limit", [0.0, -1.0])
+def test_limit_not_above_zero_fails(limit):
+    with pytest.raises(twin_wiring.WiringError, match="is not above zero"):
+        twin_wiring.beyond([], limit)
+
+
+def test_command_fails_on_a_pair_past_its_limit(tmp_path):
+    path = write(tmp_path, NETLIST)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--limit", "5", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run([sys.executable, str(SCRIPT), "--limit", "4", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.strip() == "twin_wiring: G1 and G1P differ by 4.55 %, more than 4 %"
