@@ -370,9 +370,35 @@ class Drawn:
         self.wide = {layer: (self.metal[layer].sized(-half).sized(half) & self.metal[layer]).merged()
                      for layer in WIDE_SPACE}
 
+        self._extract(cell)
+
+    def _extract(self, cell):
+        """Nets of the metal from li1 to met4 joined through its cuts, in a LayoutToNetlist."""
+        # a flat copy, so that every net and its shapes belong to the top cell
+        self.flat = db.Layout()
+        self.flat.dbu = cell.layout().dbu
+        flat = self.flat.create_cell(cell.name)
+        flat.copy_tree(cell)
+        flat.flatten(True)
+        numbers = tech.layers()
+        layout = self.flat
+        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
+        found = {}
+        for name in LAYERS + CUTS + ("capm",):
+            index = layout.find_layer(*numbers[name])
+            found[name] = extractor.make_layer(index, name) if index is not None else extractor.make_layer(name)
+
         # via3 on capm joins the top plate to capm, not to met3
-        self.below = dict(self.cut)
-        self.below["via3"] = self.cut["via3"] - self.capm
+        below = found["via3"] - found["capm"]
+        extractor.register(below, "via3_below")
+        extractor.connect(below, found["via3"])
+        for layer in LAYERS:
+            extractor.connect(found[layer])
+        for index, cut in enumerate(CUTS):
+            extractor.connect(below if cut == "via3" else found[cut], found[LAYERS[index]])
+            extractor.connect(found[cut], found[LAYERS[index + 1]])
+        extractor.extract_netlist()
+        self.nets, self.net_layers = extractor, found
 
     def shape_at(self, pin):
         if pin.layer not in LAYERS:
@@ -383,24 +409,14 @@ class Drawn:
             raise RouteError(f"pin {pin.label}: nothing is drawn on {pin.layer} at ({pin.x:g}, {pin.y:g})")
         return found
 
-    def connected(self, layer, shape):
-        """{layer: Region} of the drawn metal joined to shape on layer through cuts."""
-        own = {name: db.Region() for name in LAYERS}
-        own[layer] = shape.dup()
-        changed = True
-        while changed:
-            changed = False
-            for index, cut in enumerate(CUTS):
-                lower, upper = LAYERS[index], LAYERS[index + 1]
-                sites = self.below[cut].interacting(own[lower]) + self.cut[cut].interacting(own[upper])
-                if sites.is_empty():
-                    continue
-                for name, cuts in ((lower, self.below[cut]), (upper, self.cut[cut])):
-                    found = self.metal[name].interacting(sites & cuts)
-                    if not (found - own[name]).is_empty():
-                        own[name] = (own[name] + found).merged()
-                        changed = True
-        return own
+    def connected(self, pin):
+        """{layer: Region} of the drawn metal joined to the pin's shape through cuts."""
+        self.shape_at(pin)
+        layers = self.net_layers
+        net = self.nets.probe_net(layers[pin.layer], db.DPoint(pin.x, pin.y))
+        if net is None:
+            raise RouteError(f"pin {pin.label}: no net holds ({pin.x:g}, {pin.y:g}) on {pin.layer}")
+        return {layer: self.nets.shapes_of_net(net, layers[layer], True).merged() for layer in LAYERS}
 
 
 # -----------------------------------------------------------------------------
@@ -458,7 +474,7 @@ class Router:
     def _own(self, net):
         own = {layer: db.Region() for layer in LAYERS}
         for pin in self.pins[net]:
-            found = self.drawn.connected(pin.layer, self.drawn.shape_at(pin))
+            found = self.drawn.connected(pin)
             for layer in LAYERS:
                 own[layer] = (own[layer] + found[layer]).merged()
         for other, pins in self.pins.items():
@@ -694,6 +710,7 @@ class Router:
     def _shapes(self, net, path):
         """The Route of a node path: a wire for each step, a cut and two pads for each change of layer."""
         route = Route(net)
+        pads = {}
         for a, b in zip(path, path[1:]):
             la, xa, ya = self.grid.place(a)
             lb, xb, yb = self.grid.place(b)
@@ -710,7 +727,18 @@ class Router:
             route.cuts.setdefault(cut, []).append((xa - half, ya - half, xa + half, ya + half))
             for name in (LAYERS[index], LAYERS[index + 1]):
                 sx, sy = (dbu(value) // 2 for value in PADS[(cut, name)])
-                route.shapes.setdefault(name, []).append((xa - sx, ya - sy, xa + sx, ya + sy))
+                pads[(name, xa, ya)] = (xa - sx, ya - sy, xa + sx, ya + sy)
+                route.shapes.setdefault(name, []).append(pads[(name, xa, ya)])
+
+        # square pads one step apart on met3 or met4 leave a notch narrower than the spacing: fill it
+        for a, b in zip(path, path[1:]):
+            la, xa, ya = self.grid.place(a)
+            lb, xb, yb = self.grid.place(b)
+            name = LAYERS[la]
+            if la == lb and name in SQUARE_PADS and (name, xa, ya) in pads and (name, xb, yb) in pads:
+                one, other = pads[(name, xa, ya)], pads[(name, xb, yb)]
+                route.shapes[name].append((min(one[0], other[0]), min(one[1], other[1]), max(one[2], other[2]),
+                                           max(one[3], other[3])))
         return route
 
     # -------------------------------------------------------------------------
