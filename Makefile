@@ -5,12 +5,15 @@ PYTHON_BASE ?= python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := lvt_min translinear_core pmos_mirror row_end_drain mim_pair cascode_mirror_n hcrc_mirror_n \
-               unit_array_13 unit_array_5n cascode_mirror_n8 quad_cc_p
+               unit_array_13 unit_array_5n cascode_mirror_n8 quad_cc_p routed_halves
 MATCHED     := translinear_core pmos_mirror row_end_drain cascode_mirror_n hcrc_mirror_n unit_array_13 \
-               unit_array_5n cascode_mirror_n8 quad_cc_p
+               unit_array_5n cascode_mirror_n8 quad_cc_p routed_halves
 GDS         := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install layouts devices schematic check-matching test pytest signoff pending clean
+TWINS       := routed_halves
+NETLISTS    := build/signoff/integrator/netlists
+
+.PHONY: all install layouts devices schematic check-matching check-twins test pytest signoff pending clean
 
 all: install layouts devices
 
@@ -57,6 +60,7 @@ test: all
 	$(PYTHON) -m pytest || status=1; \
 	$(MAKE) --no-print-directory check-matching || status=1; \
 	signoff run signoff/integrator.toml || status=1; \
+	$(MAKE) --no-print-directory check-twins || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -66,6 +70,14 @@ check-matching: $(MATCHED:%=build/gds/%.gds)
 	for cell in $(MATCHED); do \
 		PYTHONPATH=$(CURDIR) $(PYTHON) -m cerloom.rules build/gds/$$cell.gds cells/$$cell.spice \
 			cells/$$cell.matching.toml || status=1; \
+	done; \
+	exit $$status
+
+# Twin nets of the routed cells, in the netlists that sign-off extracted, agree within 1 %.
+check-twins:
+	@status=0; \
+	for cell in $(TWINS); do \
+		$(PYTHON) benches/twin_wiring.py --limit 1 $(NETLISTS)/$$cell.spice || status=1; \
 	done; \
 	exit $$status
 
