@@ -939,10 +939,10 @@ class Router:
         """The node paths of a crossover on the axis whose lower terminal row is the global grid row row.
 
         lower enters on the left at row y1 and leaves on the right at y2,
-        upper the other way, two met3 tracks apart. Each has 4 grid steps of
-        met3 on each side of the axis, 6 of met4 and four via3; lower dips to
-        row y0 below and upper rises to y3 above, where they pass each other.
-        Returns ({net: path}, {net: left terminal (x, y)}).
+        upper the other way, one met3 track apart. lower dips to the track
+        below y1 and upper rises to the track above y2, so that they pass
+        each other on met3 and met4. Each has 8 grid steps of met3, 6 of met4
+        and four via3. Returns ({net: path}, {net: left terminal (x, y)}).
         """
         grid = self.grid
         p, axis = self.pitch, dbu(self.axis)

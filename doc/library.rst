@@ -48,6 +48,10 @@ below.
    * - ``mim_stripes``
      - ``capacitor``
      - matched ``cap_mim_m3_1`` units with equal metal on every side
+   * - ``route``
+     - ``route``
+     - wires between the pins of placed cells on li1 and met1 to met4, via
+       stacks, and twin nets as mirror images about an axis (section 6)
    * - matching check
      - ``rules``
      - rings, row-end dummies, centroids, gate orientation, direction balance
@@ -104,7 +108,8 @@ gained two breaks, but its longer mirror row sets the cell's width.
 Every gallery cell below passes ``drc`` (the kit's KLayout deck and Magic's
 full rules), ``lvs`` and ``pex`` in ``signoff run signoff/integrator.toml
 --only drc,lvs,pex`` at commit ``efa77e0``, and the areas are sign-off's
-figures of that run.
+figures of that run. ``routed_halves`` was added later, and passes with every
+other cell in the same command at commit ``61eedb8``, which gives its area.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +154,10 @@ figures of that run.
      - four PMOS sources of W 2.36 um per finger, L 0.35 um, one finger a
        unit, common centroid in two rows
      - 264.8
+   * - ``routed_halves``
+     - two mirrored halves of an NMOS pair, a PMOS mirror and a MIM unit,
+       joined by the router (section 6)
+     - 1566.6
 
 3. Mirrors
 ----------
@@ -306,3 +315,216 @@ The mean moves with the replica's own mismatch, which every unit shares.
 A ``cap_mim_m3_1`` unit of 10 by 10 um gives 206.0 fF in the kit's model at
 tt, which is 2 fF/um² over an area grown by 0.15 um on each side.
 ``tests/test_capacitor.py`` holds the model against that figure within 5 %.
+
+6. Router
+---------
+
+``cerloom.route`` joins the pins of placed cells with wires on a grid of
+0.5 um. li1 carries short stubs in either direction, met1 and met3 run
+horizontally, and met2 and met4 vertically. met3 takes every second row and
+met4 every second column, so their tracks lie 1.0 um apart. A via stack
+changes layer at one node, and each of its pads is drawn at its layer's
+minimum area, which the pads of met3 and met4 set. A pin is the drawn shape
+that holds a point of a generator's pin map, and a route may touch every
+shape joined to that pin through cuts, which are its net's own.
+
+The pads and the gaps between shapes of two nets on neighbouring tracks are
+listed below, as ``cerloom.route.PADS`` and ``cerloom.route.clearances()``
+print them at commit ``61eedb8``. Every gap keeps the layer's spacing. At a
+pitch of width plus spacing a via2 pad on met2 sat 0.025 um from the next
+track and two vias on neighbouring tracks 0.13 um apart. Here they are
+0.29 um and 0.35 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Track pitch, um
+     - Pads (x by y), um
+     - Pad beside pad, um
+     - Pad beside wire, um
+   * - li1
+     - 0.5
+     - mcon 0.33 by 0.17
+     - 0.33
+     - 0.33
+   * - met1
+     - 0.5
+     - mcon 0.29 by 0.29, via 0.32 by 0.26
+     - 0.21
+     - 0.285
+   * - met2
+     - 0.5
+     - via 0.26 by 0.32, via2 0.28 by 0.37
+     - 0.22
+     - 0.29
+   * - met3
+     - 1.0
+     - via2 and via3 0.49 by 0.49
+     - 0.51
+     - 0.605
+   * - met4
+     - 1.0
+     - via3 0.49 by 0.49
+     - 0.51
+     - 0.605
+
+Obstructions are read from the drawn shapes of the cell as Regions. Each
+shape keeps the distances below from every wire and pad of another net, with
+square corners, and a route keeps the layer's spacing from its own net's
+shapes where it does not touch them. Two square pads one step apart on met3
+or met4 are joined into one box, so that no notch is left between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Kept from
+     - Distance, um
+     - Rule
+   * - metal of another net
+     - wires and pads on its layer
+     - 0.14 to 0.30
+     - li.3, m1.2, m2.2, m3.2, m4.2
+   * - metal wider than 3 um
+     - wires and pads on its layer
+     - 0.28 (met1, met2), 0.40 (met3, met4)
+     - m1.3ab, m2.3ab, m3.3cd, m4.5ab
+   * - capm
+     - met3
+     - 1.34
+     - capm.11 (Magic; the KLayout deck has 0.5)
+   * - capm
+     - via2, via3
+     - 0.14
+     - capm.8, capm.5
+   * - a cut
+     - a new cut of its layer
+     - 0.17 to 0.20
+     - ct.2, via.2, via2.2, via3.2
+   * - a gate (poly over diff)
+     - all routing layers
+     - no overlap
+     - the metal rule of the matching check
+
+Nets are routed one at a time in the order given, each by an A* search whose
+estimate is weighted by 1.2. A via costs as much as 2 um of met3, a step of
+met1 or met2 1.5 times a step of met3, a step against a layer's direction
+four times more and a step of li1 20 times more. A net that cannot be routed
+moves to the front of the order and every net is routed again, three times
+at most, after which ``RouteError`` names the net and the pin whose free
+region is the smallest. Each net's shapes are checked with Regions for
+shorts, spacing, area, gates and capm before the next net starts, and nothing
+is drawn until every net is routed.
+
+In the mirror mode twin nets are routed as mirror images about a vertical
+axis on a met4 track. The router first checks that the mirror maps every pin
+of a net onto a pin of its twin, and fails with both names if not. The net on
+the left is routed against every obstruction and its mirror image, and its
+shapes keep their spacing from the axis, so that they keep twice that from
+their image. Twins with pins on both sides of the axis cross it through one
+crossover on four met3 rows and three met4 columns, in which each net has
+4 um of met3, 3 um of met4 and four via3. Each net's left part joins the
+crossover, and its right part is the mirror image of its twin's left part. A
+net that is its own mirror image, such as a supply, is routed from its left
+pins to the axis and mirrored there.
+
+6.1 Routed gallery cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``routed_halves`` holds two halves, each of an NMOS pair in the order MA MB
+MB MA, a 1:1 PMOS mirror and a 3 by 3 um MIM unit, the primed half the
+mirror image of the other. A is the drain of P2, the diode MA and the top of
+C, and gates MBP in the other half, so A and AP cross the axis. IN's port is a
+met4 pad over the li1 strap of P1's gates, and the ports of A and OUT stand
+side by side on met1. The MIM stands between the mirror and the axis, so VDD
+reaches the axis on the met3 row beside its plates. The cell therefore holds
+each case below, and sign-off's DRC and LVS judge them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Where
+     - Test
+   * - vias on neighbouring tracks
+     - the via of A and of OUT at their ports, 0.5 um apart; the crossover's
+       via3 on neighbouring met3 tracks
+     - ``test_vias_of_two_nets_sit_on_neighbouring_met1_tracks``
+   * - a stack from li1 to met4
+     - IN and INP, from the gate strap to the port pad
+     - ``test_in_rises_from_li1_to_met4_in_one_stack``
+   * - a route beside a MIM plate
+     - VDD, on the first met3 row that keeps capm.11 from capm
+     - ``test_a_met3_route_runs_beside_a_mim_plate_at_capm_11``, which holds
+       it within one track of 1.34 um
+   * - twins that cross the axis
+     - A and AP, through one crossover
+     - ``test_the_crossing_twins_cross_the_axis_apart``
+
+Each twin has the same length on each layer and the same vias as its twin,
+which ``test_twins_have_equal_routes`` holds for every pair.
+
+``make check-twins`` sums every capacitor of each twin net in the netlist
+that ``signoff run signoff/integrator.toml --only drc,lvs,pex`` extracted at
+commit ``61eedb8``, and fails when two twins differ by more than 1 %. The
+table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Twin
+     - Net, fF
+     - Twin, fF
+     - Difference, %
+   * - A
+     - AP
+     - 27.41
+     - 27.40
+     - 0.03
+   * - IN
+     - INP
+     - 8.61
+     - 8.61
+     - 0.00
+   * - OUT
+     - OUTP
+     - 5.65
+     - 5.65
+     - 0.00
+
+6.2 Routing time
+~~~~~~~~~~~~~~~~
+
+``benches/route_bench.py`` places 25 NMOS pairs of ``cerloom.pair`` on a
+150 by 150 um area and routes nets of two or three pins between their tracks,
+chosen with a fixed seed. The table below is from ``taskset -c 0
+build/venv/bin/python benches/route_bench.py`` at commit ``61eedb8``. The time
+is the processor time of reading the obstructions and routing. No test bounds
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Pins
+     - Grid nodes
+     - Nodes searched
+     - Time, s
+   * - 10
+     - 24
+     - 404125
+     - 24980
+     - 1.78
+   * - 20
+     - 47
+     - 404125
+     - 44199
+     - 3.26
+   * - 40
+     - 94
+     - 404125
+     - 94353
+     - 6.35
+
