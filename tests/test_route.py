@@ -315,3 +315,88 @@ def test_twins_need_an_axis_on_a_met4_track():
         route.route(top.cell, pins, twins=[("A", "AP")])
     with pytest.raises(RouteError, match=r"mirror axis at x = 0.5 um lies on no met4 track"):
         route.route(top.cell, pins, twins=[("A", "AP")], axis=0.5)
+
+
+# -----------------------------------------------------------------------------
+# Region check of a route, each rule just kept and just broken
+# -----------------------------------------------------------------------------
+def checked(layer, box, drawn=()):
+    """Rules that a route of one box on layer breaks among drawn [(layer, box)] of another net."""
+    top = canvas()
+    stub(top, "met2", -20, -20)
+    stub(top, "met2", 20, -20)
+    for on, shape in drawn:
+        top.rect(on, *shape)
+    router = route.Router(top.cell, [Pin("N", "met2", -20, -20), Pin("N", "met2", 20, -20)])
+    piece = route.Route("N", {layer: [tuple(route.dbu(value) for value in box)]} if layer in LAYERS else {},
+                        {layer: [tuple(route.dbu(value) for value in box)]} if layer in route.CUTS else {})
+    return sorted({fault[2] for fault in router.check(piece, {})})
+
+
+@pytest.mark.parametrize("gap, faults", [(0.30, []), (0.295, ["spacing"])])
+def test_check_takes_a_route_just_inside_the_spacing(gap, faults):
+    assert checked("met3", (0, 0, 2, 0.5), [("met3", (0, 0.5 + gap, 2, 1.5 + gap))]) == faults
+
+
+@pytest.mark.parametrize("gap, faults", [(1.34, []), (1.335, ["capm.11"])])
+def test_check_takes_met3_just_inside_capm_11(gap, faults):
+    assert checked("met3", (0, 0, 2, 0.5), [("capm", (0, 0.5 + gap, 2, 3 + gap))]) == faults
+
+
+@pytest.mark.parametrize("gap, faults", [(0.17, []), (0.165, ["cut spacing"])])
+def test_check_takes_a_cut_just_inside_its_spacing(gap, faults):
+    assert checked("via", (0, 0, 0.15, 0.15), [("via", (0.15 + gap, 0, 0.3 + gap, 0.15))]) == faults
+
+
+@pytest.mark.parametrize("width, faults", [(0.24, []), (0.23, ["area"])])
+def test_check_takes_a_met3_piece_just_under_its_area(width, faults):
+    assert checked("met3", (0, 0, width, 1.0)) == faults
+
+
+def test_check_takes_a_short_and_a_gate():
+    assert checked("met1", (0, 0, 2, 0.14), [("met1", (1, 0, 3, 0.14))]) == ["short"]
+    assert checked("met2", (0, 0, 2, 0.14), [("poly", (0.5, -1, 0.8, 1)), ("diff", (0, -0.5, 2, 0.5))]) == ["gate"]
+
+
+def lowest_met4(routes, net):
+    return min(box[1] for box in routes.nets[net].shapes["met4"]) + route.dbu(route.PADS[("via3", "met4")][1]) // 2
+
+
+@pytest.mark.parametrize("blocked, lowest", [(None, 1.0), (2.0, 0.0), (1.0, 2.0)])
+def test_crossover_takes_the_free_row_nearest_the_pins(blocked, lowest):
+    # the pins' centres lie at 0 and 5 um, so a free crossover's terminal rows are 2 and 3 um and its met4
+    # reaches down to 1 um; a block on the axis at 2 um moves it a track down, and one at 1 um a track up
+    top, pins = twin_cell([(-9, 0), (9, 5)])
+    if blocked is not None:
+        top.rect("met3", -0.2, blocked - 0.2, 0.2, blocked + 0.2)
+    routes = route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0, draw=False)
+    assert lowest_met4(routes, "A") == route.dbu(lowest)
+    assert routes.nets["A"].length == routes.nets["AP"].length
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda layout: setattr(layout, "dbu", 0.005), r"^the layout's database unit is 0.005 um, not 0.001 um$"),
+])
+def test_a_layout_on_another_database_unit_fails(change, message):
+    top = canvas()
+    stub(top, "met2", -5, 0)
+    stub(top, "met2", 5, 0)
+    change(top.layout)
+    with pytest.raises(RouteError, match=message):
+        route.route(top.cell, [Pin("N", "met2", -5, 0), Pin("N", "met2", 5, 0)])
+
+
+@pytest.mark.parametrize("order, twins, message", [
+    (["N"], [], r"^net M has pins but is not in the order$"),
+    (["N", "M", "Q"], [], r"^net Q has no pin$"),
+    (["N", "M"], [("N", "Q")], r"^twins N and Q: net Q has no pin$"),
+    (["N", "M"], [("N", "N")], r"^twins N and N: a net is not its own twin; list it as symmetric$"),
+])
+def test_a_bad_order_fails_with_one_line(order, twins, message):
+    top = canvas()
+    for x in (-5, 5):
+        stub(top, "met2", x, 0)
+        stub(top, "met2", x, 4)
+    pins = [Pin("N", "met2", -5, 0), Pin("N", "met2", 5, 0), Pin("M", "met2", -5, 4), Pin("M", "met2", 5, 4)]
+    with pytest.raises(RouteError, match=message):
+        route.route(top.cell, pins, order, twins=twins, axis=0.0)
