@@ -273,10 +273,18 @@ def test_twins_are_mirror_images_of_equal_length_in_either_order():
 
 
 def test_a_near_axis_twin_keeps_off_its_image():
+    # walls leave one column free between the pins, on the axis itself, where A would meet its image
     top, pins = twin_cell([(-1.0, 0), (-1.0, 8)])
+    for layer in LAYERS:
+        top.rect(layer, -3, 2, -0.3, 6)
+        top.rect(layer, 0.3, 2, 3, 6)
     routes = route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0)
     assert apart(routes.nets["A"], routes.nets["AP"])
     assert routes.nets["A"].length == routes.nets["AP"].length
+    axis = db.Region(db.Box(-1, route.dbu(-30), 1, route.dbu(30)))
+    for layer in LAYERS:
+        space = route.dbu(tech.rule(route.SPACE[layer]))
+        assert routes.nets["A"].region(layer).separation_check(axis, space).count() == 0
 
 
 @pytest.mark.parametrize("twins", [[("A", "AP")], [("AP", "A")]])
@@ -400,3 +408,12 @@ def test_a_bad_order_fails_with_one_line(order, twins, message):
     pins = [Pin("N", "met2", -5, 0), Pin("N", "met2", 5, 0), Pin("M", "met2", -5, 4), Pin("M", "met2", 5, 4)]
     with pytest.raises(RouteError, match=message):
         route.route(top.cell, pins, order, twins=twins, axis=0.0)
+
+
+@pytest.mark.parametrize("layer, x, free", [("met2", 0.0, False), ("met2", -0.5, True), ("met3", -0.5, True),
+                                            ("met4", -1.0, True), ("met4", 0.0, False)])
+def test_the_band_keeps_a_twin_its_spacing_from_the_axis(layer, x, free):
+    top, pins = twin_cell([(-8, 0), (-3, 9)])
+    router = route.Router(top.cell, pins, axis=0.0)
+    maps = router._maps(router.base, band=True)
+    assert bool(maps["node"][router.grid.node(layer, route.dbu(x), route.dbu(4.0))]) is free
