@@ -107,6 +107,18 @@ SECOND = {
     16: (15, gate_sinks(2.0) | dict(shift_w=32.0)),
     17: (14, gate_sinks(2.0) | dict(shift_w=32.0)),
     18: (14, mirror(3.4, 4.0)),
+    19: (18, dict(cap_side=56.0)),
+    20: (19, node_sinks(1.8)),
+    21: (18, mirror(4.0, 4.0)),
+    22: (18, dict(gain_m=7, cap_side=56.0)),
+    23: (22, node_sinks(2.0)),
+    24: (29, mirror(4.8, 5.6)),
+    25: (29, mirror(6.8, 8.0)),
+    26: (29, dict(gain_m=8, cap_side=60.0)),
+    27: (29, gate_sinks(1.0) | dict(shift_w=16.0)),
+    28: (29, mirror(4.5, 4.0)),
+    29: (23, mirror(3.7, 4.0)),
+    30: (29, dict(shift_w=48.0)),
 }
 
 SERIES = {

@@ -38,18 +38,18 @@ class Sizing:
     """Every choice of the schematic, in A, um and counts."""
 
     ib: float = 40e-9           # reference current at IBIAS
-    gain_m: int = 6             # output current gain
+    gain_m: int = 7             # output current gain
     loop_l: float = 1.0         # length of M1 to M4
     loop_w13: float = 30.0      # M1 and M3
     loop_w24: float = 60.0      # M2 and M4, densities set apart by two
-    pmos_w: float = 3.4         # unit PMOS of the mirrors, W/L = 0.85
+    pmos_w: float = 3.7         # unit PMOS of the mirrors, W/L = 0.925
     pmos_l: float = 4.0
-    output_w: float = 3.4       # unit of the output mirror P1O, one finger each
+    output_w: float = 3.7       # unit of the output mirror P1O, one finger each
     output_l: float = 4.0
     source_w: float = 1.4       # P4, source of M4, about 28 nA
     source_l: float = 4.0
     shift: str = "pmos"         # level shift of the PMOS diodes: a PMOS diode, or an NMOS follower
-    shift_w: float = 24.0       # PMOS diode of the level shift, bulk on its source
+    shift_w: float = 48.0       # PMOS diode of the level shift, bulk on its source
     shift_l: float = 1.0
     follower_w: float = 300.0   # NMOS follower of the level shift, when chosen
     follower_l: float = 0.5
@@ -58,12 +58,12 @@ class Sizing:
     copy_w: float = 30.0        # NMOS mirror of the cross copy
     copy_l: float = 4.0
     copy_source: str = "VREF"   # source rail of the cross copy's NMOS mirror
-    cap_side: float = 52.0      # integrating MIM, square
+    cap_side: float = 56.0      # integrating MIM, square
     comp_side: float = 5.0      # dominant pole of each B follower; larger slows the integrator
     sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
-    startup_w: float = 2.85     # 1.9 nA sink on each integrating node, which sets the DC gain
+    startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
 
     def check(self):
         if self.gain_m < 1:

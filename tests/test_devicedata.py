@@ -16,7 +16,7 @@ def measured(tmp_path_factory):
     """Every corner swept once into one temporary folder: {corner: figures}."""
     folder = tmp_path_factory.mktemp("devices")
     names = list(spice.corners())
-    devicedata.measure(names, folder)
+    devicedata.measure(names, folder, workers=3)
     return {name: devicedata.load(name, folder) for name in names}
 
 
@@ -59,7 +59,7 @@ def single(tmp_path_factory):
                              thermal=devicedata.thermal_voltage(table[corner]))
         return case, spice.run(f"* single {device}, {corner}", body, table[corner], folder / "_".join(case))
 
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         return dict(pool.map(one, SINGLE_CASES))
 
 

@@ -149,14 +149,14 @@ def runs(tmp_path_factory):
         folder = root / "_".join(str(part) for part in key)
         return key, simulate(f"* {title}", text, body, key[2], folder), folder
 
-    with ThreadPoolExecutor(8) as pool:
+    with ThreadPoolExecutor(3) as pool:
         return {key: (figures, folder) for key, figures, folder in pool.map(one, jobs)}
 
 
 @pytest.fixture(scope="session")
 def devices(tmp_path_factory):
     folder = tmp_path_factory.mktemp("devices")
-    devicedata.measure(["tt"], folder)
+    devicedata.measure(["tt"], folder, workers=3)
     return devicedata.load("tt", folder)
 
 

@@ -47,7 +47,7 @@ def test_loop_k_follows_each_device():
 
 def test_output_gain_and_bias(schematic):
     devices = schematic.mos()
-    assert sizing.output_gain(devices) == pytest.approx(6.0)
+    assert sizing.output_gain(devices) == pytest.approx(7.0)
     assert sizing.bias_current(devices, 40e-9) == pytest.approx(28e-9)
 
 
@@ -68,9 +68,9 @@ def test_mim_cap_by_hand():
 
 
 def test_unity_gain_by_hand(schematic):
-    # m K I_b / (n U_T C): 6 x 1 x 28 nA / (1.27 x 25.865 mV x 5.439 pF) = 0.940e6 rad/s
+    # m K I_b / (n U_T C): 7 x 1 x 28 nA / (1.27 x 25.865 mV x 6.306 pF) = 0.946e6 rad/s
     omega = sizing.unity_gain(schematic, 40e-9, 1.27, 27)
-    assert omega == pytest.approx(0.940e6, rel=0.01)
+    assert omega == pytest.approx(0.946e6, rel=0.01)
 
 
 def test_integrating_cap_counts_the_loop_gates(schematic):

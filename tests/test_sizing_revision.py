@@ -28,7 +28,7 @@ def test_an_nmos_follower_can_still_be_chosen():
 
 def test_output_mirror_keeps_the_diode_length(devices):
     assert devices["P1O"].l == devices["P1"].l
-    assert sizing.output_gain(devices) == pytest.approx(6.0)
+    assert sizing.output_gain(devices) == pytest.approx(7.0)
 
 
 def test_unknown_choices_raise():
