@@ -118,7 +118,8 @@ SECOND = {
     27: (29, gate_sinks(1.0) | dict(shift_w=16.0)),
     28: (29, mirror(4.5, 4.0)),
     29: (23, mirror(3.7, 4.0)),
-    30: (29, dict(shift_w=48.0)),
+    30: (31, mirror(4.8, 5.6)),
+    31: (29, dict(shift_w=48.0)),
 }
 
 SERIES = {

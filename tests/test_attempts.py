@@ -65,7 +65,7 @@ def test_every_attempt_writes_a_schematic(series):
     (2, 4, {"follower_sink_w": 2.25}),
     (2, 6, {"startup_w": 2.85}),
     (2, 18, {"pmos_w": 3.4, "output_w": 3.4}),
-    (2, 30, {"shift_w": 48.0}),
+    (2, 31, {"shift_w": 48.0}),
 ])
 def test_each_attempt_changes_only_its_own_row(series, number, changed):
     base = attempts.SERIES[series]["changes"][number][0]
