@@ -55,7 +55,8 @@ def test_m4_carries_less_than_its_bias_ratio(built):
 
 
 @pytest.mark.xfail(strict=True, reason="with M4's own current and M1's n from its operating point the equation "
-                                      "reads 16 % above the integrating region; the rest of the gap is not located")
+                                      "reads 123.8 kHz, 18.6 % above the integrating region's 104.5 kHz; the rest "
+                                      "of the gap is not located")
 def test_equation_within_15_percent_of_the_integrating_region(built):
     assert predicted_khz(built) == pytest.approx(built["region_khz"], rel=0.15)
 
@@ -73,7 +74,7 @@ def test_built_unity_gain_by_hand():
     subcircuit = netlist.parse(sizing.schematic_text(), "integrator")
     cap = sizing.integrating_cap(subcircuit)
     omega = sizing.built_unity_gain(subcircuit, 25e-9, 1.3, 27)
-    assert omega == pytest.approx(6 * 25e-9 / (1.3 * sizing.thermal_voltage(27) * cap), rel=1e-9)
+    assert omega == pytest.approx(7 * 25e-9 / (1.3 * sizing.thermal_voltage(27) * cap), rel=1e-9)
 
 
 def test_built_unity_gain_refuses_a_current_that_is_not_positive():

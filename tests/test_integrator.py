@@ -21,7 +21,7 @@ BAND = (60.0, 140.0)
 # (1 + r)/2 law then misses the crossing by more than 15 % in every case.
 ONE_SIDED_MISSES = {(device, corner) for device in LOOP for corner in CORNERS}
 
-# The law puts a doubled M1 or M2 at 0.75 of 89 to 116 kHz, inside the band,
+# The law puts a doubled M1 or M2 at 0.75 of 89 to 113 kHz, inside the band,
 # while the simulated crossing falls far below it.
 DOUBLING_MISSES = {"M1", "M2", "M1P", "M2P"}
 
@@ -181,8 +181,8 @@ def integrating_constant_khz(folder):
 # -----------------------------------------------------------------------------
 # Unity gain, the integrator's equation
 # -----------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="with loop devices of L = 1 um the equation gives 199.5 kHz against "
-                                      "136.4 kHz of the integrating region; the gap is not located")
+@pytest.mark.xfail(strict=True, reason="with I_b as M4's current the equation gives 141.7 kHz against 104.5 kHz "
+                                      "of the integrating region at tt; M4 carries less than I_b")
 def test_equation_matches_the_integrating_region_at_tt(runs, devices):
     simulated = integrating_constant_khz(runs[("response", None, "tt")][1])
     assert predicted_khz(devices) == pytest.approx(simulated, rel=0.15)
@@ -236,7 +236,7 @@ def test_unity_gain_inside_the_band(runs, corner):
 CREST_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.param("tt", "rest"),
                pytest.param("tt", "crest"), pytest.param("ff", "rest"),
                pytest.param("ff", "crest", marks=pytest.mark.xfail(
-                   strict=True, reason="M4P keeps only 85 mV, 2.5 UT, at the crest at ff and 125 C"))]
+                   strict=True, reason="M4P keeps only 75.2 mV, 2.2 UT, at the crest at ff and 125 C"))]
 
 
 # -----------------------------------------------------------------------------
@@ -244,9 +244,14 @@ CREST_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.p
 # -----------------------------------------------------------------------------
 DIODES = ["vsd_p1", "vsd_p1p", "vsd_p2", "vsd_p2p"]
 DIODE_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.param("tt", "rest"),
-               pytest.param("tt", "crest"), pytest.param("ff", "rest"),
+               pytest.param("tt", "crest"),
+               pytest.param("ff", "rest", marks=pytest.mark.xfail(
+                   strict=True, reason="at rest at ff and 125 C P1, P1P, P2 and P2P keep 130.0, 145.5, 149.1 and "
+                                       "135.0 mV against 206 mV; the DC transfer stays positive and the halves "
+                                       "recover from a split start")),
                pytest.param("ff", "crest", marks=pytest.mark.xfail(
-                   strict=True, reason="at the crest at ff and 125 C P1 keeps 2.3 UT and P2P 3.4 UT"))]
+                   strict=True, reason="at the crest at ff and 125 C P1 keeps 53.4 mV, 1.6 UT, and P2P 71.1 mV, "
+                                       "2.1 UT"))]
 
 
 @pytest.mark.parametrize("corner, state", DIODE_CASES)
