@@ -271,9 +271,11 @@ figures.
      - ``test_differential_mode_is_a_lossy_integrator``,
        ``test_pmos_diodes_keep_6_ut`` at rest and at the crest at every
        corner
-     - passing at rest at every corner and at the crest at tt and ss; listed
-       miss at the crest at ff, where P1 keeps 2.3 U_T and P2P 3.4 U_T (80.0
-       and 117.4 mV, run E)
+     - passing at rest and at the crest at tt and ss; listed miss at ff. On
+       the committed schematic P1, P1P, P2 and P2P keep 130.0 to 149.1 mV at
+       rest against 206 mV, and at the crest P1 keeps 53.4 mV and P2P
+       71.1 mV (run P). The differential mode stays lossy and the halves
+       recover from a split start (section 9.3)
    * - 15
      - A cross copy taken from the integrating node of the other half has no
        limit, while the PMOS supply of M2's current has one. Once the copy
@@ -319,7 +321,7 @@ figures.
      - listed miss
    * - 19
      - At the crest at ff and 125 °C, M4P keeps only 2.5 U_T (85.2 mV,
-       run E).
+       run E), and 2.2 U_T (75.2 mV, run P) on the committed schematic.
      - Open, with the ``crest_headroom`` row.
      - ``test_every_loop_device_keeps_4_ut``
      - listed miss
@@ -678,17 +680,21 @@ was drawn at random.
 The second revision answers the project's issue on real dies, skewed process
 and the equation. The kit's corners sf and fs (27 °C, 0.80 V, nominal R and C)
 were added to ``signoff/integrator.toml``, with the project rows
-``supply_mismatch`` and ``crest_headroom``. The committed sizing of this
-revision levels each PMOS diode with a PMOS diode in its own well (F1, F2)
-instead of an NMOS follower, carries 1.5 nA in each gate sink, feeds M4 from a
-narrower P4 (1.4/4), widens the mirror units to 3.4/4, lengthens each B sink to
-6 um and the VREF diode to 5.6 um, and sinks 1.9 nA from each integrating node.
+``supply_mismatch`` and ``crest_headroom``. The committed sizing levels each
+PMOS diode with a PMOS diode of 48/1 in its own well (F1, F2) instead of an
+NMOS follower, carries 1.5 nA in each gate sink, feeds M4 from a narrower P4
+(1.4/4), uses mirror units of 3.7/4, lengthens each B sink to 6 um and the
+VREF diode to 5.6 um, and sinks 2.0 nA from each integrating node. The output
+gain m is 7, with 56 um MIM capacitors.
 
-The table below gives the committed schematic at commit 41f2cbe, from
-``signoff sim signoff/integrator.toml supply ac distortion headroom
---schematic --corner tt,ss,ff,sf,fs -j 3`` and, for the mismatch figures,
-``signoff sim signoff/integrator.toml supply offset --schematic --corner tt
---samples 40 -j 3``.
+The table below gives the committed schematic from run N
+(``signoff sim signoff/integrator.toml supply ac distortion headroom
+--schematic --corner tt,ss,ff,sf,fs -j 3``), the enable row from run Q
+(``signoff run -j 3 signoff/integrator.toml``) and, for the mismatch figures,
+run O (``signoff sim signoff/integrator.toml supply --schematic --samples 40
+-j 3`` and ``signoff sim signoff/integrator.toml offset --schematic --corner
+tt --samples 40 -j 3``). Run Q repeats every figure of run N and run O's
+supply figures.
 
 .. list-table::
    :header-rows: 1
@@ -701,68 +707,77 @@ The table below gives the committed schematic at commit 41f2cbe, from
      - fs
      - Limit
    * - Supply current
-     - 0.771 uA
-     - 0.768 uA
-     - 0.784 uA
-     - 0.840 uA
-     - 0.715 uA
+     - 0.828 uA
+     - 0.826 uA
+     - 0.852 uA
+     - 0.903 uA
+     - 0.773 uA
      - ≤ 1 uA
    * - Unity-gain frequency
-     - 102.1 kHz
-     - 116.2 kHz
-     - 89.0 kHz
-     - 119.7 kHz
-     - 89.9 kHz
+     - 99.0 kHz
+     - 112.5 kHz
+     - 89.4 kHz
+     - 115.9 kHz
+     - 89.7 kHz
      - 60 to 140 kHz
    * - DC gain
-     - 32.76 dB
-     - 32.05 dB
-     - 34.30 dB
-     - 34.35 dB
-     - 31.36 dB
+     - 33.51 dB
+     - 32.75 dB
+     - 35.23 dB
+     - 35.09 dB
+     - 32.24 dB
      - ≥ 30 dB
    * - THD
-     - −47.9 dB
-     - −41.5 dB
-     - −43.2 dB
-     - −45.5 dB
-     - −50.4 dB
+     - −48.8 dB
+     - −42.6 dB
+     - −43.1 dB
+     - −46.4 dB
+     - −51.0 dB
      - ≤ −40 dB
+   * - Enable settling
+     - 55.3 us
+     - 638 us
+     - 27.7 us
+     - 85.8 us
+     - 26.9 us
+     - ≤ 50 us
    * - ``crest_headroom``
-     - 37.6 mV
-     - −21.8 mV (N1)
-     - −83.5 mV (P1)
-     - 26.1 mV
-     - 48.9 mV
+     - 39.1 mV
+     - −14.6 mV (N1P)
+     - −83.8 mV (P1)
+     - 27.6 mV
+     - 50.1 mV
      - ≥ 0 mV
    * - ``supply_mismatch``, 40 samples
-     - 0.703 to 3.115 uA, 14 over 1 uA
+     - 0.754 to 2.983 uA, 16 over 1 uA
      -
      -
      -
      -
      - ≤ 1 uA each
    * - Output offset, 40 samples
-     - sigma 1105 % of I_b, input-referred sigma 21.3 % of I_b
+     - sigma 1147 % of I_b, input-referred sigma 21 % of I_b
      -
      -
      -
      -
      - stretch, 2 %
 
-Every binding row but enable is met at five corners on the schematic. The DC
-gain keeps 1.36 dB at fs and THD 1.47 dB at ss, each short of the 1.5 dB that
-extraction needs. The rows ``crest_headroom`` and ``supply_mismatch`` are
-missed, and each stands as out of reach with the records below.
+Every binding row but enable is met at five corners on the schematic, and the
+DC gain and THD each keep at least 1.5 dB, 2.24 dB at fs and 2.57 dB at ss.
+The supply keeps 97 nA at sf. The rows ``crest_headroom`` and
+``supply_mismatch`` are missed, and each stands as out of reach with the
+records below.
 
 9.1 Supply against a static offset
 ----------------------------------
 
-A static differential input stands in for an input-referred offset. It was
-swept at tt on the schematic of commit cc4c775 and on the committed one, with
-the ac bench's circuit, a DC sweep of the input difference and the VDD
-current, run by ``cerloom.spice.run`` from a driver that the project does not
-keep. The table gives the supply and the output difference.
+A static differential input stands in for an input-referred offset. Run M
+(``build/venv/bin/python benches/attempts.py --sweep``) sweeps it at tt on
+attempt 1 of the second series, the schematic of commit cc4c775, and on the
+last, the committed sizing, with the ac bench's circuit, a DC sweep of the
+input difference split equally between INP and INN, and the VDD current. The
+table gives the supply and the output difference.
 
 .. list-table::
    :header-rows: 1
@@ -770,67 +785,65 @@ keep. The table gives the supply and the output difference.
    * - Static input
      - Supply, cc4c775
      - Output, cc4c775
-     - Supply, 41f2cbe
-     - Output, 41f2cbe
+     - Supply, committed
+     - Output, committed
    * - 0
      - 825 nA
      - 0
-     - 771 nA
+     - 828 nA
      - 0
    * - 4 nA
      - 880 nA
      - 179 nA
-     - 830 nA
-     - 174 nA
+     - 886 nA
+     - 189 nA
    * - 8 nA
      - 1029 nA
      - 357 nA
-     - 984 nA
-     - 347 nA
+     - 1038 nA
+     - 378 nA
    * - 12 nA
      - 1234 nA
      - 536 nA
-     - 1191 nA
-     - 520 nA
+     - 1246 nA
+     - 567 nA
    * - 20 nA
      - 1725 nA
      - 891 nA
-     - 1671 nA
-     - 860 nA
+     - 1733 nA
+     - 937 nA
    * - 30 nA
      - 2383 nA
      - 1324 nA
-     - 2304 nA
-     - 1272 nA
+     - 2379 nA
+     - 1386 nA
 
-Past a few nanoamperes the supply rises by 1.4 to 1.5 times the output
+Past a few nanoamperes the supply rises by 1.3 to 1.5 times the output
 offset. The output legs draw m times the sum of the two halves' currents, which
 is at least the output difference itself, so the offset's cost cannot fall
 below one. The rest (P1, P1X, P2 and P2C) falls as c/m with c near 3, so a
 larger m with a smaller quiescent current lowers it, and a smaller m raises it.
-The limit of 1 uA is reached at a static input of about 8 nA. The 40 samples
-give an input-referred sigma of 21.3 % of I_b, 8.5 nA, and the largest of 40
-draws lies near 2.4 sigma, 20 nA, where the supply is about 1.7 uA. Passing
-every sample needs the input-referred sigma near 3 nA, about 2.8 times lower,
-with the DC gain held at 31.5 dB or more. Four times the PMOS mirror area
-(attempt 2 below) took the unity gain to 52 kHz and THD to −22.4 dB at ff,
-through the mirror gates' pole, and a core at half the current with m = 12
-(attempt 7) brought the supply to 1 of 10 samples over 1 uA but THD to
-−21.8 dB at ff. The row stands as out of reach.
+On the committed sizing the limit of 1 uA is reached at a static input of
+about 7 nA. The 40 samples give an input-referred sigma of 21 % of I_b,
+8.4 nA, and the largest of 40 draws lies near 2.4 sigma, 20 nA, where the
+supply is about 1.7 uA. Passing every sample needs the input-referred sigma
+near 2.9 nA, about 2.9 times lower, with the DC gain held at 31.5 dB or more.
 
 9.2 Attempts of the second revision
 -----------------------------------
 
-Each attempt is ``cerloom.sizing.Sizing`` of commit 41f2cbe with the change
-given, written by ``schematic_text`` and run at five corners through the
-bodies of ``benches/supply.sp``, ``benches/ac.sp``, ``benches/distortion.sp``
-(THD by ``benches/fft.py``) and ``benches/headroom.sp`` by ``cerloom.spice.run``,
-three runs at a time, from a driver that the project does not keep. The supply
-over mismatch is that runner's tt mismatch section with ``.option seed`` 1 to
-10, not sign-off's seeds. Attempt 1 is the schematic of commit cc4c775. The
-headroom of attempts 9 to 18 was read on the bench before its device list
-dropped F1 and F2, and each figure given is of another device. Attempt 17 is
-committed, and its sign-off figures agree with these within 0.1 %.
+Each attempt is an entry of the second series of ``benches/attempts.py``, a
+``cerloom.sizing.Sizing`` built from the attempt that its change names, written
+by ``schematic_text`` and run at five corners through the bodies of
+``benches/supply.sp``, ``benches/ac.sp``, ``benches/distortion.sp`` (THD by
+``benches/fft.py``) and ``benches/headroom.sp`` by ``cerloom.spice.run``,
+three runs at a time. The supply over mismatch is the runner's tt mismatch
+section with ``.option seed`` 1 to 10, not sign-off's seeds. Attempt 1 is the
+schematic of commit cc4c775 (attempt 12 of the first series), attempt 18 the
+one of commit 41f2cbe, and attempt 31 the committed sizing, whose figures
+agree with sign-off's (run N). Attempts 1 to 18 come from run J, 19 to 29
+from run K and 30 and 31 from run L. The least headroom names the device and
+its static input's sign.
 
 .. list-table::
    :header-rows: 1
@@ -842,148 +855,266 @@ committed, and its sign-off figures agree with these within 0.1 %.
      - Least DC gain
      - Unity gain
      - Least headroom
-     - Supply, 10 samples
+     - Supply, 10 seeds
    * - 1
      - committed schematic of cc4c775
      - −43.5, −41.5, −40.9, −32.1, −32.8
-     - 30.8 dB (ss)
+     - 30.76 dB (ss)
      - 78 to 98 kHz
-     - −80 mV (ff, F1)
+     - −70 mV (fs, P1P)
      - 0.843 to 1.307 uA, 6 over
    * - 2
-     - mirror units 4.5/8
+     - 1 with mirror units 4.5/8
      - −49.0, −43.3, −22.4, −28.1, −35.3
-     - 30.7 dB (ss)
+     - 30.74 dB (ss)
      - 52 to 69 kHz
-     - −65 mV (ff, F1P)
+     - −61 mV (fs, P1)
      - 0.851 to 1.184 uA, 4 over
    * - 3
-     - followers of W = 150 um
-     - −44.4, −42.4, −37.0, −36.6, −33.1
-     - 31.0 dB (ss)
+     - 1 with followers of W = 150 um
+     - −44.5, −42.4, −37.0, −36.6, −33.1
+     - 30.96 dB (ss)
      - 80 to 119 kHz
      - −77 mV (fs, P1P)
      - 0.854 to 1.326 uA, 6 over
    * - 4
-     - gate sinks of 1.5 nA
+     - 1 with gate sinks of 1.5 nA
      - −42.8, −40.6, −33.1, −37.9, −33.4
-     - 31.0 dB (fs)
+     - 30.98 dB (fs)
      - 93 to 124 kHz
      - −89 mV (ff, P1)
      - 0.867 to 1.352 uA, 6 over
    * - 5
-     - m = 4, MIM 42.5 um
+     - 1 with m = 4, MIM 42.5 um
      - −43.1, −41.9, −38.3, −31.2, −31.6
-     - 27.2 dB (ss)
+     - 27.21 dB (ss)
      - 79 to 98 kHz
-     - −80 mV (ff, F1)
+     - −70 mV (fs, P1P)
      - 0.700 to 1.067 uA, 3 over
    * - 6
-     - node sinks of 1.9 nA
-     - −41.3, −38.9, −38.9, −29.0, −32.1
-     - 32.3 dB (ss)
+     - 1 with node sinks of 1.9 nA
+     - −41.5, −39.2, −39.1, −29.2, −32.2
+     - 32.20 dB (ss)
      - 78 to 98 kHz
-     - −86 mV (ff, F1P)
-     - 0.876 to 1.470 uA, 6 over
+     - −74 mV (fs, P1)
+     - 0.873 to 1.455 uA, 6 over
    * - 7
-     - m = 12 with output units 1.125/4, mirror units 2.25/8, P4 1/8, MIM 36.8 um
+     - 1 with m = 12, output units 1.125/4, mirror units 2.25/8, P4 1/8, MIM 36.8 um
      - −38.5, −38.8, −21.8, −34.3, −32.9
-     - 29.5 dB (ss)
+     - 29.52 dB (ss)
      - 68 to 83 kHz
      - −126 mV (ff, M4)
      - 0.811 to 1.014 uA, 1 over
    * - 8
-     - as 7 with node sinks of 1.3 nA
-     - −33.4, −32.2, −13.3, −26.5, −28.4
-     - 34.6 dB (ss)
-     - 5 to 82 kHz
+     - 7 with node sinks of 1.3 nA
+     - −33.2, −31.9, −12.0, −26.2, −28.3
+     - 34.82 dB (ss)
+     - 68 to 82 kHz
      - −137 mV (ff, M4)
-     - 0.882 to 1.201 uA, 6 over; ff latched
+     - 0.886 to 1.215 uA, 6 over
    * - 9
      - 1 with PMOS diode shift 2/1 and the cross copy's sources on VSS
      - −22.6, −27.1, −11.7, −20.3, −35.7
-     - 31.4 dB (fs)
+     - 31.36 dB (fs)
      - 116 to 171 kHz
      - −216 mV (ff, MXD)
      - 0.852 to 1.357 uA, 6 over
    * - 10
      - 7 with the changes of 9
      - −39.9, −38.7, −20.4, −38.8, −40.9
-     - 30.2 dB (fs)
-     - 140 to 191 kHz
+     - 30.18 dB (fs)
+     - 140 to 190 kHz
      - −272 mV (ff, MXDP)
      - 0.838 to 1.038 uA, 4 over
    * - 11
      - 1 with PMOS diode shift 6/1 and gate sinks of 1.5 nA
-     - −47.8, −41.2, −45.2, −44.5, −52.3
-     - 31.6 dB (fs)
+     - −47.9, −41.2, −45.2, −44.5, −52.3
+     - 31.64 dB (fs)
      - 116 to 177 kHz
      - −66 mV (ff, P1P)
-     - not run
+     - 0.906 to 1.461 uA, 8 over
    * - 12
      - 7 with the changes of 11
      - −39.9, −38.7, −21.0, −38.6, −41.1
-     - 30.3 dB (fs)
+     - 30.29 dB (fs)
      - 139 to 202 kHz
      - −131 mV (ff, M4P)
-     - not run
+     - 0.926 to 1.132 uA, 8 over
    * - 13
      - 14 with mirror units 6.75/4
      - −50.1, −42.2, −37.7, −48.3, −50.7
-     - 31.7 dB (fs)
+     - 31.71 dB (fs)
      - 85 to 110 kHz
      - −97 mV (ff, P1P)
      - 0.835 to 1.189 uA, 6 over
    * - 14
      - 11 with shift diode 24/1, P4 1.4/4, node sinks of 1.9 nA, VREF diode 5.6 um, B sinks 6 um long
      - −46.8, −40.2, −46.5, −43.8, −50.8
-     - 31.1 dB (fs)
+     - 31.06 dB (fs)
      - 89 to 123 kHz
      - −72 mV (ff, P1)
      - 0.803 to 1.277 uA, 5 over
    * - 15
      - 14 with mirror units 4.5/4, output units 2.25/2, node sinks of 1.8 nA
      - −37.5, −35.7, −33.8, −37.2, −37.6
-     - 35.3 dB (fs)
+     - 35.25 dB (fs)
      - 130 to 171 kHz
      - −91 mV (ff, P1P)
      - 1.029 to 1.480 uA, 10 over
    * - 16
      - 15 with gate sinks of 2 nA and shift diode 32/1
-     - −37.6, −35.8, −34.5, −37.3, −37.7
-     - 35.2 dB (fs)
-     - 130 to 173 kHz
+     - −37.5, −35.8, −34.5, −37.3, −37.7
+     - 35.21 dB (fs)
+     - 130 to 172 kHz
      - −87 mV (ff, P1P)
      - 1.046 to 1.497 uA, 10 over
    * - 17
-     - 14 with mirror units 3.4/4 (committed)
-     - −47.9, −41.5, −43.2, −45.5, −50.4
-     - 31.4 dB (fs)
-     - 89 to 120 kHz
-     - −84 mV (ff, P1)
-     - 0.818 to 1.181 uA, 6 over
-   * - 18
      - 14 with gate sinks of 2 nA and shift diode 32/1
      - −47.0, −40.2, −48.0, −44.0, −51.0
-     - 31.0 dB (fs)
+     - 31.03 dB (fs)
      - 89 to 124 kHz
      - −67 mV (ff, P1P)
      - 0.817 to 1.319 uA, 6 over
+   * - 18
+     - 14 with mirror units 3.4/4 (committed at 41f2cbe)
+     - −47.9, −41.5, −43.2, −45.5, −50.5
+     - 31.36 dB (fs)
+     - 89 to 120 kHz
+     - −84 mV (ff, P1)
+     - 0.818 to 1.181 uA, 6 over
+   * - 19
+     - 18 with MIM 56 um
+     - −47.8, −41.2, −43.3, −45.4, −50.4
+     - 31.36 dB (fs)
+     - 79 to 106 kHz
+     - −84 mV (ff, P1)
+     - 0.818 to 1.181 uA, 6 over
+   * - 20
+     - 19 with node sinks of 1.8 nA
+     - −47.3, −40.3, −43.1, −44.9, −49.9
+     - 31.81 dB (fs)
+     - 79 to 106 kHz
+     - −85 mV (ff, P1)
+     - 0.819 to 1.216 uA, 6 over
+   * - 21
+     - 18 with mirror units 4.0/4
+     - −48.3, −41.7, −41.6, −46.1, −50.3
+     - 31.48 dB (fs)
+     - 88 to 118 kHz
+     - −87 mV (ff, P1P)
+     - 0.821 to 1.153 uA, 6 over
+   * - 22
+     - 18 with m = 7, MIM 56 um
+     - −48.1, −41.3, −43.6, −45.6, −50.9
+     - 32.69 dB (fs)
+     - 90 to 120 kHz
+     - −84 mV (ff, P1)
+     - 0.888 to 1.290 uA, 6 over
+   * - 23
+     - 22 with node sinks of 2.0 nA
+     - −48.6, −42.2, −43.8, −46.0, −51.3
+     - 32.26 dB (fs)
+     - 90 to 120 kHz
+     - −82 mV (ff, P1)
+     - 0.881 to 1.256 uA, 6 over
+   * - 24
+     - 29 with mirror units 4.8/5.6
+     - −50.1, −41.7, −47.1, −47.8, −51.7
+     - 32.44 dB (fs)
+     - 79 to 104 kHz
+     - −76 mV (ff, P1)
+     - 0.887 to 1.245 uA, 6 over
+   * - 25
+     - 29 with mirror units 6.8/8
+     - −55.6, −40.8, −60.4, −53.0, −54.6
+     - 32.53 dB (fs)
+     - 64 to 85 kHz
+     - −68 mV (ff, P1P)
+     - 0.883 to 1.268 uA, 3 over
+   * - 26
+     - 29 with m = 8, MIM 60 um
+     - −49.1, −42.2, −43.6, −46.5, −51.7
+     - 33.48 dB (fs)
+     - 89 to 118 kHz
+     - −84 mV (ff, P1)
+     - 0.955 to 1.341 uA, 8 over
+   * - 27
+     - 29 with gate sinks of 1.0 nA and shift diode 16/1
+     - −48.1, −42.1, −41.5, −45.9, −49.8
+     - 32.34 dB (fs)
+     - 89 to 116 kHz
+     - −88 mV (ff, P1)
+     - 0.867 to 1.228 uA, 6 over
+   * - 28
+     - 29 with mirror units 4.5/4
+     - −49.3, −42.6, −41.1, −47.1, −51.1
+     - 32.46 dB (fs)
+     - 88 to 116 kHz
+     - −89 mV (ff, P1P)
+     - 0.890 to 1.236 uA, 6 over
+   * - 29
+     - 23 with mirror units 3.7/4
+     - −48.8, −42.3, −43.0, −46.4, −51.2
+     - 32.33 dB (fs)
+     - 89 to 119 kHz
+     - −84 mV (ff, P1)
+     - 0.884 to 1.237 uA, 6 over
+   * - 30
+     - 31 with mirror units 4.8/5.6
+     - −50.0, −41.9, −47.3, −47.8, −51.4
+     - 32.36 dB (fs)
+     - 79 to 101 kHz
+     - −76 mV (ff, P1P)
+     - 0.876 to 1.226 uA, 6 over
+   * - 31
+     - 29 with shift diode 48/1 (committed)
+     - −48.8, −42.6, −43.1, −46.4, −51.0
+     - 32.24 dB (fs)
+     - 89 to 116 kHz
+     - −84 mV (ff, P1)
+     - 0.872 to 1.215 uA, 6 over
 
 The PMOS diode shift cured the skewed corners. Its drop is a PMOS V_SG, so the
 loop's drains follow the PMOS instead of the NMOS, and THD at sf and fs went
-from −32 dB to −45 and −50 dB. With output units of L = 2 um beside a diode
-of L = 4 um the unity gain and the supply rose by about 1.5 times (attempts 15
-and 16), while wider mirror units of the diode's length did not raise them
-(attempt 13), so the output mirror keeps the diode's length. Moving the cross copy's sources to VSS leaves
-MXD near zero V_GS at the ff trough, where it leaks (attempts 9 and 10).
+from −32 dB to −45 and −50 dB (attempts 1 and 14). With output units of
+L = 2 um beside a diode of L = 4 um the unity gain and the supply rose by
+about 1.5 times (attempts 15 and 16), so the output mirror keeps the diode's
+length. Moving the cross copy's sources to VSS leaves MXD near zero V_GS at the
+ff trough, where it leaks (attempts 9 and 10).
 
-The headroom row cannot be met by sizing alone. At the ff trough a PMOS mirror
-device holds about 66 mV of V_SG, under 4 U_T (137 mV), and a diode shift
-cannot raise its V_SD above its V_SG. At the ss crest the same device needs
-about 0.7 V, which leaves its gate sink under 4 U_T (80 mV). Wider PMOS units
-help ss and hurt ff (attempt 13), narrower ones the reverse, and an NMOS
-follower shift (attempt 1) fails at the skewed corners instead.
+On attempt 18 the DC gain kept 1.36 dB at fs and THD 1.47 dB at ss. The node
+sinks move both in opposite directions at once: 1.8 nA gained 0.45 dB of DC
+gain at fs and lost 1.2 dB of THD at ss (attempts 19 and 20), and a larger
+MIM alone lowered the unity gain and THD at ss with it (attempt 19). The output
+gain m moves the DC gain at every corner without moving the core. With m = 7
+and the MIM scaled to 56 um the unity gain stays where it was and the DC gain
+rises by 1.3 dB (attempt 22), which pays for node sinks of 2.0 nA that bring
+THD at ss to −42.2 dB (attempt 23). Mirror units of 3.7/4 and a 48/1 shift
+diode then trade ff against ss (attempts 29 and 31). The committed sizing keeps
+2.24 dB of DC gain at fs and 2.57 dB of THD at ss, and the supply rises by
+about 60 nA, for the seventh output unit draws its share.
+
+Three attempts were aimed at the supply over mismatch (24 to 26). Mirror units
+of 1.8 times the area left 6 of 10 seeds over 1 uA. At 3.7 times the area 3 of
+10 were over, but the mirror gates' load took the unity gain to 64.5 kHz at ff
+and THD to −40.8 dB at ss. A larger m (8, attempt 26) put 8 of 10 over,
+because the output legs draw m times the halves' currents. Passing every
+sample needs the offset's variance about 8.4 times lower, under 12 % of
+today's. The loop NMOS and the other devices outside the mirrors already hold
+14 %, so the loop devices would have to grow as well as the mirrors, whose
+gate pole at ff (finding 9) already reads 1.82 times the unity gain. The row
+therefore stands as out of reach.
+
+Three attempts were aimed at the crest headroom (27, 28 and 30), besides the
+committed shift diode of 48/1 (31). At the ff trough the starved half's PMOS
+diode carries so little current that its V_SG falls under 4 U_T (137 mV), and
+the shift makes its V_SD smaller still. At the ss crest the same device needs
+so much V_SG that its gate sink keeps under 4 U_T (80 mV). Wider PMOS units
+help ss and hurt ff (attempt 28), smaller gate sinks hurt ff (attempt 27), and
+longer mirror units of 4.8/5.6 lift ff by 8 mV (attempt 30) but load G1 so
+that its sink carries only 2.16 times its slew at ff, against 3 (finding 10),
+so that attempt is not taken. No sizing closes both ends, so the row stands as
+out of reach.
 
 9.3 Leads and findings of the revision
 --------------------------------------
@@ -1001,20 +1132,20 @@ review of the revised plan, with the test or run that covers it.
      - State
    * - 86 % of the offset's variance comes from the PMOS mirrors, and the offset
        lifts the class-AB currents past 1 uA on most dies.
-     - Sweep of supply against a static offset (8.1). The supply rises by 1.4
-       to 1.5 times the output offset. Larger mirrors and a smaller core
-       current were tried (attempts 2 and 7).
+     - Sweep of supply against a static offset (9.1). The supply rises by 1.3
+       to 1.5 times the output offset. Larger mirrors and other output gains
+       were tried (attempts 2, 7, 24, 25 and 26).
      - ``supply_mismatch`` in sign-off
-     - out of reach, 14 of 40 over 1 uA
+     - out of reach, 16 of 40 over 1 uA
    * - Each mirror gate falls on a 0.5 nA sink.
-     - Sinks of 1.5 nA (N1, N2) with the shift diode widened to keep its drop.
+     - Sinks of 1.5 nA (N1, N2) with a wide shift diode.
      - ``test_every_sink_carries_three_times_the_gate_slew_at_ff``
      - passing
    * - The NMOS follower shift moves the loop's drain window with the skew
        between NMOS and PMOS.
      - PMOS diode shift, its bulk on its source.
      - ``thd/schematic`` at sf and fs in sign-off
-     - met, −45.5 and −50.4 dB
+     - met, −46.4 and −51.0 dB
    * - M4 carries P4's current, not I_b.
      - ``cerloom.sizing.built_unity_gain`` takes M4's current from the
        operating point.
@@ -1025,45 +1156,58 @@ review of the revised plan, with the test or run that covers it.
      - ``benches/headroom.sp`` lists 37 devices and names the one that sets
        the margin.
      - ``crest_headroom`` in sign-off
-     - out of reach, −21.8 mV at ss and −83.5 mV at ff
+     - out of reach, −14.6 mV at ss and −83.8 mV at ff
    * - Finding 9: every mirror gate's pole at ff above three times the unity
        gain.
-     - ``cerloom.sizing.gate_pole`` and ``check_gate_poles``. G1 reads 2.45
-       times at ff, for eight PMOS units and the shift diode sit on it.
+     - ``cerloom.sizing.gate_pole`` and ``check_gate_poles``. G1 reads 1.82
+       times at ff, for nine PMOS units of 14.8 um² and the 48 um² shift diode
+       sit on it.
      - ``test_every_mirror_gate_pole_is_three_unity_gains_at_ff``
      - listed miss
-   * - Finding 10: every follower sink at least three times C_G dV_G/dt at the
-       ff crest.
-     - ``cerloom.sizing.gate_slew`` and ``check_sinks``.
+   * - Finding 10: every follower sink at least three times C_G · dV_G/dt at
+       the ff crest.
+     - ``cerloom.sizing.gate_slew`` and ``check_sinks``. Mirror units of
+       4.8/5.6 (attempt 30) would break it, at 2.16 times.
      - ``test_every_sink_carries_three_times_the_gate_slew_at_ff``
      - passing
+   * - DC gain and THD at least 1.5 dB inside their limits at every corner.
+     - m = 7 with the MIM scaled to 56 um, node sinks of 2.0 nA, mirror units
+       of 3.7/4 and a 48/1 shift diode (attempts 22, 23, 29 and 31).
+     - ``dc_gain/schematic`` and ``thd/schematic`` in sign-off
+     - met, 2.24 dB at fs and 2.57 dB at ss
+   * - Finding 14 at rest at ff: P1, P1P, P2 and P2P keep 130.0, 145.5,
+       149.1 and 135.0 mV against 6 U_T (206 mV).
+     - Not fixed by sizing. The DC transfer at 0.1 Hz stays positive and the
+       halves recover from a split start at tt, ss and ff, so the latch that
+       finding 14 met does not occur on the committed schematic.
+     - ``test_pmos_diodes_keep_6_ut``,
+       ``test_differential_mode_is_a_lossy_integrator``,
+       ``test_halves_recover_from_a_split_start``
+     - listed miss at rest and at the crest at ff; passing
 
 9.4 Equation
 ------------
 
 ``cerloom.sizing.built_unity_gain`` gives ω_u = m K I_M4/(n U_T C), with M4's
-own current and n of M1 from its operating point (I_D over g_m U_T).
-``tests/test_equation.py`` runs it at tt on the committed schematic at commit
-0418852: M4 carries 24.9 nA against 28 nA from the bias ratio, n reads 1.31
-against 1.27 from the device sweep, and C is the MIM with the gates of M1 and
-M4. The equation gives 122 kHz against 105.1 kHz for the integrating region,
-16 % above it, so the test stands as a listed miss. Of the former gap of 32 %
-(199.5 against 136.4 kHz), M4's current accounts for a factor of 0.81 and the
-slope factor of the L = 1 um device for 0.97. The remaining 16 % is not
-located. The integrating region is flat within 1 % from 18 to 56 kHz, so a
-higher pole does not explain it, and the translinear products of the two loops
-agree within 3.4 % at rest.
+own current and n of M1 from its operating point (I_D over g_m U_T), and C the
+MIM with the gates of M1 and M4. ``tests/test_equation.py`` runs it at tt on
+the committed schematic (run P). The equation gives 123.8 kHz against
+104.5 kHz for the integrating region, 18.6 % above it, so the test stands as
+a listed miss. With I_b in place of M4's current the equation gives
+141.7 kHz (``test_equation_matches_the_integrating_region_at_tt``, a listed
+miss). The remaining gap is not located. M4's current and n were not printed
+by this run.
 
 9.5 One-sided change
 --------------------
 
-``tests/test_integrator.py`` was run on the committed schematic at commit
-0418852. Doubling M1 or M2 is predicted at 0.75 of 89 to 116 kHz, that is 66.8
-to 87.2 kHz, inside the band, while the simulated crossing falls to 14 kHz at
-ss. ``test_doubling_leaves_the_band_somewhere`` is therefore a listed miss for
-M1, M2, M1P and M2P, and ``test_one_sided_prediction_within_15_percent`` is a
-listed miss in all 24 cases. The planted fault doubles M3P, which the law
-moves by 1.5 to 134 to 174 kHz.
+``tests/test_integrator.py`` was run on the committed schematic (run P).
+Doubling M1 or M2 is predicted at 0.75 of 89.4 to 112.5 kHz, that is 67.0 to
+84.4 kHz, inside the band, so ``test_doubling_leaves_the_band_somewhere`` is a
+listed miss for M1, M2, M1P and M2P, and
+``test_one_sided_prediction_within_15_percent`` is a listed miss in all 24
+cases. The planted fault doubles M3P, which the law moves by 1.5 to 134 to
+169 kHz, and sign-off's fault run catches it (run Q).
 
 10. Runs
 --------
@@ -1117,3 +1261,37 @@ from the project's root on the commit given, which holds the command's code.
        signoff/integrator.toml`` (drc, lvs and pex pass on eleven cells, faults
        3 of 3, SIGNOFF OPEN)
      - 7ec1eed
+   * - J
+     - ``build/venv/bin/python benches/attempts.py``, the second series,
+       attempts 1 to 18
+     - d0f2da0
+   * - K
+     - ``build/venv/bin/python benches/attempts.py --attempt 19`` and so on to
+       ``--attempt 30``, of which attempts 19 to 29 are given
+     - 1ed752d
+   * - L
+     - ``build/venv/bin/python benches/attempts.py --attempt 30 --attempt 31``
+     - 1e4d3a7
+   * - M
+     - ``build/venv/bin/python benches/attempts.py --sweep``
+     - db5e70d
+   * - N
+     - ``signoff sim signoff/integrator.toml supply ac distortion headroom
+       --schematic --corner tt,ss,ff,sf,fs -j 3``
+     - 1ed752d
+   * - O
+     - ``signoff sim signoff/integrator.toml supply --schematic --samples 40
+       -j 3`` and ``signoff sim signoff/integrator.toml offset --schematic
+       --corner tt --samples 40 -j 3``
+     - 1ed752d
+   * - P
+     - ``build/venv/bin/python -m pytest`` (548 passed, 36 listed misses), and
+       ``build/venv/bin/python -m pytest --runxfail tests/test_equation.py
+       tests/test_mirror_gates.py tests/test_integrator.py -k "equation or
+       at_tt or ff-crest or ff-rest or pole or doubling or by_hand"``, whose
+       failures print the figures
+     - db5e70d
+   * - Q
+     - ``signoff run -j 3 signoff/integrator.toml`` (drc, lvs and pex pass on eleven cells,
+       faults 3 of 3, SIGNOFF OPEN)
+     - 707134d
