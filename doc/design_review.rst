@@ -13,7 +13,7 @@ found the failing cases below. Each row gives the fix made in the architecture,
 the test or run that covers it, and the state of that test in this project. A
 state of open means that the test does not exist yet, and the item stands in
 ``signoff/pending``. A figure of the failing case is the review's own estimate.
-Every other figure names its run, by the letter of section 10.
+Every other figure names its run, by the letter of section 11.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +551,7 @@ it, and its state. Run I is the sign-off of the fixed gallery.
    * - 27
      - This review's figures disagreed with the code and the runs (20 of 24,
        1167 %, 2.3 U_T, 1 pF, 200 squares, a table of two attempts).
-     - Figures corrected, and each names a run of section 10.
+     - Figures corrected, and each names a run of section 11.
      - Runs A to H
      - fixed
    * - 28
@@ -1209,7 +1209,72 @@ listed miss for M1, M2, M1P and M2P, and
 cases. The planted fault doubles M3P, which the law moves by 1.5 to 134 to
 169 kHz, and sign-off's fault run catches it (run Q).
 
-10. Runs
+10. Findings of the review of the revised plan
+----------------------------------------------
+
+The review of the revised plan, *Design review of the first release*,
+section 3, raised findings 9 to 13. The table below gives where each stands.
+Findings 9 and 10 are detailed in section 9.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 26 12
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - 9
+     - The offset lifts the supply past 1 uA on most dies, and mirrors large
+       enough to cure it put the P1 gate's pole below the unity gain at ff.
+     - Supply against a static offset measured (9.1); mirrors, output gain
+       and sinks tried in attempts 2, 7 and 24 to 26 of the second series.
+     - ``supply_mismatch`` in sign-off;
+       ``test_every_mirror_gate_pole_is_three_unity_gains_at_ff``
+     - out of reach, 16 of 40 over 1 uA; the gate pole is a listed miss at
+       1.82 times
+   * - 10
+     - Each mirror gate fell on a 0.5 nA sink, and a PMOS precharge switch
+       on that gate leaks more than the sink at ff.
+     - Sinks of 1.5 nA with a wide shift diode. Precharge switches on the
+       mirror gates are taken up by the start sequence.
+     - ``test_every_sink_carries_three_times_the_gate_slew_at_ff``
+     - passing; the switches are open with the enable rows
+   * - 11
+     - A router pitch of width plus spacing is not clean once vias land,
+       stacked pads on met3 and met4 fall under the minimum area, and a met3
+       track beside a MIM plate breaks the wide-metal and capm rules.
+     - ``cerloom.route`` routes on a 0.5 um grid with met3 and met4 on every
+       second track, draws every pad at its layer's minimum area, and grows
+       its obstructions by the layer spacings, the wide-metal rules, capm.11
+       to met3 and capm.8 and capm.5 to via2 and via3.
+     - drc of ``routed_halves`` in run R, with vias on neighbouring met1
+       tracks, a stack from li1 to met4 and a met3 route 1.35 um from a MIM
+       plate; ``tests/test_route.py``
+     - passing
+   * - 12
+     - The mirror mode never checked a net against its own image, so a
+       crossing twin, a via beside the axis and an ABBA capacitor array
+       across the axis each short.
+     - Every pin must map onto its twin's, or ``RouteError`` names both nets.
+       Twin routes keep each layer's spacing from the axis, and crossing
+       twins cross through one crossover. C and CP strings belong to the
+       integrator's layout.
+     - lvs of ``routed_halves`` in run R; ``make check-twins`` (A and AP
+       within 0.03 %); ``tests/test_route.py``
+     - passing for the router; open for the block, which is not laid out
+   * - 13
+     - The planted ``doubled_w`` on M3P can pass after extraction, while
+       doubling M1 or M2 moves ω_u further out of band.
+     - On the revised schematic the prediction for M1 and M2 (× 0.75) lies
+       inside the band, and the fault stays on M3P, where the schematic's
+       unity-gain row catches it (9.5).
+     - the ``doubled_w`` fault in sign-off; ``test_doubling_leaves_the_band_somewhere``
+     - caught on the schematic; listed miss for M1, M2, M1P and M2P; the
+       extracted block is open
+
+11. Runs
 --------
 
 Each figure above names one of the runs below by its letter. Every run was made
@@ -1295,3 +1360,7 @@ from the project's root on the commit given, which holds the command's code.
      - ``signoff run -j 3 signoff/integrator.toml`` (drc, lvs and pex pass on eleven cells,
        faults 3 of 3, SIGNOFF OPEN)
      - 707134d
+   * - R
+     - ``signoff run signoff/integrator.toml --only drc,lvs,pex`` (drc, lvs
+       and pex pass on twelve cells) and ``make check-twins``
+     - 24d9319
