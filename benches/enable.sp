@@ -9,7 +9,9 @@ Integrator settling after enable and after a differential step
 .param t_enable = 20u
 .param t_rise = 100n
 .param t_step = 2.5m
-.options reltol=1e-4
+* Gear steps are used, since trapezoidal steps ring on the start latch's
+* nodes and leave a 2 % jitter on the output currents.
+.options reltol=1e-4 method=gear
 
 * -----------------------------------------------------------------------------
 * Bench

@@ -64,6 +64,12 @@ class Sizing:
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 2.85     # 1.9 nA sink on each integrating node, which sets the DC gain
+    # start sequence
+    start_switch_w: float = 4.0       # source switches of the sinks and of M1, L = 0.35
+    gate_boost_units: int = 2         # reference diodes copied into each mirror gate's start sink
+    vref_boost_units: int = 4         # PD units that lift VG until VREF is up
+    gate_sense_share: float = 0.25    # width of each gate sensor against the mirror unit
+    gate_threshold: float = 70e-9     # current of P1 and P1P, each, at which the gates count as down
 
     def check(self):
         if self.gain_m < 1:
@@ -72,6 +78,10 @@ class Sizing:
             raise SizingError(f"level shift {self.shift!r} is neither 'pmos' nor 'nmos'")
         if self.copy_source not in ("VREF", "VSS"):
             raise SizingError(f"the cross copy's source {self.copy_source!r} is neither VREF nor VSS")
+        if self.gate_boost_units < 1 or self.vref_boost_units < 1:
+            raise SizingError("the start sinks and the VREF start source need at least one unit each")
+        if not 0 < self.gate_sense_share <= 1 or not self.gate_threshold > 0:
+            raise SizingError("the gate sensor needs a share in (0, 1] and a positive threshold")
         for name in ("loop_l", "pmos_l", "output_l", "source_l", "follower_l", "follower_sink_l", "copy_l", "sink_l",
                      "shift_l", "vref_diode_l"):
             value = getattr(self, name)
@@ -111,7 +121,7 @@ def half(sizing, side):
         _mos(f"M3{side}", inp, inp, "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
         _mos(f"M2{side}", n("D2"), inp, n("B"), "VSS", NFET, s.loop_w24, s.loop_l, 8),
         _mos(f"M4{side}", n("D4"), n("A"), n("B"), "VSS", NFET, s.loop_w24, s.loop_l, 8),
-        _mos(f"M1{side}", n("D1"), n("A"), "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
+        _mos(f"M1{side}", n("D1"), n("A"), n("M1S"), "VSS", NFET, s.loop_w13, s.loop_l, 4),
         "* follower sink of the shared source node",
         _mos(f"MS{side}", n("B"), n("D4"), "VSS", "VSS", NFET, 0.42, s.sink_l),
         _mos(f"P4{side}", n("D4"), "PB", "VDD", "VDD", PFET, s.source_w, s.source_l),
@@ -119,13 +129,13 @@ def half(sizing, side):
         "* supply of M2's current, level-shifted diode",
         _mos(f"P2{side}", n("D2"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         shifter("F2", "D2", "G2"),
-        _mos(f"N2{side}", n("G2"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
+        _mos(f"N2{side}", n("G2"), "IBIAS", "NS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
         _mos(f"P2C{side}", n("A"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         _mos(f"S2{side}", n("G2"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* output mirror, level-shifted diode",
         _mos(f"P1{side}", n("D1"), n("G1"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         shifter("F1", "D1", "G1"),
-        _mos(f"N1{side}", n("G1"), "NB", "VSS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
+        _mos(f"N1{side}", n("G1"), "IBIAS", "NS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
         _mos(f"P1O{side}", out, n("G1"), "VDD", "VDD", PFET, s.output_w * s.gain_m, s.output_l, s.gain_m),
         _mos(f"S1{side}", n("G1"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* cross copy to the other half, through this half's output mirror",
@@ -133,7 +143,7 @@ def half(sizing, side):
         _mos(f"MXD{side}", n("XD"), n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
         _mos(f"MXS{other}", f"A{other}", n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
         "* constant sink, which sets the DC gain and keeps a half from resting at a rail",
-        _mos(f"NK{side}", n("A"), "NB", "VSS", "VSS", NFET, s.startup_w, 2),
+        _mos(f"NK{side}", n("A"), "IBIAS", "NS", "VSS", NFET, s.startup_w, 2),
         "* integrating capacitor and its precharge",
         _cap(f"C{side}", n("A"), "VREF", s.cap_side),
         _mos(f"SA{side}", n("A"), "ENB", "IBIAS", "VSS", NFET, 0.42, 4),
@@ -155,10 +165,8 @@ def schematic_text(sizing=None):
         _mos("IN", "ENB", "EN", "VSS", "VSS", NFET, 0.42, 0.35),
         "* reference diode, also the precharge replica of M1",
         _mos("MB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, s.loop_w13, s.loop_l, 4),
-        _mos("SB1", "IBIAS", "EN", "NB", "VSS", NFET, 0.42, 0.35),
-        _mos("SB2", "NB", "ENB", "VSS", "VSS", NFET, 0.42, 2),
         "* PMOS bias at a quarter of IBIAS",
-        _mos("MNP", "PB", "NB", "VSS", "VSS", NFET, s.loop_w13 / 4, s.loop_l),
+        _mos("MNP", "PB", "IBIAS", "NS", "VSS", NFET, s.loop_w13 / 4, s.loop_l),
         _mos("PB", "PB", "PB", "VDD", "VDD", PFET, 0.5, 4),
         _mos("SPB", "PB", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* VREF, flipped voltage follower",
@@ -171,9 +179,68 @@ def schematic_text(sizing=None):
         _mos("SV1", "VREF", "ENB", "VSS", "VSS", NFET, 0.42, 0.35),
         _mos("SV2", "VG", "ENB", "VSS", "VSS", NFET, 0.42, 2),
     ]
+    lines += start_sequence(s)
     lines += half(s, "") + half(s, "P")
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def start_sequence(sizing):
+    """Devices that hold the block off while EN is low and start it in order.
+
+    IBIAS biases every NMOS sink at all times, and EN switches their sources,
+    so the bias is up as soon as EN rises. While EN is low the PMOS gates, PB
+    and DF sit at VDD, VG at VSS, VREF is clamped by MFS and the input
+    currents pass through M3 and M3P into it, and each C holds the reference
+    diode's V_GS with M1 cut at its source. START is high from EN rising
+    until VG is within about 20 mV of its final value and P1 and P1P carry
+    gate_threshold each. Until then each mirror gate has a start sink of
+    gate_boost_units reference currents and VG a start source of
+    vref_boost_units PD currents. The latch holds START low until EN falls.
+    """
+    s = sizing
+    unit = s.loop_w13 / 4
+    sense_w = s.pmos_w * s.gate_sense_share
+    threshold_w = s.loop_w13 * 2 * s.gate_sense_share * s.gate_threshold / s.ib
+    lines = [
+        "* start sequence: sources of the sinks and of M1, DF held up while EN is low",
+        _mos("SN", "NS", "EN", "VSS", "VSS", NFET, s.start_switch_w, 0.35),
+        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.start_switch_w, 0.35),
+        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.start_switch_w, 0.35),
+        _mos("SDF", "DF", "EN", "VDD", "VDD", PFET, 0.42, 8),
+        "* start sequence: VG sensor, low once VG is up",
+        _mos("PT", "VLOW", "PB", "VDD", "VDD", PFET, 0.5, 4),
+        _mos("MT", "VLOW", "VG", "VSS", "VSS", NFET, 0.84, s.vref_diode_l),
+        _mos("ST", "VLOW", "EN", "VDD", "VDD", PFET, 0.42, 4),
+        _mos("IUP", "VUP", "VLOW", "VDD", "VDD", PFET, 0.42, 4),
+        _mos("IUN", "VUP", "VLOW", "VSS", "VSS", NFET, 0.42, 1),
+        "* start sequence: mirror gate sensor, high once P1 and P1P carry the threshold",
+        _mos("PG", "GDOWN", "G1", "VDD", "VDD", PFET, sense_w, s.pmos_l),
+        _mos("PGP", "GDOWN", "G1P", "VDD", "VDD", PFET, sense_w, s.pmos_l),
+        _mos("NG", "GDOWN", "IBIAS", "NS", "VSS", NFET, threshold_w, s.loop_l, 4),
+        "* start sequence: latch, START high from EN rising until both sensors agree",
+        _mos("LS1", "HOLD", "VUP", "LS", "VSS", NFET, 1, 1),
+        _mos("LS2", "LS", "GDOWN", "VSS", "VSS", NFET, 1, 1),
+        _mos("LR", "DONE", "ENB", "VSS", "VSS", NFET, 1, 1),
+        _mos("LKP", "HOLD", "DONE", "VDD", "VDD", PFET, 0.42, 4),
+        _mos("LKN", "HOLD", "DONE", "VSS", "VSS", NFET, 0.42, 1),
+        _mos("LIP", "DONE", "HOLD", "VDD", "VDD", PFET, 0.42, 4),
+        _mos("LIN", "DONE", "HOLD", "VSS", "VSS", NFET, 0.42, 1),
+        _mos("LBP", "START", "DONE", "VDD", "VDD", PFET, 0.42, 4),
+        _mos("LBN", "START", "DONE", "VSS", "VSS", NFET, 0.42, 1),
+        "* start sequence: VG lifted until VREF is up",
+        _mos("PDB", "VB", "PB", "VDD", "VDD", PFET, 0.5 * s.vref_boost_units, 4),
+        _mos("SDB", "VG", "DONE", "VB", "VDD", PFET, 0.42, 4),
+    ]
+    for side in ("", "P"):
+        for gate in ("G1", "G2"):
+            lines += [
+                f"* start sequence: start sink of {gate}{side}",
+                _mos(f"T{gate}{side}", f"{gate}{side}", "START", f"K{gate}{side}", "VSS", NFET, 0.42, 1),
+                _mos(f"K{gate}{side}", f"K{gate}{side}", "IBIAS", "NS", "VSS", NFET,
+                     s.loop_w13 * s.gate_boost_units, s.loop_l, 4 * s.gate_boost_units),
+            ]
+    return lines
 
 
 def write(path=SCHEMATIC, sizing=None):
