@@ -65,7 +65,8 @@ class Sizing:
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 2.85     # 1.9 nA sink on each integrating node, which sets the DC gain
     # start sequence
-    start_switch_w: float = 4.0       # source switches of the sinks and of M1, L = 0.35
+    start_switch_w: float = 4.0       # source switch of the sinks, L = 0.35
+    source_switch_w: float = 40.0     # source switches of M1 and M1P, L = 0.35
     gate_boost_units: int = 2         # reference diodes copied into each mirror gate's start sink
     vref_boost_units: int = 4         # PD units that lift VG until VREF is up
     gate_sense_share: float = 0.25    # width of each gate sensor against the mirror unit
@@ -205,8 +206,8 @@ def start_sequence(sizing):
     lines = [
         "* start sequence: sources of the sinks and of M1, DF held up while EN is low",
         _mos("SN", "NS", "EN", "VSS", "VSS", NFET, s.start_switch_w, 0.35),
-        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.start_switch_w, 0.35),
-        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.start_switch_w, 0.35),
+        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35),
+        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35),
         _mos("SDF", "DF", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* start sequence: VG sensor, low once VG is up",
         _mos("PT", "VLOW", "PB", "VDD", "VDD", PFET, 0.5, 4),
