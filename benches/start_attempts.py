@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cerloom import sizing, spice  # noqa: E402
+from cerloom import netlist, sizing, spice  # noqa: E402
 
 WORKERS = 3
 POSTS = {"enable": "settle.py", "enable_held": "settle.py", "distortion": "fft.py"}
@@ -33,10 +33,9 @@ CHANGES = {
     "strong_start": dict(gate_boost_units=4, vref_boost_units=8),
     "node_sink_doubled": dict(startup_w=5.7),
     "pmos_l_8": dict(pmos_l=8.0, output_l=8.0, source_l=8.0),
-    "wide_switches": dict(start_switch_w=16.0),
     "wider_switches": dict(start_switch_w=40.0, source_switch_w=40.0),
-    "wide_m1_switch": dict(source_switch_w=40.0),
-    "wide_m1_switch_long": dict(source_switch_w=40.0 / 0.35),
+    "narrow_m1_switch": dict(source_switch_w=4.0),
+    "wide_switches": dict(start_switch_w=16.0, source_switch_w=16.0),
 }
 
 
@@ -49,7 +48,24 @@ def attempt(name):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+# VDD current of each device with EN low, the supply_disabled bench's circuit
+LEAKERS = ["P1O", "P1OP", "P1X", "P1XP", "P2C", "P2CP", "P4", "P4P", "S1", "S1P", "S2", "S2P", "PD", "PF", "PB",
+           "SDF", "SDB", "PT", "IUP", "LIP", "LKP", "LBP", "SN", "SM1", "SM1P"]
+
+
+def leak_body(names=LEAKERS):
+    devices = netlist.parse(sizing.schematic_text(), "integrator").mos()
+    lines = []
+    for name in names:
+        vector = f"@m.xdut.x{name.lower()}.msky130_fd_pr__{devices[name].kind}_01v8_lvt[id]"
+        lines.append(f"let i_{name.lower()} = abs({vector}) * 1e9")
+        lines.append(f'echo "leak_{name.lower()}_na = $&i_{name.lower()}"')
+    return body("supply_disabled").replace(".control\nop\n", ".control\nop\n" + "\n".join(lines) + "\n")
+
+
 def body(bench):
+    if bench == "disabled_leaks":
+        return leak_body()
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     return text.split("\n", 1)[1].rsplit(".end", 1)[0]
 
