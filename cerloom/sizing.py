@@ -231,7 +231,7 @@ def start_sequence(sizing):
         _mos("LBN", "START", "DONE", "VSS", "VSS", NFET, 0.42, 1),
         "* start sequence: VG lifted until VREF is up",
         _mos("PDB", "VB", "PB", "VDD", "VDD", PFET, 0.5 * s.vref_boost_units, 4),
-        _mos("SDB", "VG", "DONE", "VB", "VDD", PFET, 0.42, 4),
+        _mos("SDB", "VG", "DONE", "VB", "VDD", PFET, 0.42, 16),
     ]
     for side in ("", "P"):
         for gate in ("G1", "G2"):

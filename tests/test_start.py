@@ -237,8 +237,8 @@ def test_disabled_supply_fails_on_a_stand_in_short_of_a_port(tmp_path):
         spice.run("* stand-in", body, spice.corners()["tt"], tmp_path)
 
 
-# A stand-in whose outputs rise with tau_p and tau_n after EN, and whose input
-# pins show the bench's currents on 1 Mohm.
+# A stand-in whose outputs rise with tau_p and tau_n after EN and split with
+# 50 us after the step, and whose input pins sit on 1 ohm.
 SETTLING = """
 .subckt integrator vdd vss en ibias inp inn outp outn
 RIB ibias vss 1meg
@@ -250,8 +250,11 @@ CXP yp vss 1u
 BXN xn vss V = v(en) / {{vdd}}
 RXN xn yn {tau_n}
 CXN yn vss 1u
-BOP outp vss I = 200n * v(yp) + 10 * (i(vsp) - i(vsn))
-BON outn vss I = 200n * v(yn) - 10 * (i(vsp) - i(vsn))
+BXD xd vss V = 1e7 * (i(vsp) - i(vsn))
+RXD xd yd 50
+CXD yd vss 1u
+BOP outp vss I = 200n * v(yp) + 1u * v(yd)
+BON outn vss I = 200n * v(yn) - 1u * v(yd)
 VSP inp sp 0
 VSN inn sn 0
 RSP sp vss 1
