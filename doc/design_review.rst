@@ -1117,3 +1117,367 @@ from the project's root on the commit given, which holds the command's code.
        signoff/integrator.toml`` (drc, lvs and pex pass on eleven cells, faults
        3 of 3, SIGNOFF OPEN)
      - 7ec1eed
+
+11. Start sequence
+------------------
+
+The start sequence answers the project's issue on the enable rows and the
+disabled supply. It is written by ``cerloom.sizing.start_sequence`` from kit
+devices only, and its sizes are the last block of fields of
+``cerloom.sizing.Sizing``.
+
+While EN is low the block draws no bias current of its own. IBIAS stays on the
+reference diode MB and on the gates of every NMOS sink, and the sinks' sources
+share the node NS, which the switch SN opens. PB, DF and the four PMOS mirror
+gates are pulled to VDD, and VG to VSS. DF at VDD turns MFS fully on, so VREF is
+clamped near VSS, and the input currents pass through M3 and M3P into that
+clamp. INP and INN therefore sit one diode drop above VSS, at the voltage of
+IBIAS, which ``test_inputs_held_at_the_reference_diode`` holds within 20 mV. Each integrating capacitor C is held at the reference
+diode's V_GS through SA, while the switches SM1 and SM1P open the sources of M1
+and M1P, so the state device carries no current.
+
+When EN rises the events below follow in order, each started or ended by a
+condition sensed on the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Step
+     - Started by
+     - Ended by
+   * - Bias
+     - SN closing with EN; IBIAS is already settled on the sink gates
+     - PB down, sensed by PT, whose current lifts VLOW
+   * - Mirror gates
+     - START, high from EN rising; each gate has a start sink of two
+       reference currents (TG and KG), equal on G1 and G2 so that the
+       integrating node sees no net current
+     - P1 and P1P each carrying ``gate_threshold`` (70 nA), sensed by PG and
+       PGP against NG
+   * - VREF
+     - PB down; VG is lifted by PDB through SDB, four PD currents, and MF then
+       pulls DF down from VDD
+     - VG within about 20 mV of its final value, sensed by MT against PT
+   * - Release
+     - both sensors agreeing; the latch (LS1, LS2 and the cross-coupled
+       inverters) sets DONE and clears START
+     - EN falling, which resets DONE through LR
+
+After release every start sink is open and SDB is off, and the latch holds
+START low until EN falls. The gates' start sinks pull each gate below its
+final value, and the gates then rise on the loop's own current through F1 and
+F2, which is the fast direction. Every switch on a mirror gate is an NMOS
+(TG1, TG2, TG1P, TG2P). Its far side is the drain of its open start sink, held
+near VSS, so its V_GS is zero with the gate at VSS rather than negative. Each
+leaks less than 0.2 nA at tt, ss and ff after release
+(``test_start_switches_off_after_release``), against the gate's follower sink
+of 1.5 nA. The gate pull-ups S1 and S2 stay PMOS of 0.42/8 um, since only a
+PMOS pulls a gate to VDD. The start logic uses PMOS of L = 4 um or more,
+because at ff and 125 °C a ``pfet_01v8_lvt`` of shorter length leaks several
+times more per square at the full V_SD, which sank a first version of the latch.
+
+The enable and enable_held benches step the simulation with Gear's method.
+Trapezoidal steps rang on the latch's nodes and left a jitter of more than
+1 % on the output currents, so the settling window never closed at tt and fs.
+
+11.1 Figures at five corners
+----------------------------
+
+The table below gives the committed schematic at commit 6ecff24 from run S6,
+which ends ``SIGNOFF PARTIAL integrator (not signed off): 0 passed; open:
+spec``.
+The figures of the second revision (commit 41f2cbe, section 9) are given in
+parentheses where a row existed then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Supply current
+     - 0.806 uA (0.771)
+     - 0.816 uA (0.768)
+     - 0.829 uA (0.784)
+     - 0.874 uA (0.840)
+     - 0.752 uA (0.715)
+     - ≤ 1 uA
+   * - Unity-gain frequency
+     - 101.3 kHz (102.1)
+     - 119.3 kHz (116.2)
+     - 88.6 kHz (89.0)
+     - 118.9 kHz (119.7)
+     - 89.1 kHz (89.9)
+     - 60 to 140 kHz
+   * - DC gain
+     - 32.71 dB (32.76)
+     - 31.93 dB (32.05)
+     - 34.27 dB (34.30)
+     - 34.31 dB (34.35)
+     - 31.29 dB (31.36)
+     - ≥ 30 dB
+   * - THD
+     - −47.6 dB (−47.9)
+     - −42.8 dB (−41.5)
+     - −43.0 dB (−43.2)
+     - −45.3 dB (−45.5)
+     - −49.7 dB (−50.4)
+     - ≤ −40 dB
+   * - Enable settling
+     - 30.5 us
+     - 29.7 us
+     - 27.7 us
+     - 29.9 us
+     - 30.8 us
+     - ≤ 50 us
+   * - ``enable_held``
+     - 30.5 us
+     - 29.7 us
+     - 27.6 us
+     - 29.9 us
+     - 30.8 us
+     - ≤ 50 us
+   * - ``supply_disabled``
+     - 0.22 nA
+     - 0.033 nA
+     - 84.1 nA
+     - 0.34 nA
+     - 2.65 nA
+     - ≤ 50 nA
+   * - ``crest_headroom``
+     - 37.8 mV
+     - −21.0 mV
+     - −83.2 mV
+     - 26.2 mV
+     - 49.1 mV
+     - ≥ 0 mV
+   * - ``enable_settling_mismatch``, 40 samples
+     - 28.5 to 372.2 us, 1 within 50 us
+     -
+     -
+     -
+     -
+     - ≤ 50 us each
+   * - ``supply_mismatch``, 40 samples
+     - 0.746 to 1.553 uA, 14 over 1 uA
+     -
+     -
+     -
+     -
+     - ≤ 1 uA each
+   * - Output offset, 40 samples
+     - sigma 763 % of I_b
+     -
+     -
+     -
+     -
+     - stretch, 2 %
+
+The supply rises by 34 to 48 nA over the second revision. The two sensors
+keep drawing current after release (PT through MT, and PG and PGP through NG),
+and the split of the rise among them was not measured. The DC gain keeps 1.29 dB at fs and THD 2.8 dB at ss. The DC gain
+is still short of the 1.5 dB that extraction needs (section 5.8 of the
+architecture), as it was at 1.36 dB before. Sign-off noted that the operating
+points of the supply, headroom and offset benches converged only through
+ngspice's transient fallback. The start latch has two stable states while EN is
+high, and the cause was not located further.
+
+11.2 Attempts
+-------------
+
+Each attempt is named by the commit or the ``benches/start_attempts.py``
+attempt that made it and the run that measured it. Variants run on copies of
+the schematic from scripts that the project does not keep are described in
+the text without figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Attempt
+     - Change
+     - Figures
+   * - 6310e05 (``signoff/pending``)
+     - revised schematic, no start sequence
+     - enable 53.5, 623, 30.6, 59.9 and 28.8 us at tt, ss, ff, sf and fs
+   * - e9dec52 (runs S1, S2)
+     - start sequence with source switches of 4 um
+     - enable 28.7, 24.4, 23.2, 25.6 and 28.7 us; enable_held 28.6, 24.4,
+       23.2, 25.5 and 28.6 us; supply_disabled 0.18, 0.033, 74.7, 0.23 and
+       2.64 nA; DC gain 32.27, 30.75, 33.97, 34.00 and 30.54 dB; THD −45.4,
+       −41.1, −42.6, −44.1 and −45.6 dB; enable over 40 samples at tt 27.0 to
+       352.9 us
+   * - 71debac (run S3)
+     - source switches of M1 and M1P widened to 40 um
+     - enable 30.4, 28.4, 27.2, 29.6 and 30.6 us; supply_disabled 84.2 nA at
+       ff; DC gain 32.71, 31.92, 34.30, 34.31 and 31.28 dB; THD −47.6, −42.8,
+       −43.8, −45.3 and −49.7 dB; enable over 40 samples at tt 28.3 to
+       372.2 us
+   * - ``strong_start`` (run S5)
+     - start sinks of four reference currents, VG start source of eight PD
+       currents
+     - enable 33.4, 30.2, 26.2, 32.6 and 32.8 us; over 40 samples at tt 31.4
+       to 372.4 us, 1 within 50 us
+   * - ``node_sink_doubled`` (runs S4, S5)
+     - NK of 5.7 um, which halves the differential time constant
+     - over 40 samples at tt 35.2 to 138.9 us, 3 within 50 us; DC gain 26.3,
+       25.3, 27.8, 28.2 and 24.7 dB, under the 30 dB row
+   * - ``pmos_l_8`` (run S4)
+     - PMOS mirror, output and source units of L = 8 um
+     - supply_disabled 45.2 nA at ff; unity gain 35.5 kHz and THD −26.5 dB at
+       ff, DC gain 23.8 dB at ss
+   * - 6ecff24 (run S6)
+     - VG start switch SDB of L = 16 um, committed
+     - section 11.1
+
+The source switches SM1 and SM1P sit in the translinear loop. At 4 um they run
+in weak inversion at ss and −40 °C, and their resistance cost 1.3 dB of DC gain
+at ss and 0.8 dB at fs against the second revision. At 40 um the DC gain is
+back within 0.13 dB, and THD at ss is 1.3 dB better, at 9.5 nA more of
+disabled supply at ff. Variants without the start sinks, with a start phase
+that held each integrating node at IBIAS, or with the integrating nodes at VSS
+while EN is low, were slower at ss or drew far more than 50 nA with EN low,
+because M1 conducted through the forward-biased well of F1.
+
+11.3 Disabled supply
+--------------------
+
+The disabled supply is leakage of devices held off, and it reaches the row
+only at ff and 125 °C. A ``pfet_01v8_lvt`` of L = 4 um leaks about 4 nA per
+square there at V_SG = 0. The table below lists the largest leaks at ff on
+commit b1c33f8 from run S4, whose total of 84.2 nA agrees with run S3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Leak at ff
+   * - P1O and P1OP, 5.1 squares each, into the output pins
+     - 21.0 nA each
+   * - SM1 and SM1P
+     - 4.1 nA each
+   * - SDF, carrying the leak of MF from DF into VREF
+     - 4.2 nA
+   * - S1 and S1P
+     - 3.8 nA each
+   * - P1X, P1XP, P2C, P2CP
+     - 3.6 to 3.7 nA each
+   * - S2, S2P, P4, P4P, PD, SDB and the start logic
+     - 0.1 to 2.4 nA each
+
+P1O and P1OP alone hold 42 nA of the 50 nA row, because their drains are the
+output pins, which the bench holds at VDD/2. A source switch in the PMOS rail
+does not help, since a switch large enough to keep a few millivolts of drop
+at the crest leaks as much as the devices it cuts, and a switch in the drain
+runs at mid-rail, where neither device type conducts at ss. Lengthening the
+PMOS units to 8 um met the row at ff but broke the unity gain, DC gain and THD
+rows (``pmos_l_8``). The row therefore stands as out of reach with the three
+attempts in ``signoff/integrator.toml``. It is met with margin at tt, ss, sf
+and fs.
+
+11.4 Enable on real dies
+------------------------
+
+The start sequence brings the matched netlist to within 1 % in about 30 us,
+and 1 to 3 of 40 mismatch samples at tt do so. A die's outputs end away from
+the matched values by its offset, and the last part of the way is the
+differential mode's own decay, with the time constant A0/ω_u. The DC gain row
+(A0 ≥ 31.6) and the unity gain row (f_u ≤ 140 kHz) together hold that time
+constant at 36 us or more, and the committed schematic has 68 us at tt (32.7 dB
+and 101.3 kHz, run S3). An output that must move 28 % of its value, the least
+offset of section 5.7 of the architecture, needs ln 28 = 3.3 time constants to
+come within 1 %, 120 us at the bound. A faster start cannot shorten that decay
+(``strong_start``), and a shorter time constant costs the DC gain row
+(``node_sink_doubled``, 24.7 dB at fs, still 3 of 40 within 50 us). The row
+``enable_settling_mismatch`` therefore stands as out of reach with its limit
+of 50 us and the three attempts in ``signoff/integrator.toml``. A state
+retained across EN low, with the integrating nodes isolated so that a
+re-enable starts from the die's own state, was not built.
+
+11.5 Cases and findings on enable
+---------------------------------
+
+The table below gives the final state of the cases of the second review on
+enable (section 3) and of findings 20 and 21 (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 32 20
+
+   * - Case
+     - Fix
+     - Test or run
+     - State
+   * - 11
+     - INP and INN pass their currents through M3 and M3P into VREF, which
+       MFS clamps while EN is low. The enable_held bench keeps both inputs
+       flowing across the EN edge.
+     - ``test_inputs_held_at_the_reference_diode``,
+       ``test_inputs_held_at_low_impedance``; ``enable_held`` in sign-off
+     - met at five corners on the schematic (run S6)
+   * - 12
+     - Start sequence; three attempts and the analysis of section 11.4.
+     - ``enable_settling_mismatch`` in sign-off
+     - out of reach (run S6)
+   * - 20
+     - Start sinks on every mirror gate until the gates are sensed down.
+     - ``enable`` in sign-off, ``test_start_released``,
+       ``test_start_switches_off_after_release``
+     - met at five corners on the schematic (run S6)
+   * - 21
+     - DF held at VDD while EN is low, so VREF's sink is on when the inputs
+       flow; VG lifted by its start source until it is sensed up.
+     - ``enable_held`` in sign-off
+     - met at five corners on the schematic (run S6)
+   * - disabled supply
+     - Every leg off while EN is low; the leak of the PMOS devices at ff
+       remains (section 11.3).
+     - ``supply_disabled`` in sign-off, ``test_every_leg_off_while_disabled``
+     - met at tt, ss, sf and fs; out of reach at ff, and a listed miss of the
+       test at ff
+
+11.6 Runs of the start sequence
+-------------------------------
+
+Each figure of this section names one of the runs below, made from the
+project's root on the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 12
+
+   * - Run
+     - Command
+     - Commit
+   * - S1
+     - ``signoff sim signoff/integrator.toml enable enable_held supply_disabled
+       --schematic --corner tt,ss,ff,sf,fs -j 3``
+     - e9dec52
+   * - S2
+     - ``signoff sim signoff/integrator.toml supply ac distortion headroom
+       --schematic --corner tt,ss,ff,sf,fs -j 3``
+     - e9dec52
+   * - S3
+     - ``signoff sim signoff/integrator.toml supply ac distortion headroom
+       enable enable_held supply_disabled --schematic --corner
+       tt,ss,ff,sf,fs -j 3``
+     - 71debac
+   * - S4
+     - ``build/venv/bin/python benches/start_attempts.py committed --corner ff
+       --benches disabled_leaks``, the same with ``pmos_l_8 --corner ff,ss
+       --benches supply_disabled,ac,distortion,enable`` and with
+       ``node_sink_doubled --corner tt,ss,ff,sf,fs --benches ac``
+     - b1c33f8
+   * - S5
+     - ``build/venv/bin/python benches/start_attempts.py ATTEMPT --samples
+       40`` for ``strong_start``, ``node_sink_doubled`` and ``committed``, and
+       ``strong_start --corner tt,ss,ff,sf,fs --benches enable``
+     - b1c33f8
+   * - S6
+     - ``signoff run signoff/integrator.toml --only spec -j 3``
+     - 6ecff24
