@@ -70,7 +70,7 @@ class Sizing:
     gate_boost_units: int = 2         # reference diodes copied into each mirror gate's start sink
     vref_boost_units: int = 4         # PD units that lift VG until VREF is up
     gate_sense_share: float = 0.25    # width of each gate sensor against the mirror unit
-    gate_threshold: float = 70e-9     # current of P1 and P1P, each, at which the gates count as down
+    gate_threshold: float = 70e-9     # mean current of P1 and P1P at which the gates count as down
 
     def check(self):
         if self.gain_m < 1:
@@ -195,7 +195,7 @@ def start_sequence(sizing):
     currents pass through M3 and M3P into it, and each C holds the reference
     diode's V_GS with M1 cut at its source. START is high from EN rising
     until VG is within about 20 mV of its final value and P1 and P1P carry
-    gate_threshold each. Until then each mirror gate has a start sink of
+    gate_threshold on average. Until then each mirror gate has a start sink of
     gate_boost_units reference currents and VG a start source of
     vref_boost_units PD currents. The latch holds START low until EN falls.
     """

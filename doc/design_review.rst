@@ -1153,8 +1153,8 @@ condition sensed on the circuit.
      - START, high from EN rising; each gate has a start sink of two
        reference currents (TG and KG), equal on G1 and G2 so that the
        integrating node sees no net current
-     - P1 and P1P each carrying ``gate_threshold`` (70 nA), sensed by PG and
-       PGP against NG
+     - P1 and P1P carrying ``gate_threshold`` (70 nA) on average, sensed by PG
+       and PGP against NG
    * - VREF
      - PB down; VG is lifted by PDB through SDB, four PD currents, and MF then
        pulls DF down from VDD
