@@ -7,7 +7,8 @@ through the project's runner, with the THD from fft.py as in sign-off.
 The first series is the first revision's, at tt, ss and ff, ending at the
 sizing of commit cc4c775. The second is the second revision's, at five
 corners with the headroom bench and the supply over mismatch seeds, ending
-at today's Sizing(). The sweep mode gives the supply and the output
+at today's Sizing() with the gate pull-ups in place of the start sequence,
+which came after it (benches/start_attempts.py holds that series). The sweep mode gives the supply and the output
 difference against a static differential input at tt.
 
     build/venv/bin/python benches/attempts.py [--series 1|2] [--attempt N] [--corner NAME] [--samples N]
@@ -45,8 +46,9 @@ class AttemptError(ValueError):
 # First series, the first revision
 # -----------------------------------------------------------------------------
 # Choices that the first revision did not have yet, at the values its
-# schematics used. The output mirror's unit follows the mirror unit.
-FIRST_FIXED = dict(shift="nmos", output_l=4.0, source_w=2.0, source_l=4.0, follower_sink_w=0.75,
+# schematics used. Both series start the block by the gate pull-ups alone, as
+# their schematics did before the start sequence. The output mirror's unit follows the mirror unit.
+FIRST_FIXED = dict(start="pullups", shift="nmos", output_l=4.0, source_w=2.0, source_l=4.0, follower_sink_w=0.75,
                    follower_sink_l=2.0, copy_source="VREF", sink_l=2.0, vref_diode_l=1.6)
 FIRST_START = dict(gain_m=4, loop_l=2.0, loop_w13=60.0, loop_w24=120.0, pmos_w=4.0, follower_w=100.0,
                    cap_side=28.0, comp_side=22.0, startup_w=3.0)

@@ -64,7 +64,8 @@ class Sizing:
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
-    # start sequence
+    # start sequence, or the gate pull-ups alone of the first two revisions
+    start: str = "sequence"
     start_switch_w: float = 4.0       # source switch of the sinks, L = 0.35
     source_switch_w: float = 40.0     # source switches of M1 and M1P, L = 0.35
     gate_boost_units: int = 2         # reference diodes copied into each mirror gate's start sink
@@ -79,6 +80,8 @@ class Sizing:
             raise SizingError(f"level shift {self.shift!r} is neither 'pmos' nor 'nmos'")
         if self.copy_source not in ("VREF", "VSS"):
             raise SizingError(f"the cross copy's source {self.copy_source!r} is neither VREF nor VSS")
+        if self.start not in ("sequence", "pullups"):
+            raise SizingError(f"start {self.start!r} is neither 'sequence' nor 'pullups'")
         if self.gate_boost_units < 1 or self.vref_boost_units < 1:
             raise SizingError("the start sinks and the VREF start source need at least one unit each")
         if not 0 < self.gate_sense_share <= 1 or not self.gate_threshold > 0:
@@ -113,6 +116,8 @@ def half(sizing, side):
     s = sizing
     n = lambda net: f"{net}{side}"
     inp, out = ("INP", "OUTP") if side else ("INN", "OUTN")
+    sink_gate, sink_source = sinks(s)
+    m1_source = n("M1S") if s.start == "sequence" else "VREF"
 
     def shifter(name, drain, gate):
         if s.shift == "pmos":
@@ -124,7 +129,7 @@ def half(sizing, side):
         _mos(f"M3{side}", inp, inp, "VREF", "VSS", NFET, s.loop_w13, s.loop_l, 4),
         _mos(f"M2{side}", n("D2"), inp, n("B"), "VSS", NFET, s.loop_w24, s.loop_l, 8),
         _mos(f"M4{side}", n("D4"), n("A"), n("B"), "VSS", NFET, s.loop_w24, s.loop_l, 8),
-        _mos(f"M1{side}", n("D1"), n("A"), n("M1S"), "VSS", NFET, s.loop_w13, s.loop_l, 4),
+        _mos(f"M1{side}", n("D1"), n("A"), m1_source, "VSS", NFET, s.loop_w13, s.loop_l, 4),
         "* follower sink of the shared source node",
         _mos(f"MS{side}", n("B"), n("D4"), "VSS", "VSS", NFET, 0.42, s.sink_l),
         _mos(f"P4{side}", n("D4"), "PB", "VDD", "VDD", PFET, s.source_w, s.source_l),
@@ -132,13 +137,13 @@ def half(sizing, side):
         "* supply of M2's current, level-shifted diode",
         _mos(f"P2{side}", n("D2"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         shifter("F2", "D2", "G2"),
-        _mos(f"N2{side}", n("G2"), "IBIAS", "NS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
+        _mos(f"N2{side}", n("G2"), sink_gate, sink_source, "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
         _mos(f"P2C{side}", n("A"), n("G2"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         _mos(f"S2{side}", n("G2"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* output mirror, level-shifted diode",
         _mos(f"P1{side}", n("D1"), n("G1"), "VDD", "VDD", PFET, s.pmos_w, s.pmos_l),
         shifter("F1", "D1", "G1"),
-        _mos(f"N1{side}", n("G1"), "IBIAS", "NS", "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
+        _mos(f"N1{side}", n("G1"), sink_gate, sink_source, "VSS", NFET, s.follower_sink_w, s.follower_sink_l),
         _mos(f"P1O{side}", out, n("G1"), "VDD", "VDD", PFET, s.output_w * s.gain_m, s.output_l, s.gain_m),
         _mos(f"S1{side}", n("G1"), "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* cross copy to the other half, through this half's output mirror",
@@ -146,7 +151,7 @@ def half(sizing, side):
         _mos(f"MXD{side}", n("XD"), n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
         _mos(f"MXS{other}", f"A{other}", n("XD"), s.copy_source, "VSS", NFET, s.copy_w, s.copy_l, 2),
         "* constant sink, which sets the DC gain and keeps a half from resting at a rail",
-        _mos(f"NK{side}", n("A"), "IBIAS", "NS", "VSS", NFET, s.startup_w, 2),
+        _mos(f"NK{side}", n("A"), sink_gate, sink_source, "VSS", NFET, s.startup_w, 2),
         "* integrating capacitor and its precharge",
         _cap(f"C{side}", n("A"), "VREF", s.cap_side),
         _mos(f"SA{side}", n("A"), "ENB", "IBIAS", "VSS", NFET, 0.42, 4),
@@ -168,8 +173,11 @@ def schematic_text(sizing=None):
         _mos("IN", "ENB", "EN", "VSS", "VSS", NFET, 0.42, 0.35),
         "* reference diode, also the precharge replica of M1",
         _mos("MB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, s.loop_w13, s.loop_l, 4),
+        *([] if s.start == "sequence" else [
+            _mos("SB1", "IBIAS", "EN", "NB", "VSS", NFET, 0.42, 0.35),
+            _mos("SB2", "NB", "ENB", "VSS", "VSS", NFET, 0.42, 2)]),
         "* PMOS bias at a quarter of IBIAS",
-        _mos("MNP", "PB", "IBIAS", "NS", "VSS", NFET, s.loop_w13 / 4, s.loop_l),
+        _mos("MNP", "PB", *sinks(s), "VSS", NFET, s.loop_w13 / 4, s.loop_l),
         _mos("PB", "PB", "PB", "VDD", "VDD", PFET, 0.5, 4),
         _mos("SPB", "PB", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* VREF, flipped voltage follower",
@@ -182,10 +190,16 @@ def schematic_text(sizing=None):
         _mos("SV1", "VREF", "ENB", "VSS", "VSS", NFET, 0.42, 0.35),
         _mos("SV2", "VG", "ENB", "VSS", "VSS", NFET, 0.42, 2),
     ]
-    lines += start_sequence(s)
+    if s.start == "sequence":
+        lines += start_sequence(s)
     lines += half(s, "") + half(s, "P")
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def sinks(sizing):
+    """(gate, source) of the NMOS sinks: IBIAS and the switched source, or the switched gate NB."""
+    return ("IBIAS", "NS") if sizing.start == "sequence" else ("NB", "VSS")
 
 
 def start_sequence(sizing):
@@ -202,7 +216,6 @@ def start_sequence(sizing):
     vref_boost_units PD currents. The latch holds START low until EN falls.
     """
     s = sizing
-    unit = s.loop_w13 / 4
     sense_w = s.pmos_w * s.gate_sense_share
     # the layout draws whole grid steps per finger
     threshold_w = 4 * tech.snap(s.loop_w13 * 2 * s.gate_sense_share * s.gate_threshold / s.ib / 4)

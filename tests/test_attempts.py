@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -42,8 +43,8 @@ def test_second_series_starts_at_the_first_revision():
     assert attempts.attempt(1, 2) == attempts.attempt(12, 1)
 
 
-def test_last_attempt_is_the_committed_sizing():
-    assert attempts.attempt(max(attempts.SECOND), 2) == sizing.Sizing()
+def test_last_attempt_is_the_committed_sizing_before_the_start_sequence():
+    assert attempts.attempt(max(attempts.SECOND), 2) == replace(sizing.Sizing(), start="pullups")
 
 
 def test_first_series_output_unit_follows_the_mirror_unit():
