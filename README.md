@@ -1,6 +1,6 @@
 # cerloom
 
-cerloom is a Python library on klayout.db that draws the matched structures of nA-level sensor readouts in SKY130 (sky130A): interdigitated and common-centroid groups with dummies, cascoded and regulated-cascode mirrors, unit current-source arrays, guard rings, matched MIM stripes, and a grid router of its own for the wires between them. The first release proves it on the companding current-mode integrator of a subthreshold current-sensing CT ΣΔ modulator, which runs from 0.8 V. The integrator has a schematic and no layout yet. On the schematic it meets the supply, unity-gain, DC-gain and THD rows of its specification at the kit's five corners (tt, ss, ff, sf and fs), and misses the enable row. The project rows for the supply on mismatched dies and for the headroom at the crest stand as out of reach, each with its recorded attempts. `doc/design_review.rst` gives every figure with the run that made it. Sign-off reads SIGNOFF OPEN, and every open item stands in `signoff/pending`.
+cerloom is a Python library on klayout.db that draws the matched structures of nA-level sensor readouts in SKY130 (sky130A): interdigitated and common-centroid groups with dummies, cascoded and regulated-cascode mirrors, unit current-source arrays, guard rings, matched MIM stripes, and a grid router of its own for the wires between them. The first release proves it on the companding current-mode integrator of a subthreshold current-sensing CT ΣΔ modulator, which runs from 0.8 V. The integrator has a schematic and no layout yet. On the schematic it meets the supply, unity-gain, DC-gain, THD and enable rows of its specification at the kit's five corners (tt, ss, ff, sf and fs), with a start sequence that holds the block off while EN is low and releases it on conditions sensed on the circuit. The project rows for the supply on mismatched dies, the enable settling on mismatched dies, the supply with EN low at ff and the headroom at the crest stand as out of reach, each with its recorded attempts. `doc/design_review.rst` gives every figure with the run that made it. Sign-off reads SIGNOFF OPEN, and every open item stands in `signoff/pending`.
 
 Every device size comes from a SPICE schematic, and every layout is drawn from source into `build/`. Magic extracts each layout, netgen compares it with its schematic, and the `signoff` command judges every cell and block.
 
