@@ -68,7 +68,7 @@ def test_equation_is_closer_with_m4s_own_current(built):
 
 
 # -----------------------------------------------------------------------------
-# By hand
+# Against the closed form
 # -----------------------------------------------------------------------------
 def test_built_unity_gain_by_hand():
     subcircuit = netlist.parse(sizing.schematic_text(), "integrator")
