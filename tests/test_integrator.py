@@ -181,7 +181,7 @@ def integrating_constant_khz(folder):
 # -----------------------------------------------------------------------------
 # Unity gain, the integrator's equation
 # -----------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="with I_b as M4's current the equation gives 141.7 kHz against 104.5 kHz "
+@pytest.mark.xfail(strict=True, reason="with I_b as M4's current the equation gives 141.7 kHz against 103.9 kHz "
                                       "of the integrating region at tt; M4 carries less than I_b")
 def test_equation_matches_the_integrating_region_at_tt(runs, devices):
     simulated = integrating_constant_khz(runs[("response", None, "tt")][1])
