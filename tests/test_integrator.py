@@ -236,7 +236,7 @@ def test_unity_gain_inside_the_band(runs, corner):
 CREST_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.param("tt", "rest"),
                pytest.param("tt", "crest"), pytest.param("ff", "rest"),
                pytest.param("ff", "crest", marks=pytest.mark.xfail(
-                   strict=True, reason="M4P keeps only 75.2 mV, 2.2 UT, at the crest at ff and 125 C"))]
+                   strict=True, reason="M4P keeps only 75.4 mV, 2.2 UT, at the crest at ff and 125 C"))]
 
 
 # -----------------------------------------------------------------------------
@@ -246,11 +246,11 @@ DIODES = ["vsd_p1", "vsd_p1p", "vsd_p2", "vsd_p2p"]
 DIODE_CASES = [pytest.param("ss", "rest"), pytest.param("ss", "crest"), pytest.param("tt", "rest"),
                pytest.param("tt", "crest"),
                pytest.param("ff", "rest", marks=pytest.mark.xfail(
-                   strict=True, reason="at rest at ff and 125 C P1, P1P, P2 and P2P keep 130.0, 145.5, 149.1 and "
+                   strict=True, reason="at rest at ff and 125 C P1, P1P, P2 and P2P keep 130.0, 145.5, 149.0 and "
                                        "135.0 mV against 206 mV; the DC transfer stays positive and the halves "
                                        "recover from a split start")),
                pytest.param("ff", "crest", marks=pytest.mark.xfail(
-                   strict=True, reason="at the crest at ff and 125 C P1 keeps 53.4 mV, 1.6 UT, and P2P 71.1 mV, "
+                   strict=True, reason="at the crest at ff and 125 C P1 keeps 53.7 mV, 1.6 UT, and P2P 71.3 mV, "
                                        "2.1 UT"))]
 
 

@@ -58,7 +58,7 @@ def core_amplitude(ff):
 # -----------------------------------------------------------------------------
 # Finding 9, every mirror gate's pole above 3 f_u at ff
 # -----------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="G1's pole at ff is 1.82 times the unity-gain frequency: nine PMOS units "
+@pytest.mark.xfail(strict=True, reason="G1's pole at ff is 1.80 times the unity-gain frequency: nine PMOS units "
                                       "of 14.8 um2 and the level-shift diode's 48 um2 sit on that gate")
 @pytest.mark.parametrize("side", ["", "P"])
 def test_every_mirror_gate_pole_is_three_unity_gains_at_ff(ff, side):
