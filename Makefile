@@ -8,9 +8,10 @@ CELLS       := lvt_min translinear_core pmos_mirror row_end_drain mim_pair casco
                unit_array_13 unit_array_5n cascode_mirror_n8 quad_cc_p
 MATCHED     := translinear_core pmos_mirror row_end_drain cascode_mirror_n hcrc_mirror_n unit_array_13 \
                unit_array_5n cascode_mirror_n8 quad_cc_p
-GDS         := $(CELLS:%=build/gds/%.gds)
+GDS         := $(CELLS:%=build/gds/%.gds) build/gds/integrator.gds
+BLOCK       := blocks/integrator
 
-.PHONY: all install layouts devices schematic check-matching test pytest signoff pending clean
+.PHONY: all install layouts devices schematic constraints check-matching test pytest signoff pending clean
 
 all: install layouts devices
 
@@ -35,6 +36,14 @@ build/gds/%.gds: cells/%.py cells/%.spice cerloom/*.py $(VENV)/installed | build
 
 build/gds:
 	mkdir -p $@
+
+# The block prints its area and the time to draw and route it; neither is a limit.
+build/gds/integrator.gds: $(BLOCK)/layout.py $(BLOCK)/integrator.spice cerloom/*.py $(VENV)/installed | build/gds
+	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py build/gds
+
+# The constraints are written from the schematic by the block's rules; commit the result.
+constraints: $(VENV)/installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py --unrouted --constraints build/gds
 
 # -----------------------------------------------------------------------------
 # Device data and the integrator's schematic
@@ -61,12 +70,14 @@ test: all
 	exit $$status
 
 # Every matched cell is checked, and any failure fails the target.
-check-matching: $(MATCHED:%=build/gds/%.gds)
+check-matching: $(MATCHED:%=build/gds/%.gds) build/gds/integrator.gds
 	@status=0; \
 	for cell in $(MATCHED); do \
 		PYTHONPATH=$(CURDIR) $(PYTHON) -m cerloom.rules build/gds/$$cell.gds cells/$$cell.spice \
 			cells/$$cell.matching.toml || status=1; \
 	done; \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerloom.rules build/gds/integrator.gds $(BLOCK)/integrator.spice \
+		$(BLOCK)/matching.toml || status=1; \
 	exit $$status
 
 pytest:

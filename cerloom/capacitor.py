@@ -45,20 +45,22 @@ def check_unit(unit_w, unit_l):
                              f"{rule('capm.1')} um (capm.1)")
 
 
-def unit_lefts(count, unit_w):
+def unit_lefts(count, unit_w, dummies=DUMMIES):
     """Left capm edge of every slot, dummies included, as (x, position or None)."""
     pitch = unit_w + CAP_SPACE
     return [(index * pitch, index if 0 <= index < count else None)
-            for index in range(-DUMMIES, count + DUMMIES)]
+            for index in range(-dummies, count + dummies)]
 
 
 # -----------------------------------------------------------------------------
 # Row
 # -----------------------------------------------------------------------------
-def mim_stripes(layout, name, unit_w, unit_l, order, nets, units=None):
+def mim_stripes(layout, name, unit_w, unit_l, order, nets, units=None, dummies=DUMMIES):
     """Draw the row; nets maps each letter to (top net, bottom net), units to its unit count.
 
-    Returns (cell, {net: (x, y)}) with a label on every bus.
+    dummies=0 leaves out the dummy slots, for a row whose end units see the
+    same edges by the block's symmetry. Returns (cell, {net: (x, y)}) with a
+    label on every bus.
     """
     check_unit(unit_w, unit_l)
     letters = parse_order(order, nets)
@@ -68,7 +70,9 @@ def mim_stripes(layout, name, unit_w, unit_l, order, nets, units=None):
                              f"and it has {count}")
     canvas = Canvas(layout, name)
     plate = rule("capm.3")
-    slots = unit_lefts(len(letters), unit_w)
+    if dummies < 0:
+        raise ValueError(f"dummies = {dummies}; a row has no fewer than none")
+    slots = unit_lefts(len(letters), unit_w, dummies)
     buses = list(nets)
 
     # bus rows above and below

@@ -102,7 +102,7 @@ def row_columns(devices, units, fingers, outer):
     face each way equally often. A unit at the centre of such a row must then be
     its own mirror image, which takes an even finger count.
     """
-    if list(units) != list(units)[::-1]:
+    if len(units) == 1 or list(units) != list(units)[::-1]:
         return orient(devices, units, fingers, outer)
     half = list(units[:len(units) // 2])
     centre = list(units[len(units) // 2:(len(units) + 1) // 2])
@@ -146,8 +146,18 @@ def build_islands(devices, units, fingers, outer, rail, dummies, columns=None):
     return islands
 
 
-def check_group(devices, rows, fingers, outer, dummies):
-    if not 2 <= len(devices) <= 8:
+def row_islands(devices, rows, fingers, outer, rail, dummies):
+    """Islands of every row as arrange draws them; a second row that is the first reversed is its point mirror."""
+    columns = [row_columns(devices, units, fingers, outer) for units in rows]
+    if len(rows) == 2 and list(rows[1]) == list(rows[0])[::-1]:
+        columns[1] = mirrored(columns[0])
+    return [build_islands(devices, units, fingers, outer, rail, dummies, nets) for units, nets in zip(rows, columns)]
+
+
+def check_group(devices, rows, fingers, outer, dummies, single=False):
+    if single and len(devices) == 1:
+        pass
+    elif not 2 <= len(devices) <= 8:
         raise ValueError(f"a matched group holds two to eight devices, not {len(devices)}")
     if not 1 <= len(rows) <= 2:
         raise ValueError(f"a matched group has one or two rows, not {len(rows)}")
@@ -192,12 +202,13 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     equal length.
 
     matched lists sets of instance names that must match (by default every
-    device of the group is one set), and form ("common_centroid" or
+    device of the group is one set), and matched=[] allows a single device
+    in its own ring, with dummies like any row. form ("common_centroid" or
     "interdigitated") sets how close their centroids must lie. A request whose
     sets would not match raises ValueError naming the two devices.
     """
     devices = {device.name: device for device in devices} if isinstance(devices, (list, tuple)) else dict(devices)
-    check_group(devices, rows, fingers, outer, dummies)
+    check_group(devices, rows, fingers, outer, dummies, single=matched == [])
     if form not in FORMS:
         raise ValueError(f"form {form!r} is not one of {', '.join(FORMS)}")
     sets = matched_sets(devices, matched)
@@ -207,16 +218,11 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     if bodies != {rail}:
         raise ValueError(f"every body of the group must be the ring net {rail}, not {', '.join(sorted(bodies))}")
 
-    # a second row that is the first reversed is drawn as the first's point mirror
-    columns = [row_columns(devices, units, fingers, outer) for units in rows]
-    if len(rows) == 2 and list(rows[1]) == list(rows[0])[::-1]:
-        columns[1] = mirrored(columns[0])
     canvas = Canvas(layout, name)
     row_list = []
-    for units, nets in zip(rows, columns):
+    for units, islands in zip(rows, row_islands(devices, rows, fingers, outer, rail, dummies)):
         sample = devices[units[0]]
-        row_list.append(Row(kind, sample.finger_w, sample.l,
-                            build_islands(devices, units, fingers, outer, rail, dummies, nets)))
+        row_list.append(Row(kind, sample.finger_w, sample.l, islands))
 
     # rows of unequal width share one centre line
     widest = max(row.width() for row in row_list)

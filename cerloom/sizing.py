@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from . import netlist, tech
+from . import block, netlist, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks" / "integrator" / "integrator.spice"
@@ -172,6 +172,8 @@ def schematic_text(sizing=None):
         _mos("SV2", "VG", "ENB", "VSS", "VSS", NFET, 0.42, 2),
     ]
     lines += half(s, "") + half(s, "P")
+    devices = netlist.parse("\n".join(lines + [".ends"]), "integrator").mos()
+    lines += block.dummy_lines(devices, {"nfet": NFET, "pfet": PFET})
     lines += [".ends", ""]
     return "\n".join(lines)
 

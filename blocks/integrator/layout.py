@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+# =============================================================================
+# layout.py  The integrator drawn whole from its schematic
+# =============================================================================
+import argparse
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from cerloom import block, capacitor, gallery, netlist, pair, tech
+from cerloom.device import JUMPER, TAP_WIDTH, VIA, VIA2, Canvas
+from cerloom.guard import guard_ring
+from cerloom.pair import RING_CLEARANCE
+from cerloom.tech import rule
+
+HERE = Path(__file__).resolve().parent
+SCHEMATIC = HERE / "integrator.spice"
+CONSTRAINTS = HERE / "matching.toml"
+NAME = "integrator"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# -----------------------------------------------------------------------------
+# Floorplan spacings, um
+# -----------------------------------------------------------------------------
+GAP = 2.5                # ring to ring inside a tier, above nwell.2a between wells of two nets
+TIER_GAP = 3.0           # between tiers
+STACK_GAP = 1.5          # between the rows of a bias group
+MIM_GAP = 3.0            # capacitor plates to the active area, above capm.11
+PORT_PAD = 0.60          # met3 port pad
+PORT_ROOM = 3.0          # port row above the top tier
+WIDTH_STEP = 2.0         # block widths tried by the packer
+SHELF = 1.3              # width of a bias group's shelves over the square root of its rows' area
+
+
+# -----------------------------------------------------------------------------
+# Drawn items
+# -----------------------------------------------------------------------------
+@dataclass
+class Item:
+    """A drawn cell to place: its pins as (net, x, y, layer) and how it sits about the axis."""
+
+    name: str
+    cell: db.Cell
+    pins: list
+    form: str                          # centre, pair (a twin item mirrors it) or free
+    twin: "Item" = None
+    where: tuple = None                # (dx, dy) of the placed cell, um
+    box: tuple = field(init=False)
+
+    def __post_init__(self):
+        box = self.cell.dbbox()
+        self.box = (box.left, box.bottom, box.right, box.top)
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]
+
+
+def pin_list(pins):
+    return [(net, point[0], point[1], point[2] if len(point) > 2 else "met2") for net, point in pins.items()]
+
+
+def draw_group(layout, group, devices, ring=True):
+    """One group of cerloom.block as a cell with its ring; (cell, pins)."""
+    members = {name: devices[name] for name in group.devices}
+    if not group.stack:
+        cell, pins = pair.arrange(layout, f"{NAME}_{group.name}", members, group.rows, fingers=group.fingers,
+                                  outer="s", rail=group.rail, ring=ring, group=group.name,
+                                  twins=group.twins or None, form=group.form, matched=group.matched)
+        return cell, pin_list(pins)
+
+    # bias rows, each one device with its dummies, packed in shelves inside one ring
+    canvas = Canvas(layout, f"{NAME}_{group.name}")
+    rows = []
+    for name in group.devices:
+        cell, pins = pair.arrange(layout, f"{NAME}_{group.name}_{name.lower()}", {name: members[name]}, [[name]],
+                                  fingers=members[name].nf, outer="s", rail=group.rail, ring=False,
+                                  form="interdigitated", matched=[])
+        rows.append((cell, pin_list(pins)))
+    area = sum(cell.dbbox().width() * cell.dbbox().height() for cell, _ in rows)
+    shelf = max(max(cell.dbbox().width() for cell, _ in rows), SHELF * area ** 0.5)
+    found, shelves, x, y, height = [], [[]], 0.0, 0.0, 0.0
+    for cell, pins in sorted(rows, key=lambda row: (-row[0].dbbox().height(), row[0].name)):
+        box = cell.dbbox()
+        if x > 0 and x + box.width() > shelf + 1e-9:
+            x, y, height = 0.0, y + height + STACK_GAP, 0.0
+            shelves.append([])
+        dx, dy = tech.snap(x - box.left), tech.snap(y - box.bottom)
+        canvas.place(cell, dx, dy)
+        moved = [(net, tech.snap(px + dx), tech.snap(py + dy), layer) for net, px, py, layer in pins]
+        shelves[-1] += [(px, py) for net, px, py, _ in moved if net == group.rail]
+        found += [pin for pin in moved if pin[0] != group.rail]
+        x, height = x + box.width() + STACK_GAP, max(height, box.height())
+    left, bottom, right, top = canvas.bbox()
+    inner = (left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE, top + RING_CLEARANCE)
+
+    # each shelf's rail tracks join on one met3 bus, tied to the ring's left side
+    tie = inner[0] - TAP_WIDTH / 2
+    for taps in shelves:
+        bus = taps[0][1]
+        canvas.rect("met3", tie - JUMPER / 2, bus - JUMPER / 2, max(px for px, _ in taps) + JUMPER / 2,
+                      bus + JUMPER / 2)
+        for px, py in taps:
+            canvas.square("via2", px, py, VIA2)
+            canvas.rect("met3", px - JUMPER / 2, min(py, bus) - JUMPER / 2, px + JUMPER / 2, max(py, bus) + JUMPER / 2)
+        canvas.square("via2", tie, bus, VIA2)
+        canvas.square("via", tie, bus, VIA)
+        pad = VIA2 / 2 + rule("via2.5")
+        canvas.rect("met2", tie - pad, bus - pad, tie + pad, bus + pad)
+    if ring:
+        outer = guard_ring(canvas, inner, "p" if group.kind == "nfet" else "n")
+        found.append((group.rail, (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2, "met1"))
+    else:
+        found += [(group.rail, px, py, "met2") for taps in shelves for px, py in taps[:1]]
+    canvas.text("text", group.name, (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2)
+    return canvas.cell, found
+
+
+def draw_capacitor(layout, instance):
+    """One capacitor of the schematic as a string of its MF units; (cell, pins)."""
+    units = int(instance.params.get("mf", instance.params.get("m", 1)))
+    top, bottom = instance.nets
+    cell, pins = capacitor.mim_stripes(layout, f"{NAME}_{instance.name.lower()}", instance.params["w"],
+                                       instance.params["l"], "A" * units, {"A": (top, bottom)}, dummies=0)
+    layers = {top: "met3", bottom: "met2"}
+    return cell, [(net, x, y, layers[net]) for net, (x, y) in pins.items()]
+
+
+def items(layout, schematic, ring=True):
+    """Every group and capacitor of the block as items, and the capacitor pair beside the active area."""
+    devices = schematic.mos()
+    found = []
+    by_name = {}
+    for group in block.groups(devices):
+        cell, pins = draw_group(layout, group, devices, ring=ring)
+        form = {"centre": "centre", "left": "pair", "right": "twin"}[group.place]
+        by_name[group.name] = Item(group.name, cell, pins, form if not group.stack else "free")
+    for group in block.groups(devices):
+        if group.place == "left":
+            by_name[group.name].twin = by_name[group.name + "p"]
+    found = [item for item in by_name.values() if item.form != "twin"]
+
+    # capacitors: twins as mirrored pairs, the largest pair beside the active area
+    capacitors = {name: instance for name, instance in schematic.instances.items() if instance.model == MIM}
+    strings = None
+    for name in capacitors:
+        if name.endswith("P") and name[:-1] in capacitors:
+            continue
+        cell, pins = draw_capacitor(layout, capacitors[name])
+        item = Item(name.lower(), cell, pins, "free")
+        if name + "P" in capacitors:
+            twin_cell, twin_pins = draw_capacitor(layout, capacitors[name + "P"])
+            item.form, item.twin = "pair", Item(name.lower() + "p", twin_cell, twin_pins, "twin")
+            if strings is None or item.width * item.height > strings.width * strings.height:
+                strings = item
+        found.append(item)
+    if strings is None:
+        raise ValueError("the schematic holds no twin capacitors to place beside the active area")
+    found.remove(strings)
+    return found, strings
+
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+@dataclass
+class Tier:
+    height: float
+    centre: Item = None
+    stacked: list = field(default_factory=list)                     # (item, low) of centre items above the first
+    taken: dict = field(default_factory=lambda: {-1: [], 1: []})   # side: [(inner, outer, low, high)] from the axis
+    placed: list = field(default_factory=list)                      # (item, side, inner, low)
+
+
+def free(tier, side, box):
+    inner, outer, low, high = box
+    return all(outer + GAP <= other[0] + 1e-9 or other[1] + GAP <= inner + 1e-9
+               or high + GAP <= other[2] + 1e-9 or other[3] + GAP <= low + 1e-9 for other in tier.taken[side])
+
+
+def fit(tier, item, sides, half):
+    """Place item on the first of sides with room, nearest the axis and lowest first; True if placed.
+
+    A pair needs the same room on both sides, its twin taking the mirror image.
+    """
+    start = tier.centre.width / 2 + GAP if tier.centre else GAP / 2
+    for side in sides:
+        both = (-1, 1) if item.form == "pair" else (side,)
+        inners = sorted({start} | {box[1] + GAP for s in both for box in tier.taken[s]})
+        lows = sorted({0.0} | {box[3] + GAP for s in both for box in tier.taken[s]})
+        for inner in inners:
+            if inner + item.width > half + 1e-9:
+                continue
+            for low in lows:
+                box = (inner, inner + item.width, low, low + item.height)
+                if box[3] > tier.height + 1e-9 or not all(free(tier, s, box) for s in both):
+                    continue
+                for s in both:
+                    tier.taken[s].append(box)
+                tier.placed.append((item, side, inner, low))
+                return True
+    return False
+
+
+def pack(found, half):
+    """Tiers of width 2 half: centre items each start one, pairs and free items fill the sides."""
+    tiers = []
+    for item in sorted((item for item in found if item.form == "centre"), key=lambda item: (-item.height, item.name)):
+        if item.width / 2 > half:
+            return None
+        # a narrower centre item stacks on the centre column that grows least
+        best = None
+        for tier in tiers:
+            used = tier.centre.height + sum(GAP + other.height for other, _ in tier.stacked)
+            growth = max(0.0, used + GAP + item.height - tier.height)
+            if item.width <= tier.centre.width + 1e-9 and growth < item.height + TIER_GAP - 1e-9:
+                if best is None or growth < best[0] - 1e-9:
+                    best = (growth, tier, used + GAP)
+        if best:
+            growth, tier, low = best
+            tier.stacked.append((item, low))
+            tier.height += growth
+        else:
+            tiers.append(Tier(item.height, item))
+    rest = sorted((item for item in found if item.form != "centre"), key=lambda item: (-item.height, item.name))
+    for item in rest:
+        if item.width + GAP / 2 > half:
+            return None
+        sides = (-1,) if item.form == "pair" else (-1, 1)
+        if not any(fit(tier, item, sides, half) for tier in tiers):
+            tier = Tier(item.height)
+            tiers.append(tier)
+            fit(tier, item, sides, half)
+    return tiers
+
+
+def floorplan(found, strings):
+    """(tiers, half width) of the smallest block area over the widths tried."""
+    least = max(max(item.width / 2 if item.form == "centre" else item.width + GAP / 2 for item in found),
+                strings.width + MIM_GAP / 2)
+    best = None
+    for step in range(40):
+        half = tech.snap(least + step * WIDTH_STEP / 2)
+        tiers = pack(found, half)
+        if tiers is None:
+            continue
+        height = sum(tier.height for tier in tiers) + TIER_GAP * len(tiers) + strings.height + MIM_GAP
+        area = 2 * half * height
+        if best is None or area < best[0] - 1e-9:
+            best = (area, tiers, half)
+    if best is None:
+        raise ValueError("no floorplan width holds every group")
+    return best[1], best[2]
+
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+def place(top, item, dx, dy, mirrored=False):
+    """Place item's cell with its box's corner moved by (dx, dy); mirrored about the axis x = 0."""
+    dx, dy = tech.snap(dx), tech.snap(dy)
+    if mirrored:
+        trans = db.Trans(db.Trans.M90, round(-dx / tech.DBU), round(dy / tech.DBU))
+    else:
+        trans = db.Trans(round(dx / tech.DBU), round(dy / tech.DBU))
+    top.cell.insert(db.CellInstArray(item.cell.cell_index(), trans))
+    item.where = (-dx if mirrored else dx, dy, mirrored)
+    sign = -1 if mirrored else 1
+    return [(net, sign * (x + dx), y + dy, layer, f"{item.name}.{net}") for net, x, y, layer in item.pins]
+
+
+def draw(layout, schematic, ring=True):
+    """The block's top cell with every item placed; (canvas, pins for the router)."""
+    found, strings = items(layout, schematic, ring=ring)
+    tiers, half = floorplan(found, strings)
+    top = Canvas(layout, NAME)
+    pins = []
+
+    # capacitor strings at the foot, C left of the axis and its twin mirrored
+    dx = -MIM_GAP / 2 - strings.box[2]
+    pins += place(top, strings, dx, -strings.box[1])
+    pins += place(top, strings.twin, dx, -strings.box[1], mirrored=True)
+    y = strings.height + MIM_GAP
+
+    # active tiers above, the tallest first
+    for tier in tiers:
+        if tier.centre:
+            for item, low in [(tier.centre, 0.0)] + tier.stacked:
+                pins += place(top, item, -(item.box[0] + item.box[2]) / 2, y + low - item.box[1])
+        for item, side, inner, low in tier.placed:
+            if side == -1:
+                dx = -inner - item.box[2]
+                pins += place(top, item, dx, y + low - item.box[1])
+                if item.twin is not None:
+                    pins += place(top, item.twin, dx, y + low - item.box[1], mirrored=True)
+            else:
+                pins += place(top, item, inner - item.box[0], y + low - item.box[1])
+        y += tier.height + TIER_GAP
+    return top, pins, half
+
+
+# -----------------------------------------------------------------------------
+# Ports and routing
+# -----------------------------------------------------------------------------
+def ports(top, schematic, pins):
+    """A met3 pad and label for every port in a row above the groups; twins mirrored about the axis."""
+    box = top.cell.dbbox()
+    y = tech.snap(box.top + PORT_ROOM)
+    names = list(schematic.ports)
+    lone = [name for name in names if not (name.endswith("P") and name[:-1] + "N" in names
+                                             or name.endswith("N") and name[:-1] + "P" in names)]
+    paired = [name for name in names if name.endswith("N") and name[:-1] + "P" in names]
+    x = 2.0
+    found = []
+    for name in paired:
+        found += [(name, -x), (name[:-1] + "P", x)]
+        x += 2.0
+    for index, name in enumerate(lone):
+        found.append((name, (-x if index % 2 == 0 else x)))
+        if index % 2:
+            x += 2.0
+    for name, px in found:
+        top.rect("met3", px - PORT_PAD / 2, y - PORT_PAD / 2, px + PORT_PAD / 2, y + PORT_PAD / 2)
+        top.text("met3.label", name, px, y)
+        pins.append((name, px, y, "met3", f"port {name}"))
+    return {name: (px, y, "met3") for name, px in found}
+
+
+def join(top, pins):
+    """Route every net of pins with cerloom.route; twins would need mirrored pins in the centre groups."""
+    from cerloom import route
+
+    router_pins = [route.Pin(net, layer, tech.snap(x), tech.snap(y), name) for net, x, y, layer, name in pins]
+    nets = {pin.net for pin in router_pins}
+    order = sorted(nets, key=lambda net: (-sum(pin.net == net for pin in router_pins), net))
+    return route.route(top.cell, router_pins, order)
+
+
+def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
+    """Draw the block into folder/integrator.gds; return (path, area um2, seconds to draw, seconds to route)."""
+    start = time.perf_counter()
+    schematic = netlist.read(schematic_path, NAME)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top, pins, _half = draw(layout, schematic, ring=ring)
+    labels = ports(top, schematic, pins)
+    drawn = time.perf_counter()
+    if routed:
+        join(top, [pin for pin in pins if sum(other[0] == pin[0] for other in pins) > 1])
+    finished = time.perf_counter()
+    box = top.cell.dbbox()
+    path = Path(folder) / f"{NAME}.gds"
+    layout.write(str(path), gallery.write_options())
+    missing = [port for port in schematic.ports if port not in labels]
+    if missing:
+        raise ValueError(f"no label for the ports {', '.join(missing)}")
+    return path, box.width() * box.height(), drawn - start, finished - drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the integrator from its schematic.")
+    parser.add_argument("folder", help="output folder, which must exist")
+    parser.add_argument("--unrouted", action="store_true", help="place and ring the groups, and route nothing")
+    parser.add_argument("--constraints", action="store_true",
+                        help=f"also rewrite {CONSTRAINTS.relative_to(HERE.parent.parent)} from the schematic")
+    args = parser.parse_args(argv)
+    if args.constraints:
+        CONSTRAINTS.write_text(block.constraints_text(netlist.read(SCHEMATIC, NAME).mos()))
+        print(CONSTRAINTS)
+    folder = gallery.output_folder(args.folder)
+    try:
+        path, area, drawing, routing = build(folder, routed=not args.unrouted)
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(path)
+    print(f"integrator: {area:.1f} um2, drawn in {drawing:.2f} s, routed in {routing:.2f} s"
+          + (" (not routed)" if args.unrouted else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
