@@ -136,7 +136,6 @@ def draw_capacitor(layout, instance):
 def items(layout, schematic, ring=True):
     """Every group and capacitor of the block as items, and the capacitor pair beside the active area."""
     devices = schematic.mos()
-    found = []
     by_name = {}
     for group in block.groups(devices):
         cell, pins = draw_group(layout, group, devices, ring=ring)
