@@ -37,11 +37,9 @@ build/gds/%.gds: cells/%.py cells/%.spice cerloom/*.py $(VENV)/installed | build
 build/gds:
 	mkdir -p $@
 
-# The block prints its area and the time to draw and route it; neither is a limit. The router
-# cannot join the block yet (its pins lie off the router's grid), so the groups are placed and
-# ringed only, and sign-off does not judge this layout.
+# The block prints its area and the time to draw and route it; neither is a limit.
 build/gds/integrator.gds: $(BLOCK)/layout.py $(BLOCK)/integrator.spice cerloom/*.py $(VENV)/installed | build/gds
-	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py --unrouted build/gds
+	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py build/gds
 
 # The constraints are written from the schematic by the block's rules; commit the result.
 constraints: $(VENV)/installed

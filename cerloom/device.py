@@ -28,6 +28,7 @@ NPC_SPAN = (0.20, 0.57)
 LI_PAD = (0.20, 0.57)
 TRACK = 0.30             # met2 track width, via2.4 around a 0.20 via2
 TRACK_PITCH = 0.50
+TRACK_MIN = 1.00         # a track of one via is lengthened to hold a node of a router's 0.5 um grid
 FIRST_TRACK = 1.00       # first track centre, from the diffusion edge
 VIA = rule("via.1a")
 VIA2 = rule("via2.1a")
@@ -263,7 +264,9 @@ def draw_tracks(canvas, row, nets, extra=None):
         if net not in spans:
             continue
         yc = row.track_y(index)
-        canvas.rect("met2", min(spans[net]) - end, yc - TRACK / 2, max(spans[net]) + end, yc + TRACK / 2)
+        low, high = min(spans[net]) - end, max(spans[net]) + end
+        grow = max(0.0, (TRACK_MIN - (high - low)) / 2)
+        canvas.rect("met2", low - grow, yc - TRACK / 2, high + grow, yc + TRACK / 2)
 
 
 # -----------------------------------------------------------------------------

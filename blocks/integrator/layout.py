@@ -3,6 +3,7 @@
 # layout.py  The integrator drawn whole from its schematic
 # =============================================================================
 import argparse
+import math
 import sys
 import time
 from dataclasses import dataclass, field
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cerloom import block, capacitor, gallery, netlist, pair, tech
+from cerloom import block, capacitor, gallery, netlist, pair, route, tech
 from cerloom.device import JUMPER, TAP_WIDTH, VIA, VIA2, Canvas
 from cerloom.guard import guard_ring
 from cerloom.pair import RING_CLEARANCE
@@ -31,6 +32,8 @@ STACK_GAP = 1.5          # between the rows of a bias group
 MIM_GAP = 3.0            # capacitor plates to the active area, above capm.11
 PORT_PAD = 0.60          # met3 port pad
 PORT_ROOM = 3.0          # port row above the top tier
+ROUTE_PITCH = 1.0        # placements keep every cell's own 0.5 um tracks on the router's met3 rows
+REPAIRS = 16             # repair searches of one net in the router
 WIDTH_STEP = 2.0         # block widths tried by the packer
 SHELF = 1.3              # width of a bias group's shelves over the square root of its rows' area
 
@@ -48,6 +51,7 @@ class Item:
     form: str                          # centre, pair (a twin item mirrors it) or free
     twin: "Item" = None
     where: tuple = None                # (dx, dy) of the placed cell, um
+    shift: float = 0.0                 # added to a placement on the grid
     box: tuple = field(init=False)
 
     def __post_init__(self):
@@ -74,7 +78,10 @@ def draw_group(layout, group, devices, ring=True):
         cell, pins = pair.arrange(layout, f"{NAME}_{group.name}", members, group.rows, fingers=group.fingers,
                                   outer="s", rail=group.rail, ring=ring, group=group.name,
                                   twins=group.twins or None, form=group.form, matched=group.matched)
-        return cell, pin_list(pins)
+        found = pin_list(pins)
+        if ring:
+            found = [pin for pin in found if pin[0] != group.rail] + [rail_track(cell, group.rail)]
+        return cell, found
 
     # bias rows, each one device with its dummies, packed in shelves inside one ring
     canvas = Canvas(layout, f"{NAME}_{group.name}")
@@ -92,7 +99,7 @@ def draw_group(layout, group, devices, ring=True):
         if x > 0 and x + box.width() > shelf + 1e-9:
             x, y, height = 0.0, y + height + STACK_GAP, 0.0
             shelves.append([])
-        dx, dy = tech.snap(x - box.left), tech.snap(y - box.bottom)
+        dx, dy = on_grid(x - box.left), on_grid(y - box.bottom)
         canvas.place(cell, dx, dy)
         moved = [(net, tech.snap(px + dx), tech.snap(py + dy), layer) for net, px, py, layer in pins]
         shelves[-1] += [(px, py) for net, px, py, _ in moved if net == group.rail]
@@ -115,12 +122,28 @@ def draw_group(layout, group, devices, ring=True):
         pad = VIA2 / 2 + rule("via2.5")
         canvas.rect("met2", tie - pad, bus - pad, tie + pad, bus + pad)
     if ring:
-        outer = guard_ring(canvas, inner, "p" if group.kind == "nfet" else "n")
-        found.append((group.rail, (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2, "met1"))
-    else:
-        found += [(group.rail, px, py, "met2") for taps in shelves for px, py in taps[:1]]
+        guard_ring(canvas, inner, "p" if group.kind == "nfet" else "n")
+    found += [(group.rail, px, py, "met2") for taps in shelves for px, py in taps[:1]]
     canvas.text("text", group.name, (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2)
     return canvas.cell, found
+
+
+def on_grid(value):
+    """value rounded up to the router's pitch, so that every channel track of a placed cell lies on a node."""
+    return tech.snap(math.ceil(value / ROUTE_PITCH - 1e-9) * ROUTE_PITCH)
+
+
+def rail_track(cell, rail):
+    """A pin on the met2 rail track that arrange ties to the ring's left side, which lies on the grid."""
+    layout = cell.layout()
+    tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layers()["tap"]))).merged()
+    tie = tap.bbox().left + round(TAP_WIDTH / 2 / tech.DBU)
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layers()["met2"]))).merged()
+    for polygon in metal.each():
+        box = polygon.bbox()
+        if box.left <= tie <= box.right and box.width() > box.height():
+            return (rail, (tie + 2 * box.height()) * tech.DBU, box.center().y * tech.DBU, "met2")
+    raise ValueError(f"{cell.name}: no met2 track of {rail} reaches the ring")
 
 
 def draw_capacitor(layout, instance):
@@ -152,11 +175,12 @@ def items(layout, schematic, ring=True):
     for name in capacitors:
         if name.endswith("P") and name[:-1] in capacitors:
             continue
+        # the 1 um buses straddle a met3 row of the router's grid
         cell, pins = draw_capacitor(layout, capacitors[name])
-        item = Item(name.lower(), cell, pins, "free")
+        item = Item(name.lower(), cell, pins, "free", shift=ROUTE_PITCH / 2)
         if name + "P" in capacitors:
             twin_cell, twin_pins = draw_capacitor(layout, capacitors[name + "P"])
-            item.form, item.twin = "pair", Item(name.lower() + "p", twin_cell, twin_pins, "twin")
+            item.form, item.twin = "pair", Item(name.lower() + "p", twin_cell, twin_pins, "twin", shift=ROUTE_PITCH / 2)
             if strings is None or item.width * item.height > strings.width * strings.height:
                 strings = item
         found.append(item)
@@ -262,9 +286,9 @@ def floorplan(found, strings):
 # -----------------------------------------------------------------------------
 # Placement
 # -----------------------------------------------------------------------------
-def place(top, item, dx, dy, mirrored=False):
-    """Place item's cell with its box's corner moved by (dx, dy); mirrored about the axis x = 0."""
-    dx, dy = tech.snap(dx), tech.snap(dy)
+def place(top, item, dx, dy, mirrored=False, shift=0.0):
+    """Place item's cell moved by (dx, dy), dy raised to the grid and then by shift; mirrored about x = 0."""
+    dx, dy = tech.snap(dx), on_grid(dy) + (shift or item.shift)
     if mirrored:
         trans = db.Trans(db.Trans.M90, round(-dx / tech.DBU), round(dy / tech.DBU))
     else:
@@ -286,7 +310,7 @@ def draw(layout, schematic, ring=True):
     dx = -MIM_GAP / 2 - strings.box[2]
     pins += place(top, strings, dx, -strings.box[1])
     pins += place(top, strings.twin, dx, -strings.box[1], mirrored=True)
-    y = strings.height + MIM_GAP
+    y = strings.height + MIM_GAP + ROUTE_PITCH
 
     # active tiers above, the tallest first
     for tier in tiers:
@@ -311,7 +335,7 @@ def draw(layout, schematic, ring=True):
 def ports(top, schematic, pins):
     """A met3 pad and label for every port in a row above the groups; twins mirrored about the axis."""
     box = top.cell.dbbox()
-    y = tech.snap(box.top + PORT_ROOM)
+    y = on_grid(box.top + PORT_ROOM)
     names = list(schematic.ports)
     lone = [name for name in names if not (name.endswith("P") and name[:-1] + "N" in names
                                              or name.endswith("N") and name[:-1] + "P" in names)]
@@ -334,8 +358,9 @@ def ports(top, schematic, pins):
 
 def join(top, pins):
     """Route every net of pins with cerloom.route; twins would need mirrored pins in the centre groups."""
-    from cerloom import route
-
+    # The loop's met3 jumpers sit beside the nets' own pins, and the router's default of four repair
+    # searches a net is too few there; route.route takes no such argument, so the module's is raised.
+    route.REPAIRS = max(route.REPAIRS, REPAIRS)
     router_pins = [route.Pin(net, layer, tech.snap(x), tech.snap(y), name) for net, x, y, layer, name in pins]
     nets = {pin.net for pin in router_pins}
     order = sorted(nets, key=lambda net: (-sum(pin.net == net for pin in router_pins), net))

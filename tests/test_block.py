@@ -1,0 +1,112 @@
+# =============================================================================
+# test_block.py  Groups and dummies of the integrator's layout
+# =============================================================================
+import sys
+
+import pytest
+
+from cerloom import block, netlist
+from cerloom.device import Mos
+from conftest import ROOT
+
+SCHEMATIC = ROOT / "blocks" / "integrator" / "integrator.spice"
+
+
+def devices():
+    return netlist.read(SCHEMATIC, "integrator").mos()
+
+
+def mos(name, d, g, s, b="VSS", kind="nfet", w=2.0, l=1.0, nf=2):
+    return Mos(name, kind, w, l, nf, d, g, s, b)
+
+
+def test_every_active_device_in_one_group():
+    found = devices()
+    held = [name for group in block.groups(found) for name in group.devices]
+    assert sorted(held) == sorted(block.active(found))
+    assert len(held) == len(set(held))
+
+
+def test_schematic_lists_the_drawn_dummies():
+    found = devices()
+    listed = {name: (device.d, device.g, device.b, device.w, device.l, device.nf)
+              for name, device in found.items() if block.is_dummy(device)}
+    drawn = {name: (net, gate, body, width, length, count)
+             for name, kind, net, gate, body, width, length, count in block.dummies(found)}
+    assert listed == drawn
+
+
+def test_constraints_file_is_the_generated_one():
+    text = (ROOT / "blocks" / "integrator" / "matching.toml").read_text()
+    assert text == block.constraints_text(devices())
+
+
+def test_twin_names():
+    found = {"M1": None, "M1P": None, "PB": None, "P": None}
+    assert block.twin("M1", found) == "M1P"
+    assert block.twin("M1P", found) == "M1"
+    assert block.twin("PB", found) is None
+    assert block.twin("P", found) is None
+    assert block.twin("Q", found) is None
+
+
+def test_dummy_needs_its_gate_on_its_body():
+    assert block.is_dummy(mos("DVREF", "VREF", "VSS", "VREF"))
+    assert not block.is_dummy(mos("DVREF", "VREF", "A", "VREF"))
+    assert not block.is_dummy(mos("MVREF", "VREF", "VSS", "VREF"))
+    assert not block.is_dummy(mos("DVREF", "VREF", "VSS", "B"))
+
+
+def test_loop_device_without_twin_fails():
+    found = {"M1": mos("M1", "D1", "A", "VREF", nf=4), "M2": mos("M2", "D2", "A", "B", nf=4),
+             "M2P": mos("M2P", "D2P", "AP", "BP", nf=4)}
+    with pytest.raises(ValueError, match="M1 have no twin"):
+        block.groups(found)
+
+
+def test_doubled_device_keeps_the_loop_centred():
+    found = block.active(devices())
+    doubled = dict(found)
+    device = found["M1P"]
+    doubled["M1P"] = Mos("M1P", device.kind, device.w * 2, device.l, device.nf * 2, device.d, device.g, device.s,
+                         device.b)
+    loop = next(group for group in block.groups(doubled) if group.name == "loop")
+    assert loop.rows[1] == loop.rows[0][::-1]
+    assert loop.rows[0].count("M1P") == 2 * loop.rows[0].count("M1")
+
+
+def test_dummies_merge_parallel_sets_in_either_order():
+    first = {"MA": mos("MA", "X", "G", "Y"), "MAP": mos("MAP", "XP", "GP", "YP")}
+    second = dict(reversed(list(first.items())))
+    assert block.dummies(first) == block.dummies(second)
+
+
+def layout_module():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("integrator_layout", ROOT / "blocks" / "integrator" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_placed_block_passes_the_matching_check(tmp_path):
+    from cerloom import rules
+
+    path, area, _, _ = layout_module().build(tmp_path, routed=False)
+    found, summary = rules.check(path, SCHEMATIC, ROOT / "blocks" / "integrator" / "matching.toml")
+    assert found == []
+    assert area > 0
+
+
+def test_block_without_one_ring_fails_the_matching_check(tmp_path):
+    from cerloom import rules
+
+    module = layout_module()
+    draw = module.draw_group
+    module.draw_group = lambda layout, group, devices, ring=True: draw(layout, group, devices, ring and
+                                                                        group.name != "loop")
+    path, _, _, _ = module.build(tmp_path, routed=False)
+    found, _ = rules.check(path, SCHEMATIC, ROOT / "blocks" / "integrator" / "matching.toml")
+    assert found == ["loop: guard ring missing"]
