@@ -27,13 +27,14 @@ both rows use are joined across the channels by met3 jumpers.
 
 from . import tech
 from .device import (FIRST_TRACK, JUMPER, SD_WIDTH, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Row, check_size,
-                     draw_row, draw_tracks)
+                     cuts, draw_row, draw_tracks)
 from .guard import guard_ring
 from .tech import rule
 
 RING_CLEARANCE = 0.50    # guard ring to anything it encloses
 JUMPER_PITCH = 0.70
 JUMPER_CLEAR = 0.45      # via2 to a via of the same track
+TAP_REACH = 12.0         # widest finger of a two-row group without a tap in its channel, under LU.2's 15 um
 DUMMIES_MIN = 1
 FORMS = ("common_centroid", "interdigitated")
 
@@ -245,6 +246,10 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     for row, order in zip(row_list, orders):
         draw_row(canvas, row, order.index)
 
+    tapped = len(row_list) == 2 and max(row.w for row in row_list) > TAP_REACH
+    if tapped:
+        channel_tap(canvas, row_list, kind)
+
     jumpers = plan_jumpers(row_list, orders, rail, pairs)
     for net, x in jumpers.items():
         top, bottom = row_list[0].track_y(orders[0].index(net)), row_list[1].track_y(orders[1].index(net))
@@ -278,8 +283,26 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     if group:
         cx = row_list[0].x0 + row_list[0].width() / 2
         cy = sum(row.edge for row in row_list) / len(row_list)
-        canvas.text("text", group, cx, cy)
+        canvas.text("text", group, cx, cy + (TRACK_PITCH if tapped else 0.0))
     return canvas.cell, pins
+
+
+def channel_tap(canvas, rows, kind):
+    """A tap along the middle of the channel, so that the far edge of a wide row keeps LU.2's reach to a tap.
+
+    It holds licon and li1 only, because the met1 stripes of both rows cross it.
+    """
+    left = min(row.x0 for row in rows)
+    right = max(row.x0 + row.width() for row in rows)
+    middle = rows[0].edge / 2
+    low, high = middle - TAP_WIDTH / 2, middle + TAP_WIDTH / 2
+    canvas.rect("tap", left, low, right, high)
+    grow = rule("nsd.5a")
+    canvas.rect("psdm" if kind == "nfet" else "nsdm", left - grow, low - grow, right + grow, high + grow)
+    licon = rule("licon.1")
+    for xc in cuts(left + rule("licon.7"), right - rule("licon.7"), licon, rule("licon.2")):
+        canvas.square("licon", xc, middle, licon)
+    canvas.rect("li1", left, middle - licon / 2 - rule("li.5"), right, middle + licon / 2 + rule("li.5"))
 
 
 # -----------------------------------------------------------------------------
