@@ -306,3 +306,49 @@ The mean moves with the replica's own mismatch, which every unit shares.
 A ``cap_mim_m3_1`` unit of 10 by 10 um gives 206.0 fF in the kit's model at
 tt, which is 2 fF/um² over an area grown by 0.15 um on each side.
 ``tests/test_capacitor.py`` holds the model against that figure within 5 %.
+
+6. Integrator layout
+--------------------
+
+``blocks/integrator/layout.py`` draws the integrator from its schematic with
+the generators above and joins it with ``cerloom.route``. ``cerloom.block``
+sorts the schematic's devices into groups by rule. The loop and the cross
+copy are each one common-centroid group across the axis, and the PMOS mirrors
+form one group for each gate net of each half, whose twin is its mirror
+image. The followers, whose body is their source, stand alone in their own
+wells, and the sinks form twin pairs across the axis. Every device that no
+rule names, the bias, VREF, enable and start-sequence devices, goes to one
+group for each device type. The sizing writer lists the dummies that end the
+groups' islands in the schematic, from the same rows, so LVS compares them.
+``make constraints`` writes ``blocks/integrator/matching.toml`` from the same
+rules, and a test holds the committed file equal to it.
+
+The groups are packed in tiers about the axis at x = 0, each centre group on
+the axis and each pair mirrored, above C and CP, which stand side by side so
+that the mirror maps C onto CP. Every placement keeps the cells' own 0.5 um
+channel tracks on the router's nodes. A two-row group whose fingers are wider
+than 12 um gets a tap along its channel, so that no diffusion lies farther
+than LU.2's 15 um from a tap.
+
+The table below gives the block's figures from ``make`` and from ``signoff run
+signoff/integrator.toml --only drc,lvs,pex`` at commit ``bf2fe47``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area, from LVS
+     - 25,470 um², against 20,000 um²
+   * - Time to draw, printed by ``make``
+     - 2.1 s
+   * - Time to route, printed by ``make``
+     - 54 s
+   * - drc, lvs, pex
+     - pass
+
+.. figure:: integrator_layout.png
+
+   The integrator at commit ``bf2fe47``, drawn by ``PYTHONPATH=. build/venv/bin/python
+   doc/layout_png.py build/gds/integrator.gds doc/integrator_layout.png --size 1200``.
+   The loop is the wide group in the middle, the MIM C and CP at the foot.
