@@ -47,7 +47,7 @@ class AttemptError(ValueError):
 # Choices that the first revision did not have yet, at the values its
 # schematics used. The output mirror's unit follows the mirror unit.
 FIRST_FIXED = dict(shift="nmos", output_l=4.0, source_w=2.0, source_l=4.0, follower_sink_w=0.75,
-                   follower_sink_l=2.0, copy_source="VREF", sink_l=2.0, vref_diode_l=1.6)
+                   follower_sink_l=2.0, copy_source="VREF", sink_l=2.0, vref_diode_l=1.6, bias_switch_w=0.42)
 FIRST_START = dict(gain_m=4, loop_l=2.0, loop_w13=60.0, loop_w24=120.0, pmos_w=4.0, follower_w=100.0,
                    cap_side=28.0, comp_side=22.0, startup_w=3.0)
 FIRST = {
@@ -120,6 +120,7 @@ SECOND = {
     29: (23, mirror(3.7, 4.0)),
     30: (31, mirror(4.8, 5.6)),
     31: (29, dict(shift_w=48.0)),
+    32: (31, dict(bias_switch_w=4.2)),
 }
 
 SERIES = {

@@ -64,6 +64,7 @@ class Sizing:
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
+    bias_switch_w: float = 4.2  # SB1, which passes IBIAS onto NB in weak inversion
 
     def check(self):
         if self.gain_m < 1:
@@ -155,7 +156,9 @@ def schematic_text(sizing=None):
         _mos("IN", "ENB", "EN", "VSS", "VSS", NFET, 0.42, 0.35),
         "* reference diode, also the precharge replica of M1",
         _mos("MB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, s.loop_w13, s.loop_l, 4),
-        _mos("SB1", "IBIAS", "EN", "NB", "VSS", NFET, 0.42, 0.35),
+        # SB1 passes the bias gates' voltage with under 0.4 V of overdrive at ss, so it is far wider than a
+        # plain switch; at 0.42 um its 1.2 GOhm let the picoamperes on NB move every bias by 6 %.
+        _mos("SB1", "IBIAS", "EN", "NB", "VSS", NFET, s.bias_switch_w, 0.35),
         _mos("SB2", "NB", "ENB", "VSS", "VSS", NFET, 0.42, 2),
         "* PMOS bias at a quarter of IBIAS",
         _mos("MNP", "PB", "NB", "VSS", "VSS", NFET, s.loop_w13 / 4, s.loop_l),

@@ -25,6 +25,8 @@ def script(*arguments, env=None):
 
 
 def device_lines(text):
+    """Device lines ahead of the dummies, which the first series' schematics predate."""
+    text = text.split("* dummies that end the layout's islands")[0]
     return [line for line in text.splitlines() if line.startswith("X")]
 
 

@@ -32,6 +32,11 @@ def bench(name):
     return text.split("\n", 1)[1].rsplit(".end", 1)[0]
 
 
+def without_dummies(text):
+    """The schematic less the dummies that cerloom.block lists."""
+    return "\n".join(line for line in text.splitlines() if not re.match(r"^XD[A-Z0-9]+(_\d+)? ", line))
+
+
 def patched(device=None, factor=2.0):
     text = sizing.schematic_text()
     if device is None:
@@ -136,6 +141,7 @@ def runs(tmp_path_factory):
     jobs = {}
     for corner in CORNERS:
         jobs[("ac", None, corner)] = ("ac", patched(), bench("ac"))
+        jobs[("ac", "bare", corner)] = ("ac", without_dummies(patched()), bench("ac"))
         jobs[("response", None, corner)] = ("response", patched(), bench("ac").split(".control")[0] + RESPONSE)
         jobs[("start", None, corner)] = ("start", patched(), bench("ac").split(".control")[0] + START)
         jobs[("ring", None, corner)] = ("ring", patched(), bench("ac").split(".control")[0] + RING)
@@ -192,6 +198,27 @@ def test_equation_matches_the_integrating_region_at_tt(runs, devices):
                                       "equation misses as well")
 def test_equation_matches_the_crossing_at_tt(runs, devices):
     assert predicted_khz(devices) == pytest.approx(runs[("ac", None, "tt")][0]["unity_gain_khz"], rel=0.15)
+
+
+# -----------------------------------------------------------------------------
+# Dummies, which must leave the operating point alone
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dummies_leave_the_unity_gain(runs, corner):
+    # An off dummy carries no channel current, but each of its junctions holds
+    # the simulator's gmin. On a node that a weak switch feeds, as NB through
+    # SB1, those picoamperes moved every bias and the operating point with it.
+    drawn = runs[("ac", None, corner)][0]["unity_gain_khz"]
+    bare = runs[("ac", "bare", corner)][0]["unity_gain_khz"]
+    assert drawn == pytest.approx(bare, rel=0.02)
+
+
+def test_without_dummies_drops_only_the_dummies():
+    text = patched()
+    kept = without_dummies(text).splitlines()
+    dropped = [line for line in text.splitlines() if line not in kept]
+    assert dropped and all(re.match(r"^XD[A-Z0-9]+(_\d+)? (\S+) \S+ \2 ", line) for line in dropped)
+    assert any(line.startswith("XMXD ") for line in kept) and any(line.startswith("XSB1 ") for line in kept)
 
 
 # -----------------------------------------------------------------------------
