@@ -94,7 +94,7 @@ def layout_module():
 def test_placed_block_passes_the_matching_check(tmp_path):
     from cerloom import rules
 
-    path, area, _, _ = layout_module().build(tmp_path, routed=False)
+    path, area, _, _, _ = layout_module().build(tmp_path, routed=False)
     found, summary = rules.check(path, SCHEMATIC, ROOT / "blocks" / "integrator" / "matching.toml")
     assert found == []
     assert area > 0
@@ -107,6 +107,19 @@ def test_block_without_one_ring_fails_the_matching_check(tmp_path):
     draw = module.draw_group
     module.draw_group = lambda layout, group, devices, ring=True: draw(layout, group, devices, ring and
                                                                         group.name != "loop")
-    path, _, _, _ = module.build(tmp_path, routed=False)
+    path, _, _, _, _ = module.build(tmp_path, routed=False)
     found, _ = rules.check(path, SCHEMATIC, ROOT / "blocks" / "integrator" / "matching.toml")
     assert found == ["loop: guard ring missing"]
+
+
+# -----------------------------------------------------------------------------
+# Twin nets of the router's mirror mode
+# -----------------------------------------------------------------------------
+def test_twin_nets_pair_primed_nets_and_port_pairs():
+    nets = {"A", "AP", "INN", "INP", "OUTN", "OUTP", "VREF", "D1", "D1P", "NB"}
+    assert layout_module().twin_nets(nets) == [("A", "AP"), ("D1", "D1P"), ("INN", "INP"), ("OUTN", "OUTP")]
+
+
+def test_twin_nets_leave_lone_nets_alone():
+    assert layout_module().twin_nets({"VREF", "NB", "P", "EN"}) == []
+    assert layout_module().twin_nets({"AP"}) == []

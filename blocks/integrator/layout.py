@@ -356,19 +356,46 @@ def ports(top, schematic, pins):
     return {name: (px, y, "met3") for name, px in found}
 
 
+def twin_nets(nets):
+    """Pairs of nets named as twins: X and XP, or a port's N and P."""
+    pairs = [(net, net + "P") for net in sorted(nets) if net + "P" in nets]
+    pairs += [(net, net[:-1] + "P") for net in sorted(nets) if net.endswith("N") and net[:-1] + "P" in nets
+              and net + "P" not in nets]
+    return [pair for pair in pairs if pair[0] not in {other for _, other in pairs}]
+
+
+def mirrored_pairs(top, router_pins, pairs):
+    """The pairs whose every pin the mirror about x = 0 maps onto a pin of the twin."""
+    probe = route.Router(top.cell, router_pins, 0.0, route.PITCH, route.Costs(), route.LIMIT, route.WEIGHT)
+    found = []
+    for pair in pairs:
+        try:
+            probe._check_mirror(*pair)
+        except route.RouteError:
+            continue
+        found.append(pair)
+    return found
+
+
 def join(top, pins):
-    """Route every net of pins with cerloom.route; twins would need mirrored pins in the centre groups."""
+    """Route every net of pins with cerloom.route, twins whose pins are mirror images in the mirror mode.
+
+    The centre groups draw a twin's channel track where the pair generator
+    puts it, not at the mirror image of its twin's, so only twins whose pins
+    all lie in mirrored groups and port pads are routed as mirror images.
+    """
     # The loop's met3 jumpers sit beside the nets' own pins, and the router's default of four repair
     # searches a net is too few there; route.route takes no such argument, so the module's is raised.
     route.REPAIRS = max(route.REPAIRS, REPAIRS)
     router_pins = [route.Pin(net, layer, tech.snap(x), tech.snap(y), name) for net, x, y, layer, name in pins]
     nets = {pin.net for pin in router_pins}
+    twins = mirrored_pairs(top, router_pins, twin_nets(nets))
     order = sorted(nets, key=lambda net: (-sum(pin.net == net for pin in router_pins), net))
-    return route.route(top.cell, router_pins, order)
+    return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None), twins
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
-    """Draw the block into folder/integrator.gds; return (path, area um2, seconds to draw, seconds to route)."""
+    """Draw the block into folder/integrator.gds; (path, area um2, seconds to draw, seconds to route, mirrored twins)."""
     start = time.perf_counter()
     schematic = netlist.read(schematic_path, NAME)
     layout = db.Layout()
@@ -376,8 +403,9 @@ def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
     top, pins, _half = draw(layout, schematic, ring=ring)
     labels = ports(top, schematic, pins)
     drawn = time.perf_counter()
+    twins = []
     if routed:
-        join(top, [pin for pin in pins if sum(other[0] == pin[0] for other in pins) > 1])
+        _routes, twins = join(top, [pin for pin in pins if sum(other[0] == pin[0] for other in pins) > 1])
     finished = time.perf_counter()
     box = top.cell.dbbox()
     path = Path(folder) / f"{NAME}.gds"
@@ -385,7 +413,7 @@ def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
     missing = [port for port in schematic.ports if port not in labels]
     if missing:
         raise ValueError(f"no label for the ports {', '.join(missing)}")
-    return path, box.width() * box.height(), drawn - start, finished - drawn
+    return path, box.width() * box.height(), drawn - start, finished - drawn, twins
 
 
 def main(argv=None):
@@ -400,13 +428,15 @@ def main(argv=None):
         print(CONSTRAINTS)
     folder = gallery.output_folder(args.folder)
     try:
-        path, area, drawing, routing = build(folder, routed=not args.unrouted)
+        path, area, drawing, routing, twins = build(folder, routed=not args.unrouted)
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(path)
     print(f"integrator: {area:.1f} um2, drawn in {drawing:.2f} s, routed in {routing:.2f} s"
           + (" (not routed)" if args.unrouted else ""))
+    if twins:
+        print("twins routed as mirror images: " + ", ".join(f"{one} and {other}" for one, other in twins))
     return 0
 
 
