@@ -551,22 +551,161 @@ channel tracks on the router's nodes. A two-row group whose fingers are wider
 than 12 um gets a tap along its channel, so that no diffusion lies farther
 than LU.2's 15 um from a tap.
 
-The table below gives the block's figures from ``make`` and from ``signoff run
-signoff/integrator.toml --only drc,lvs,pex`` at commit ``bf2fe47``.
+Twin nets are routed in the router's mirror mode where every pin of one net
+maps onto a pin of its twin. That holds for OUTN and OUTP, whose pins lie in
+the mirrored output mirror groups and the port row. The groups across the axis
+place each net's channel track where the pair generator assigns it, so the
+other twins keep plain routes.
+
+7.1 Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the block's drawn figures, from ``make`` and ``signoff
+run signoff/integrator.toml --only drc,lvs,pex`` at commit ``7238b76``. The
+times are wall-clock seconds on the shared 8-core machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Area, from LVS
-     - 25,470 um², against 20,000 um²
+   * - Area, the bounding box in sign-off
+     - 27,127 um², against 20,000 um²
    * - Time to draw, printed by ``make``
-     - 2.1 s
+     - 2.5 s
    * - Time to route, printed by ``make``
-     - 54 s
+     - 15.7 s
    * - drc, lvs, pex
      - pass
+
+The table below gives every row on the extracted block from ``signoff run
+signoff/integrator.toml`` at commit ``a664c5f``, which ended ``SIGNOFF OPEN``
+in 8 min 13 s. The enable row gives ``enable.settle_us``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Supply current, uA
+     - 0.828
+     - 0.831
+     - 0.861
+     - 0.878
+     - 0.795
+     - ≤ 1
+   * - Unity-gain frequency, kHz
+     - 84.8
+     - 98.1
+     - 75.3
+     - 93.5
+     - 83.6
+     - 60 to 140
+   * - DC gain, dB
+     - 33.5
+     - 32.5
+     - 35.2
+     - 34.8
+     - 32.5
+     - ≥ 30
+   * - THD, dB
+     - −45.9
+     - −42.9
+     - −35.6
+     - −45.0
+     - −46.3
+     - ≤ −40
+   * - Enable settling, us
+     - 305
+     - 582
+     - 113
+     - 293
+     - 90
+     - ≤ 50
+   * - Crest headroom, mV
+     - 39.1
+     - −14.6
+     - −86.9
+     - 27.8
+     - 49.9
+     - ≥ 0
+
+Over 40 mismatch samples at tt the supply ranges from 0.755 to 1.818 uA, 20
+over 1 uA, and the enable settling from 76 to 511 us. The output offset's
+sigma is 975 % of I_b.
+
+THD at ff is the one row of the specification that extraction costs. The
+same deck with the wiring capacitors of the mirror gates, of A or of the loop
+drains removed reads −35.4 to −35.6 dB, so wiring is not the cause. With the
+junction areas of the devices on G1, G2 and their twins set to zero it reads
+−41.5 dB. At 125 °C those junctions leak into the nanoampere nodes, chiefly
+the 24 um² p+ drain of each level-shift diode F1, F2 in its own well.
+
+The ``doubled_w`` fault doubles W and the fingers of one loop device and
+redraws the block. The table below gives the unity-gain frequency of each
+candidate on the extracted netlist of commit ``a664c5f``, its fingers
+duplicated in ``cells.spice`` of sign-off's ac run folders and rerun by
+ngspice, and for M2P the fault run of sign-off itself, which redraws and
+extracts the block. M2P is planted, since both M2 and M2P leave the band at
+every corner by at least 2.8 times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Doubled
+     - tt, kHz
+     - ss, kHz
+     - ff, kHz
+     - sf, kHz
+     - fs, kHz
+     - Corners out of band
+   * - M1
+     - 480
+     - 51.7
+     - 453
+     - 562
+     - 434
+     - 5
+   * - M2
+     - 438
+     - 477
+     - 572
+     - 508
+     - 396
+     - 5
+   * - M3
+     - 315
+     - 69.1
+     - 48.4
+     - 367
+     - 286
+     - 4
+   * - M4
+     - 305
+     - 77.9
+     - 49.6
+     - 354
+     - 275
+     - 4
+   * - M2P, duplicated fingers
+     - 451
+     - 495
+     - 492
+     - 529
+     - 406
+     - 5
+   * - M2P, sign-off's fault run
+     - 402.6 to 543.9 over the five corners
+     -
+     -
+     -
+     -
+     - 5
 
 .. figure:: integrator_layout.png
 
