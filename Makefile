@@ -44,9 +44,11 @@ build/gds:
 build/gds/integrator.gds: $(BLOCK)/layout.py $(BLOCK)/integrator.spice cerloom/*.py $(VENV)/installed | build/gds
 	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py build/gds
 
-# The constraints are written from the schematic by the block's rules; commit the result.
+# The constraints are written from the schematic by the block's rules; commit the result. The unrouted
+# drawing goes to its own folder, because one in build/gds would stand newer than its sources and never be routed.
 constraints: $(VENV)/installed
-	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py --unrouted --constraints build/gds
+	mkdir -p build/constraints
+	PYTHONPATH=$(CURDIR) $(PYTHON) $(BLOCK)/layout.py --unrouted --constraints build/constraints
 
 # -----------------------------------------------------------------------------
 # Device data and the integrator's schematic
