@@ -213,12 +213,22 @@ def test_dummies_leave_the_unity_gain(runs, corner):
     assert drawn == pytest.approx(bare, rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="SB1 left the schematic with the start sequence, which switches the "
+                                      "sinks' sources through SN")
 def test_without_dummies_drops_only_the_dummies():
     text = patched()
     kept = without_dummies(text).splitlines()
     dropped = [line for line in text.splitlines() if line not in kept]
     assert dropped and all(re.match(r"^XD[A-Z0-9]+(_\d+)? (\S+) \S+ \2 ", line) for line in dropped)
     assert any(line.startswith("XMXD ") for line in kept) and any(line.startswith("XSB1 ") for line in kept)
+
+
+def test_without_dummies_keeps_the_start_switches():
+    text = patched()
+    kept = without_dummies(text).splitlines()
+    dropped = [line for line in text.splitlines() if line not in kept]
+    assert dropped and all(re.match(r"^XD[A-Z0-9]+(_\d+)? (\S+) \S+ \2 ", line) for line in dropped)
+    assert all(any(line.startswith(f"X{name} ") for line in kept) for name in ("MXD", "SN", "SM1", "SDB"))
 
 
 # -----------------------------------------------------------------------------
