@@ -51,6 +51,7 @@ class Sizing:
     shift: str = "pmos"         # level shift of the PMOS diodes: a PMOS diode, or an NMOS follower
     shift_w: float = 48.0       # PMOS diode of the level shift, bulk on its source
     shift_l: float = 1.0
+    shift_fingers: int = 4      # the diode's drain, on the mirror gate, between two fingers
     follower_w: float = 300.0   # NMOS follower of the level shift, when chosen
     follower_l: float = 0.5
     follower_sink_w: float = 2.25  # 1.5 nA from the reference diode
@@ -69,6 +70,7 @@ class Sizing:
     start: str = "sequence"
     start_switch_w: float = 4.0       # source switch of the sinks, L = 0.35
     source_switch_w: float = 40.0     # source switches of M1 and M1P, L = 0.35
+    source_switch_fingers: int = 8
     gate_boost_units: int = 2         # reference diodes copied into each mirror gate's start sink
     vref_boost_units: int = 4         # PD units that lift VG until VREF is up
     gate_sense_share: float = 0.25    # width of each gate sensor against the mirror unit
@@ -122,7 +124,7 @@ def half(sizing, side):
 
     def shifter(name, drain, gate):
         if s.shift == "pmos":
-            return _mos(f"{name}{side}", n(gate), n(gate), n(drain), n(drain), PFET, s.shift_w, s.shift_l)
+            return _mos(f"{name}{side}", n(gate), n(gate), n(drain), n(drain), PFET, s.shift_w, s.shift_l, s.shift_fingers)
         return _mos(f"{name}{side}", "VDD", n(drain), n(gate), "VSS", NFET, s.follower_w, s.follower_l, 20)
 
     lines = [
@@ -227,8 +229,8 @@ def start_sequence(sizing):
     lines = [
         "* start sequence: sources of the sinks and of M1, DF held up while EN is low",
         _mos("SN", "NS", "EN", "VSS", "VSS", NFET, s.start_switch_w, 0.35),
-        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35),
-        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35),
+        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35, s.source_switch_fingers),
+        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35, s.source_switch_fingers),
         _mos("SDF", "DF", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* start sequence: VG sensor, low once VG is up",
         _mos("PT", "VLOW", "PB", "VDD", "VDD", PFET, 0.5, 4),

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cerloom import block, capacitor, gallery, netlist, pair, route, tech
-from cerloom.device import JUMPER, TAP_WIDTH, VIA, VIA2, Canvas
+from cerloom.device import JUMPER, TAP_WIDTH, VIA, VIA2, Canvas, tap_strip
 from cerloom.guard import guard_ring
 from cerloom.pair import RING_CLEARANCE
 from cerloom.tech import rule
@@ -28,14 +28,17 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # -----------------------------------------------------------------------------
 GAP = 2.5                # ring to ring inside a tier, above nwell.2a between wells of two nets
 TIER_GAP = 3.0           # between tiers
-STACK_GAP = 1.5          # between the rows of a bias group
+STACK_GAP = 1.0          # between the rows of a bias group
+SHELF_GAP = 1.5          # between the shelves of a bias group, round a tap row
+BAND = 24.0              # shelves of a bias group between two tap rows, so every diffusion lies within 15 um
+TAP_BREAK = 0.30         # a bias group's tap row to its ring, above difftap.3
+BIAS_WIDTH = 54.0        # rows of a bias group, within the MIM string's width, which sets the block's half
 MIM_GAP = 3.0            # capacitor plates to the active area, above capm.11
 PORT_PAD = 0.60          # met3 port pad
 PORT_ROOM = 3.0          # port row above the top tier
 ROUTE_PITCH = 1.0        # placements keep every cell's own 0.5 um tracks on the router's met3 rows
 REPAIRS = 16             # repair searches of one net in the router
 WIDTH_STEP = 2.0         # block widths tried by the packer
-SHELF = 1.3              # width of a bias group's shelves over the square root of its rows' area
 
 
 # -----------------------------------------------------------------------------
@@ -83,7 +86,7 @@ def draw_group(layout, group, devices, ring=True):
             found = [pin for pin in found if pin[0] != group.rail] + [rail_track(cell, group.rail)]
         return cell, found
 
-    # bias rows, each one device with its dummies, packed in shelves inside one ring
+    # bias rows, each one device with its dummies, packed in columns on shelves inside one ring
     canvas = Canvas(layout, f"{NAME}_{group.name}")
     rows = []
     for name in group.devices:
@@ -91,20 +94,15 @@ def draw_group(layout, group, devices, ring=True):
                                   fingers=members[name].nf, outer="s", rail=group.rail, ring=False,
                                   form="interdigitated", matched=[])
         rows.append((cell, pin_list(pins)))
-    area = sum(cell.dbbox().width() * cell.dbbox().height() for cell, _ in rows)
-    shelf = max(max(cell.dbbox().width() for cell, _ in rows), SHELF * area ** 0.5)
-    found, shelves, x, y, height = [], [[]], 0.0, 0.0, 0.0
-    for cell, pins in sorted(rows, key=lambda row: (-row[0].dbbox().height(), row[0].name)):
-        box = cell.dbbox()
-        if x > 0 and x + box.width() > shelf + 1e-9:
-            x, y, height = 0.0, y + height + STACK_GAP, 0.0
-            shelves.append([])
-        dx, dy = on_grid(x - box.left), on_grid(y - box.bottom)
+    boxes = [(box.left, box.bottom, box.right, box.top) for box in (cell.dbbox() for cell, _ in rows)]
+    places, spans, gaps = packed(boxes)
+    found, shelves = [], [[] for _ in spans]
+    for (cell, pins), (shelf, dx, dy) in zip(rows, places):
         canvas.place(cell, dx, dy)
         moved = [(net, tech.snap(px + dx), tech.snap(py + dy), layer) for net, px, py, layer in pins]
-        shelves[-1] += [(px, py) for net, px, py, _ in moved if net == group.rail]
+        shelves[shelf] += [(px, py) for net, px, py, _ in moved if net == group.rail]
         found += [pin for pin in moved if pin[0] != group.rail]
-        x, height = x + box.width() + STACK_GAP, max(height, box.height())
+    shelves = [sorted(taps, key=lambda tap: (tap[1], tap[0])) for taps in shelves if taps]
     left, bottom, right, top = canvas.bbox()
     inner = (left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE, top + RING_CLEARANCE)
 
@@ -122,10 +120,77 @@ def draw_group(layout, group, devices, ring=True):
         pad = VIA2 / 2 + rule("via2.5")
         canvas.rect("met2", tie - pad, bus - pad, tie + pad, bus + pad)
     if ring:
-        guard_ring(canvas, inner, "p" if group.kind == "nfet" else "n")
+        kind = "p" if group.kind == "nfet" else "n"
+        guard_ring(canvas, inner, kind)
+
+        # A tap row between shelves keeps every diffusion within LU.2's and LU.3's 15 um of a tap. Its tap
+        # stops short of the ring, so that the ring stays one closed ring for the matching check, and its met1
+        # reaches the ring.
+        for below, above in gaps:
+            middle = tech.snap((below + above) / 2)
+            low, high = middle - TAP_WIDTH / 2, middle + TAP_WIDTH / 2
+            tap_strip(canvas, kind, inner[0] + TAP_BREAK, low, inner[2] - TAP_BREAK, high)
+            canvas.rect("met1", inner[0] - TAP_WIDTH, low, inner[2] + TAP_WIDTH, high)
+            grow = rule("nsd.5a")
+            canvas.rect("psdm" if kind == "p" else "nsdm", inner[0] - TAP_WIDTH, low - grow, inner[2] + TAP_WIDTH,
+                        high + grow)
     found += [(group.rail, px, py, "met2") for taps in shelves for px, py in taps[:1]]
-    canvas.text("text", group.name, (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2)
+    canvas.text("text", group.name, (inner[0] + inner[2]) / 2, sum(spans[0]) / 2)
     return canvas.cell, found
+
+
+def shelf_places(boxes, width):
+    """Origins (shelf, dx, dy) on the router's grid of cells of boxes [(left, bottom, right, top)] in shelves of
+    width, each shelf's (bottom, top), and the (below, above) of each gap that holds a tap row.
+
+    Rows go tallest first, each into the first column of a shelf that it fits
+    under, else beside the shelf's columns, else onto a new shelf. Shelves
+    stack in bands no taller than BAND, with a tap row between bands.
+    """
+    order = sorted(range(len(boxes)), key=lambda k: (-(boxes[k][3] - boxes[k][1]), -(boxes[k][2] - boxes[k][0]), k))
+    shelves = []                                   # [bottom, top, right, columns [left, right, top]]
+    places, taps, band = [None] * len(boxes), [], 0.0
+    for k in order:
+        left, bottom, right, top = boxes[k]
+        for number, shelf in enumerate(shelves):
+            for column in shelf[3]:
+                dx, dy = on_grid(column[0] - left), on_grid(column[2] + STACK_GAP - bottom)
+                if dx + right <= column[1] + 1e-9 and dy + top <= shelf[1] + 1e-9:
+                    places[k] = (number, dx, dy)
+                    column[2] = dy + top
+                    break
+            else:
+                start = shelf[2] + STACK_GAP if shelf[3] else 0.0
+                dx, dy = on_grid(start - left), on_grid(shelf[0] - bottom)
+                if dx + right > width + 1e-9 or dy + top > shelf[1] + 1e-9:
+                    continue
+                places[k] = (number, dx, dy)
+                shelf[2] = dx + right
+                shelf[3].append([dx + left, dx + right, dy + top])
+            break
+        else:
+            dx, dy = on_grid(-left), on_grid((shelves[-1][1] + STACK_GAP if shelves else 0.0) - bottom)
+            if shelves and dy + top - band > BAND + 1e-9:
+                dy = on_grid(shelves[-1][1] + SHELF_GAP - bottom)
+                taps.append((shelves[-1][1], dy + bottom))
+                band = dy + bottom
+            places[k] = (len(shelves), dx, dy)
+            shelves.append([dy + bottom, dy + top, dx + right, [[dx + left, dx + right, dy + top]]])
+    return places, [(shelf[0], shelf[1]) for shelf in shelves], taps
+
+
+def packed(boxes, limit=BIAS_WIDTH):
+    """shelf_places at the shelf width up to limit that gives the lowest group, the least area among equals."""
+    widest = max(right - left for left, _, right, _ in boxes) + ROUTE_PITCH
+    best = None
+    for step in range(max(int((limit - widest) / WIDTH_STEP), 0) + 1):
+        places, shelves, taps = shelf_places(boxes, widest + step * WIDTH_STEP)
+        right = max(dx + boxes[k][2] for k, (_, dx, _) in enumerate(places))
+        height = shelves[-1][1] - shelves[0][0]
+        key = (round(height, 3), right * height)
+        if best is None or key < best[0]:
+            best = (key, places, shelves, taps)
+    return best[1:]
 
 
 def on_grid(value):
