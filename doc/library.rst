@@ -549,7 +549,12 @@ the axis and each pair mirrored, above C and CP, which stand side by side so
 that the mirror maps C onto CP. Every placement keeps the cells' own 0.5 um
 channel tracks on the router's nodes. A two-row group whose fingers are wider
 than 12 um gets a tap along its channel, so that no diffusion lies farther
-than LU.2's 15 um from a tap.
+than LU.2's 15 um from a tap. A bias group holds one row for each device,
+packed tallest first in columns on shelves no wider than 54 um. The shelves
+stack in bands of at most 24 um with a tap row between two bands, which keeps
+every diffusion within the 15 um of LU.2 and LU.3. A tap row stops 0.3 um
+short of the ring, so that the ring stays one closed ring for the matching
+check, and its met1 joins the ring.
 
 Twin nets are routed in the router's mirror mode where every pin of one net
 maps onto a pin of its twin. That holds for OUTN and OUTP, whose pins lie in
