@@ -584,9 +584,8 @@ seconds on the shared 8-core machine.
      - pass
 
 The table below gives every row on the extracted block from ``signoff run
-signoff/integrator.toml`` at commit ``301c0f3``, which ended ``SIGNOFF FAIL``
-in about 20 min only because the pending list still held the THD row that the
-run met. The enable row gives ``enable.settle_us``.
+signoff/integrator.toml`` at commit ``29c81f4``, which ended ``SIGNOFF OPEN``
+in about 19 min. The enable row gives ``enable.settle_us``.
 
 .. list-table::
    :header-rows: 1
