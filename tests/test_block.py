@@ -123,3 +123,44 @@ def test_twin_nets_pair_primed_nets_and_port_pairs():
 def test_twin_nets_leave_lone_nets_alone():
     assert layout_module().twin_nets({"VREF", "NB", "P", "EN"}) == []
     assert layout_module().twin_nets({"AP"}) == []
+
+
+# -----------------------------------------------------------------------------
+# Bias groups' shelves and tap rows
+# -----------------------------------------------------------------------------
+def placed_boxes(boxes, places):
+    return [(dx + left, dy + bottom, dx + right, dy + top)
+            for (left, bottom, right, top), (_, dx, dy) in zip(boxes, places)]
+
+
+def test_shelves_keep_rows_apart_and_within_width():
+    module = layout_module()
+    boxes = [(0.0, 0.0, 9.9, 16.6), (0.0, 0.0, 15.9, 10.3), (0.0, 0.0, 5.4, 3.3), (0.0, 0.0, 5.4, 3.3),
+             (0.2, 0.1, 14.6, 3.4), (0.0, 0.0, 19.2, 2.3), (0.0, 0.0, 3.4, 2.8)] * 3
+    places, shelves, gaps = module.shelf_places(boxes, 40.0)
+    drawn = placed_boxes(boxes, places)
+    assert all(right <= 40.0 + 1e-9 for _, _, right, _ in drawn)
+    for index, one in enumerate(drawn):
+        for other in drawn[index + 1:]:
+            apart = max(other[0] - one[2], one[0] - other[2], other[1] - one[3], one[1] - other[3])
+            assert apart >= module.STACK_GAP - 1e-9
+
+
+def test_bands_between_tap_rows_stay_within_the_band():
+    module = layout_module()
+    boxes = [(0.0, 0.0, 14.4, 2.8)] * 30
+    places, shelves, gaps = module.shelf_places(boxes, 30.0)
+    assert gaps
+    edges = [shelves[0][0]] + [edge for gap in gaps for edge in gap] + [shelves[-1][1]]
+    for bottom, top in zip(edges[::2], edges[1::2]):
+        assert top - bottom <= module.BAND + 1e-9
+    assert all(above - below >= module.SHELF_GAP - 1e-9 for below, above in gaps)
+    drawn = placed_boxes(boxes, places)
+    for below, above in gaps:
+        assert not any(bottom < above - 1e-9 and top > below + 1e-9 for _, bottom, _, top in drawn)
+
+
+def test_short_stack_needs_no_tap_row():
+    module = layout_module()
+    places, shelves, gaps = module.shelf_places([(0.0, 0.0, 14.4, 2.8)] * 3, 50.0)
+    assert gaps == [] and len(shelves) == 1
