@@ -49,7 +49,8 @@ class AttemptError(ValueError):
 # schematics used. Both series start the block by the gate pull-ups alone, as
 # their schematics did before the start sequence. The output mirror's unit follows the mirror unit.
 FIRST_FIXED = dict(start="pullups", shift="nmos", output_l=4.0, source_w=2.0, source_l=4.0, follower_sink_w=0.75,
-                   follower_sink_l=2.0, copy_source="VREF", sink_l=2.0, vref_diode_l=1.6)
+                   follower_sink_l=2.0, copy_source="VREF", sink_l=2.0, vref_diode_l=1.6,
+                   bias_switch_w=0.42)
 FIRST_START = dict(gain_m=4, loop_l=2.0, loop_w13=60.0, loop_w24=120.0, pmos_w=4.0, follower_w=100.0,
                    cap_side=28.0, comp_side=22.0, startup_w=3.0)
 FIRST = {
@@ -122,6 +123,7 @@ SECOND = {
     29: (23, mirror(3.7, 4.0)),
     30: (31, mirror(4.8, 5.6)),
     31: (29, dict(shift_w=48.0)),
+    32: (31, dict(bias_switch_w=4.2)),
 }
 
 SERIES = {

@@ -27,13 +27,14 @@ both rows use are joined across the channels by met3 jumpers.
 
 from . import tech
 from .device import (FIRST_TRACK, JUMPER, SD_WIDTH, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Row, check_size,
-                     draw_row, draw_tracks)
+                     cuts, draw_row, draw_tracks)
 from .guard import guard_ring
 from .tech import rule
 
 RING_CLEARANCE = 0.50    # guard ring to anything it encloses
 JUMPER_PITCH = 0.70
 JUMPER_CLEAR = 0.45      # via2 to a via of the same track
+TAP_REACH = 12.0         # widest finger of a two-row group without a tap in its channel, under LU.2's 15 um
 DUMMIES_MIN = 1
 FORMS = ("common_centroid", "interdigitated")
 
@@ -102,7 +103,7 @@ def row_columns(devices, units, fingers, outer):
     face each way equally often. A unit at the centre of such a row must then be
     its own mirror image, which takes an even finger count.
     """
-    if list(units) != list(units)[::-1]:
+    if len(units) == 1 or list(units) != list(units)[::-1]:
         return orient(devices, units, fingers, outer)
     half = list(units[:len(units) // 2])
     centre = list(units[len(units) // 2:(len(units) + 1) // 2])
@@ -146,8 +147,18 @@ def build_islands(devices, units, fingers, outer, rail, dummies, columns=None):
     return islands
 
 
-def check_group(devices, rows, fingers, outer, dummies):
-    if not 2 <= len(devices) <= 8:
+def row_islands(devices, rows, fingers, outer, rail, dummies):
+    """Islands of every row as arrange draws them; a second row that is the first reversed is its point mirror."""
+    columns = [row_columns(devices, units, fingers, outer) for units in rows]
+    if len(rows) == 2 and list(rows[1]) == list(rows[0])[::-1]:
+        columns[1] = mirrored(columns[0])
+    return [build_islands(devices, units, fingers, outer, rail, dummies, nets) for units, nets in zip(rows, columns)]
+
+
+def check_group(devices, rows, fingers, outer, dummies, single=False):
+    if single and len(devices) == 1:
+        pass
+    elif not 2 <= len(devices) <= 8:
         raise ValueError(f"a matched group holds two to eight devices, not {len(devices)}")
     if not 1 <= len(rows) <= 2:
         raise ValueError(f"a matched group has one or two rows, not {len(rows)}")
@@ -192,12 +203,13 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     equal length.
 
     matched lists sets of instance names that must match (by default every
-    device of the group is one set), and form ("common_centroid" or
+    device of the group is one set), and matched=[] allows a single device
+    in its own ring, with dummies like any row. form ("common_centroid" or
     "interdigitated") sets how close their centroids must lie. A request whose
     sets would not match raises ValueError naming the two devices.
     """
     devices = {device.name: device for device in devices} if isinstance(devices, (list, tuple)) else dict(devices)
-    check_group(devices, rows, fingers, outer, dummies)
+    check_group(devices, rows, fingers, outer, dummies, single=matched == [])
     if form not in FORMS:
         raise ValueError(f"form {form!r} is not one of {', '.join(FORMS)}")
     sets = matched_sets(devices, matched)
@@ -207,16 +219,11 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     if bodies != {rail}:
         raise ValueError(f"every body of the group must be the ring net {rail}, not {', '.join(sorted(bodies))}")
 
-    # a second row that is the first reversed is drawn as the first's point mirror
-    columns = [row_columns(devices, units, fingers, outer) for units in rows]
-    if len(rows) == 2 and list(rows[1]) == list(rows[0])[::-1]:
-        columns[1] = mirrored(columns[0])
     canvas = Canvas(layout, name)
     row_list = []
-    for units, nets in zip(rows, columns):
+    for units, islands in zip(rows, row_islands(devices, rows, fingers, outer, rail, dummies)):
         sample = devices[units[0]]
-        row_list.append(Row(kind, sample.finger_w, sample.l,
-                            build_islands(devices, units, fingers, outer, rail, dummies, nets)))
+        row_list.append(Row(kind, sample.finger_w, sample.l, islands))
 
     # rows of unequal width share one centre line
     widest = max(row.width() for row in row_list)
@@ -238,6 +245,10 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     check_matching(row_list, devices, sets, form, fingers)
     for row, order in zip(row_list, orders):
         draw_row(canvas, row, order.index)
+
+    tapped = len(row_list) == 2 and max(row.w for row in row_list) > TAP_REACH
+    if tapped:
+        channel_tap(canvas, row_list, kind)
 
     jumpers = plan_jumpers(row_list, orders, rail, pairs)
     for net, x in jumpers.items():
@@ -272,8 +283,26 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     if group:
         cx = row_list[0].x0 + row_list[0].width() / 2
         cy = sum(row.edge for row in row_list) / len(row_list)
-        canvas.text("text", group, cx, cy)
+        canvas.text("text", group, cx, cy + (TRACK_PITCH if tapped else 0.0))
     return canvas.cell, pins
+
+
+def channel_tap(canvas, rows, kind):
+    """A tap along the middle of the channel, so that the far edge of a wide row keeps LU.2's reach to a tap.
+
+    It holds licon and li1 only, because the met1 stripes of both rows cross it.
+    """
+    left = min(row.x0 for row in rows)
+    right = max(row.x0 + row.width() for row in rows)
+    middle = rows[0].edge / 2
+    low, high = middle - TAP_WIDTH / 2, middle + TAP_WIDTH / 2
+    canvas.rect("tap", left, low, right, high)
+    grow = rule("nsd.5a")
+    canvas.rect("psdm" if kind == "nfet" else "nsdm", left - grow, low - grow, right + grow, high + grow)
+    licon = rule("licon.1")
+    for xc in cuts(left + rule("licon.7"), right - rule("licon.7"), licon, rule("licon.2")):
+        canvas.square("licon", xc, middle, licon)
+    canvas.rect("li1", left, middle - licon / 2 - rule("li.5"), right, middle + licon / 2 + rule("li.5"))
 
 
 # -----------------------------------------------------------------------------

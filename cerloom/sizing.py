@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from . import netlist, tech
+from . import block, netlist, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks" / "integrator" / "integrator.spice"
@@ -51,6 +51,7 @@ class Sizing:
     shift: str = "pmos"         # level shift of the PMOS diodes: a PMOS diode, or an NMOS follower
     shift_w: float = 48.0       # PMOS diode of the level shift, bulk on its source
     shift_l: float = 1.0
+    shift_fingers: int = 4      # the diode's drain, on the mirror gate, between two fingers
     follower_w: float = 300.0   # NMOS follower of the level shift, when chosen
     follower_l: float = 0.5
     follower_sink_w: float = 2.25  # 1.5 nA from the reference diode
@@ -64,10 +65,12 @@ class Sizing:
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
+    bias_switch_w: float = 4.2  # SB1, which passes IBIAS onto NB in weak inversion
     # start sequence, or the gate pull-ups alone of the first two revisions
     start: str = "sequence"
     start_switch_w: float = 4.0       # source switch of the sinks, L = 0.35
     source_switch_w: float = 40.0     # source switches of M1 and M1P, L = 0.35
+    source_switch_fingers: int = 8
     gate_boost_units: int = 2         # reference diodes copied into each mirror gate's start sink
     vref_boost_units: int = 4         # PD units that lift VG until VREF is up
     gate_sense_share: float = 0.25    # width of each gate sensor against the mirror unit
@@ -121,7 +124,7 @@ def half(sizing, side):
 
     def shifter(name, drain, gate):
         if s.shift == "pmos":
-            return _mos(f"{name}{side}", n(gate), n(gate), n(drain), n(drain), PFET, s.shift_w, s.shift_l)
+            return _mos(f"{name}{side}", n(gate), n(gate), n(drain), n(drain), PFET, s.shift_w, s.shift_l, s.shift_fingers)
         return _mos(f"{name}{side}", "VDD", n(drain), n(gate), "VSS", NFET, s.follower_w, s.follower_l, 20)
 
     lines = [
@@ -174,7 +177,9 @@ def schematic_text(sizing=None):
         "* reference diode, also the precharge replica of M1",
         _mos("MB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, s.loop_w13, s.loop_l, 4),
         *([] if s.start == "sequence" else [
-            _mos("SB1", "IBIAS", "EN", "NB", "VSS", NFET, 0.42, 0.35),
+            # SB1 passes the bias gates' voltage with under 0.4 V of overdrive at ss, so it is far wider than a
+            # plain switch; at 0.42 um its 1.2 GOhm let the picoamperes on NB move every bias by 6 %.
+            _mos("SB1", "IBIAS", "EN", "NB", "VSS", NFET, s.bias_switch_w, 0.35),
             _mos("SB2", "NB", "ENB", "VSS", "VSS", NFET, 0.42, 2)]),
         "* PMOS bias at a quarter of IBIAS",
         _mos("MNP", "PB", *sinks(s), "VSS", NFET, s.loop_w13 / 4, s.loop_l),
@@ -193,6 +198,8 @@ def schematic_text(sizing=None):
     if s.start == "sequence":
         lines += start_sequence(s)
     lines += half(s, "") + half(s, "P")
+    devices = netlist.parse("\n".join(lines + [".ends"]), "integrator").mos()
+    lines += block.dummy_lines(devices, {"nfet": NFET, "pfet": PFET})
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -222,8 +229,8 @@ def start_sequence(sizing):
     lines = [
         "* start sequence: sources of the sinks and of M1, DF held up while EN is low",
         _mos("SN", "NS", "EN", "VSS", "VSS", NFET, s.start_switch_w, 0.35),
-        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35),
-        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35),
+        _mos("SM1", "M1S", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35, s.source_switch_fingers),
+        _mos("SM1P", "M1SP", "EN", "VREF", "VSS", NFET, s.source_switch_w, 0.35, s.source_switch_fingers),
         _mos("SDF", "DF", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* start sequence: VG sensor, low once VG is up",
         _mos("PT", "VLOW", "PB", "VDD", "VDD", PFET, 0.5, 4),

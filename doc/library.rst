@@ -528,3 +528,207 @@ it.
      - 94353
      - 6.35
 
+7. Integrator layout
+--------------------
+
+``blocks/integrator/layout.py`` draws the integrator from its schematic with
+the generators above and joins it with ``cerloom.route``. ``cerloom.block``
+sorts the schematic's devices into groups by rule. The loop and the cross
+copy are each one common-centroid group across the axis, and the PMOS mirrors
+form one group for each gate net of each half, whose twin is its mirror
+image. The followers, whose body is their source, stand alone in their own
+wells, and the sinks form twin pairs across the axis. Every device that no
+rule names, the bias, VREF, enable and start-sequence devices, goes to one
+group for each device type. The sizing writer lists the dummies that end the
+groups' islands in the schematic, from the same rows, so LVS compares them.
+``make constraints`` writes ``blocks/integrator/matching.toml`` from the same
+rules, and a test holds the committed file equal to it.
+
+The groups are packed in tiers about the axis at x = 0, each centre group on
+the axis and each pair mirrored, above C and CP, which stand side by side so
+that the mirror maps C onto CP. Every placement keeps the cells' own 0.5 um
+channel tracks on the router's nodes. A two-row group whose fingers are wider
+than 12 um gets a tap along its channel, so that no diffusion lies farther
+than LU.2's 15 um from a tap. A bias group holds one row for each device,
+packed tallest first in columns on shelves no wider than 54 um. The shelves
+stack in bands of at most 24 um with a tap row between two bands, which keeps
+every diffusion within the 15 um of LU.2 and LU.3. A tap row stops 0.3 um
+short of the ring, so that the ring stays one closed ring for the matching
+check, and its met1 joins the ring.
+
+Twin nets are routed in the router's mirror mode where every pin of one net
+maps onto a pin of its twin. That holds for OUTN and OUTP, whose pins lie in
+the mirrored output mirror groups and the port row. The groups across the axis
+place each net's channel track where the pair generator assigns it, so the
+other twins keep plain routes.
+
+7.1 Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the block's drawn figures, from ``make`` and ``signoff
+run signoff/integrator.toml`` at commit ``301c0f3``. The times are wall-clock
+seconds on the shared 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area, the bounding box in sign-off
+     - 28,561 um², against 20,000 um²
+   * - Time to draw, printed by ``make``
+     - 2.4 s
+   * - Time to route, printed by ``make``
+     - 22.8 s
+   * - drc, lvs, pex
+     - pass
+
+The table below gives every row on the extracted block from ``signoff run
+signoff/integrator.toml`` at commit ``29c81f4``, which ended ``SIGNOFF OPEN``
+in about 19 min. The enable row gives ``enable.settle_us``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Supply current, uA
+     - 0.864
+     - 0.866
+     - 0.910
+     - 0.912
+     - 0.833
+     - ≤ 1
+   * - Unity-gain frequency, kHz
+     - 88.6
+     - 103.3
+     - 78.1
+     - 98.0
+     - 85.2
+     - 60 to 140
+   * - DC gain, dB
+     - 33.5
+     - 32.4
+     - 35.0
+     - 34.8
+     - 32.4
+     - ≥ 30
+   * - THD, dB
+     - −47.2
+     - −43.5
+     - −42.8
+     - −46.5
+     - −47.0
+     - ≤ −40
+   * - Enable settling, us
+     - 58.8
+     - 51.8
+     - 42.8
+     - 52.1
+     - 49.8
+     - ≤ 50
+   * - Enable with the input held, us
+     - 58.0
+     - 51.5
+     - 42.3
+     - 51.8
+     - 49.7
+     - ≤ 50
+   * - Supply with EN low, nA
+     - 0.34
+     - 0.12
+     - 116.6
+     - 0.45
+     - 3.16
+     - ≤ 50
+   * - Crest headroom, mV
+     - 39.2
+     - −13.9
+     - −82.6
+     - 27.8
+     - 50.2
+     - ≥ 0
+
+Over 40 mismatch samples at tt the supply ranges from 0.079 to 1.990 uA, 13
+over 1 uA, and the enable settling from 48.0 to 493.9 us, 39 over 50 us. The
+output offset's sigma is 800 % of I_b.
+
+At commit ``a664c5f`` THD at ff read −35.6 dB after extraction, the one row of
+the specification that extraction cost. The junctions on G1, G2 and their
+twins leaked into the nanoampere nodes at 125 °C, chiefly the 24 um² p+ drain
+of each level-shift diode F1, F2 in its own well, and with those junction
+areas set to zero the figure read −41.5 dB. Each level-shift diode is now
+drawn in four fingers, which puts its drain between fingers and halves the
+drain junction, and THD at ff reads −42.8 dB.
+
+The ``doubled_w`` fault doubles W and the fingers of one loop device and
+redraws the block. The table below gives the unity-gain frequency of each
+candidate on the extracted netlist of commit ``a664c5f``, its fingers
+duplicated in ``cells.spice`` of sign-off's ac run folders and rerun by
+ngspice, and for M2P the fault run of sign-off itself, which redraws and
+extracts the block. M2P is planted, since both M2 and M2P leave the band at
+every corner by at least 2.8 times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Doubled
+     - tt, kHz
+     - ss, kHz
+     - ff, kHz
+     - sf, kHz
+     - fs, kHz
+     - Corners out of band
+   * - M1
+     - 480
+     - 51.7
+     - 453
+     - 562
+     - 434
+     - 5
+   * - M2
+     - 438
+     - 477
+     - 572
+     - 508
+     - 396
+     - 5
+   * - M3
+     - 315
+     - 69.1
+     - 48.4
+     - 367
+     - 286
+     - 4
+   * - M4
+     - 305
+     - 77.9
+     - 49.6
+     - 354
+     - 275
+     - 4
+   * - M2P, duplicated fingers
+     - 451
+     - 495
+     - 492
+     - 529
+     - 406
+     - 5
+   * - M2P, sign-off's fault run
+     - 402.6 to 543.9 over the five corners
+     -
+     -
+     -
+     -
+     - 5
+
+.. figure:: integrator_layout.png
+
+   The integrator at commit ``301c0f3``, drawn by ``PYTHONPATH=. build/venv/bin/python
+   doc/layout_png.py build/gds/integrator.gds doc/integrator_layout.png --size 1200``.
+   The loop is the wide group in the middle, the MIM C and CP at the foot.
