@@ -13,7 +13,7 @@ found the failing cases below. Each row gives the fix made in the architecture,
 the test or run that covers it, and the state of that test in this project. A
 state of open means that the test does not exist yet, and the item stands in
 ``signoff/pending``. A figure of the failing case is the review's own estimate.
-Every other figure names its run, by the letter of section 12.
+Every other figure names its run, by the letter of section 13.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +551,7 @@ it, and its state. Run I is the sign-off of the fixed gallery.
    * - 27
      - This review's figures disagreed with the code and the runs (20 of 24,
        1167 %, 2.3 U_T, 1 pF, 200 squares, a table of two attempts).
-     - Figures corrected, and each names a run of section 12.
+     - Figures corrected, and each names a run of section 13.
      - Runs A to H
      - fixed
    * - 28
@@ -1724,7 +1724,85 @@ project's root on the commit given.
      - ``signoff run signoff/integrator.toml --only spec -j 3``
      - 41875c9
 
-12. Runs
+12. Layout of the block
+-----------------------
+
+The integrator is drawn from its schematic by ``blocks/integrator/layout.py``
+on the library's generators and joined by ``cerloom.route``. Its figures are
+in the library guide, section 7. The table below gives what drawing it found
+and where each case stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 24 16
+
+   * - Case
+     - Fix or state
+     - Test or run
+     - State
+   * - With the block's 49 dummies in the schematic, the operating point of
+       the shared runs of ``tests/test_integrator.py`` failed. NB, the gate of
+       every sink, was fed only through SB1, a 0.42/0.35 switch in weak
+       inversion at about 1.2 GOhm at ss, so the dummies' junction gmin moved
+       every bias by about 6 %.
+     - SB1 widened to 4.2 um in the pull-up scheme; the start sequence
+       removes SB1 and NB, and biases the sinks from IBIAS directly.
+     - ``test_dummies_leave_the_unity_gain``
+     - fixed
+   * - After extraction THD at ff read −35.6 dB. Removing the wiring
+       capacitance changed nothing; the leakage of the 48 um single-finger
+       p+ drains of F1, F2 and their twins at 125 °C set it.
+     - The level-shift diodes are drawn in four fingers, which halves their
+       drain junctions.
+     - ``thd`` on the extracted block in sign-off
+     - met at five corners
+   * - The block's LU.2 and LU.3 faults in the grown bias groups, once the
+       start sequence joined the schematic.
+     - Bias groups packed in columns on shelves, with a tap row between bands
+       of at most 24 um.
+     - ``drc`` of the block in sign-off
+     - passing
+   * - Finding 12: the mirror maps C onto C in an ABBA array across the axis.
+     - C and CP stand side by side, one on each side of the axis.
+     - ``lvs`` of the block in sign-off
+     - passing
+   * - Finding 12: twin nets routed as mirror images.
+     - OUTN and OUTP are routed in the mirror mode. The centre groups place a
+       twin net's channel track where the pair generator assigns it, so the
+       other twins keep plain routes.
+     - ``cerloom:integrator_twin_routes`` in ``signoff/pending``
+     - open
+   * - Finding 13: ``doubled_w`` after extraction.
+     - Planted on M2P with W and fingers doubled, the block redrawn, and
+       judged on the extracted unity-gain row. On the extracted netlist of
+       commit a664c5f, doubling M1 or M2 moved the unity gain to 52 to
+       572 kHz, and M3 or M4 to 48 to 367 kHz (library guide, section 7).
+     - the ``doubled_w`` fault in sign-off
+     - caught
+   * - ``make constraints`` drew an unrouted block into ``build/gds``, which
+       ``make`` then took as built, so LVS saw 198 nets against 44.
+     - ``make constraints`` draws into ``build/constraints``.
+     - ``lvs`` of the block in sign-off
+     - fixed
+   * - The area row: 28,561 um² against 20,000 um². The groups with their
+       rings and the MIM strings alone take about 20,500 um².
+     - Open. C and CP over the active area, or smaller groups, are needed.
+     - ``area`` in sign-off
+     - open
+   * - Over 40 mismatch samples on the extracted block one sample draws
+       0.079 uA, an order below every other, which reads as a die that did not
+       start.
+     - Open, not yet studied.
+     - ``supply_mismatch`` in sign-off
+     - open
+
+The block's figures after extraction at five corners, from ``signoff run
+signoff/integrator.toml`` at commit 29c81f4 (run T), are in the library guide,
+section 7. Supply, unity gain, DC gain and THD are met at every corner. The
+enable settling reads 58.8, 51.8, 42.8, 52.1 and 49.8 us at tt, ss, ff, sf and
+fs, so extraction costs the enable row at tt, ss and sf.
+
+13. Runs
 --------
 
 Each figure above names one of the runs below by its letter. Every run was made
@@ -1814,3 +1892,7 @@ from the project's root on the commit given, which holds the command's code.
      - ``signoff run signoff/integrator.toml --only drc,lvs,pex`` (drc, lvs
        and pex pass on twelve cells) and ``make check-twins``
      - 24d9319
+   * - T
+     - ``signoff run signoff/integrator.toml`` (drc, lvs and pex pass on
+       thirteen cells with the block, faults 3 of 3, SIGNOFF OPEN)
+     - 29c81f4

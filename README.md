@@ -1,6 +1,6 @@
 # cerloom
 
-cerloom is a Python library on klayout.db that draws the matched structures of nA-level sensor readouts in SKY130 (sky130A): interdigitated and common-centroid groups with dummies, cascoded and regulated-cascode mirrors, unit current-source arrays, guard rings, matched MIM stripes, and a grid router of its own for the wires between them. The first release proves it on the companding current-mode integrator of a subthreshold current-sensing CT ΣΔ modulator, which runs from 0.8 V. The integrator has a schematic and no layout yet. On the schematic it meets the supply, unity-gain, DC-gain, THD and enable rows of its specification at the kit's five corners (tt, ss, ff, sf and fs), with a start sequence that holds the block off while EN is low and releases it on conditions sensed on the circuit. The project rows for the supply on mismatched dies, the enable settling on mismatched dies, the supply with EN low at ff and the headroom at the crest stand as out of reach, each with its recorded attempts. `doc/design_review.rst` gives every figure with the run that made it. Sign-off reads SIGNOFF OPEN, and every open item stands in `signoff/pending`.
+cerloom is a Python library on klayout.db that draws the matched structures of nA-level sensor readouts in SKY130 (sky130A): interdigitated and common-centroid groups with dummies, cascoded and regulated-cascode mirrors, unit current-source arrays, guard rings, matched MIM stripes, and a grid router of its own for the wires between them. The first release proves it on the companding current-mode integrator of a subthreshold current-sensing CT ΣΔ modulator, which runs from 0.8 V. The integrator's schematic meets the supply, unity-gain, DC-gain, THD and enable rows of its specification at the kit's five corners (tt, ss, ff, sf and fs), with a start sequence that holds the block off while EN is low and releases it on conditions sensed on the circuit. The block is drawn whole from that schematic by the library's generators and router, and passes DRC, LVS and extraction in sign-off. After extraction it meets the supply, unity-gain, DC-gain and THD rows at five corners, and misses the enable row at tt, ss and sf and the area row. The project rows for the supply on mismatched dies, the enable settling on mismatched dies, the supply with EN low at ff and the headroom at the crest stand as out of reach, each with its recorded attempts. `doc/design_review.rst` gives every figure with the run that made it. Sign-off reads SIGNOFF OPEN, and every open item stands in `signoff/pending`.
 
 Every device size comes from a SPICE schematic, and every layout is drawn from source into `build/`. Magic extracts each layout, netgen compares it with its schematic, and the `signoff` command judges every cell and block.
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell in the netlists that sign-off extracted (`make check-twins`, within 1 %), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
+`make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell and the integrator into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell and the integrator, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell in the netlists that sign-off extracted (`make check-twins`, within 1 %), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
 
 The matching check (`python -m cerloom.rules GDS SCHEMATIC CONSTRAINTS`) reads a GDS, the schematic's subcircuit named as the GDS's top cell, and the matching constraints. Each `[[group]]` gives `name`, `devices`, `ring`, `form` (`common_centroid` or `interdigitated`) and, where the group holds more than one matched set, `matched`. A top-level `exempt` list names the schematic's dummies. From the geometry alone it judges each group's ring, the dummies at every row end, the devices' centroids, the gates' orientation, the balance of source-left and drain-left fingers, and metal drawn over one matched device and not its twin, and prints one line for each fault.
 
@@ -33,9 +33,9 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 | Path | Contents |
 | --- | --- |
-| `cerloom/` | the library: `tech`, `device`, `guard`, `pair`, `mirror`, `hcrc`, `array`, `capacitor`, `route`, `rules`, `netlist`, `gallery`, and `spice`, `devicedata`, `sizing` |
+| `cerloom/` | the library: `tech`, `device`, `guard`, `pair`, `mirror`, `hcrc`, `array`, `capacitor`, `route`, `block`, `rules`, `netlist`, `gallery`, and `spice`, `devicedata`, `sizing` |
 | `cells/` | each gallery cell's schematic (`.spice`), the script that draws it (`.py`), and the matching constraints of its groups (`.matching.toml`) |
-| `blocks/integrator/` | the integrator's schematic, written by `make schematic` from `cerloom/sizing.py` and committed |
+| `blocks/integrator/` | the integrator's schematic, written by `make schematic` from `cerloom/sizing.py` and committed, its layout script `layout.py`, and its matching constraints, written by `make constraints` |
 | `benches/` | ngspice decks that sign-off runs, and studies run on their own |
 | `signoff/` | `integrator.toml`, the locked `integrator.limits.toml`, and `pending` |
 | `doc/` | the library guide (`library.rst`) and the design review (`design_review.rst`) |
