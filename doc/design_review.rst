@@ -1896,3 +1896,10 @@ from the project's root on the commit given, which holds the command's code.
      - ``signoff run signoff/integrator.toml`` (drc, lvs and pex pass on
        thirteen cells with the block, faults 3 of 3, SIGNOFF OPEN)
      - 29c81f4
+   * - U
+     - ``bash .ci/run`` on a clean clone with an empty HOME (pytest 676
+       passed with 38 listed misses, the matching check of every matched cell
+       and the block, ``signoff run signoff/integrator.toml`` with drc, lvs
+       and pex passing on thirteen cells, faults 3 of 3, SIGNOFF OPEN, and
+       the figures of run T again)
+     - ec10084
