@@ -156,9 +156,7 @@ def row_islands(devices, rows, fingers, outer, rail, dummies):
 
 
 def check_group(devices, rows, fingers, outer, dummies, single=False):
-    if single and len(devices) == 1:
-        pass
-    elif not 2 <= len(devices) <= 8:
+    if not (single and len(devices) == 1) and not 2 <= len(devices) <= 8:
         raise ValueError(f"a matched group holds two to eight devices, not {len(devices)}")
     if not 1 <= len(rows) <= 2:
         raise ValueError(f"a matched group has one or two rows, not {len(rows)}")
