@@ -440,8 +440,9 @@ class _Unroutable(Exception):
 class Router:
     """Routes the nets of pins over the shapes of cell; route() returns Routes and draws nothing."""
 
-    def __init__(self, cell, pins, axis=None, pitch=PITCH, costs=Costs(), limit=LIMIT, weight=WEIGHT):
+    def __init__(self, cell, pins, axis=None, pitch=PITCH, costs=Costs(), limit=LIMIT, weight=WEIGHT, repairs=REPAIRS):
         self.cell, self.axis, self.costs, self.limit, self.weight = cell, axis, costs, limit, weight
+        self.repairs = repairs
         self.pitch = dbu(pitch)
         self.drawn = Drawn(cell)
         self.pins = {}
@@ -815,9 +816,9 @@ class Router:
                 counts.metal(layer, boxes, dbu(rule(SPACE[layer])))
 
     def _repaired(self, routed, build):
-        """Run build(faults) until its routes pass the Region checks, at most REPAIRS times: [(net, Route)]."""
+        """Run build(faults) until its routes pass the Region checks, at most repairs times: [(net, Route)]."""
         blocked = []
-        for _ in range(REPAIRS):
+        for _ in range(self.repairs):
             pieces = build(blocked)
             trial = {net: list(found) for net, found in routed.items()}
             for net, route in pieces:
@@ -828,7 +829,7 @@ class Router:
             blocked += faults
         net, (layer, box, what) = faults[0]
         raise RouteError(f"net {net}: the route breaks {what} on {layer} near ({box.center().x * tech.DBU:g}, "
-                         f"{box.center().y * tech.DBU:g}) after {REPAIRS} searches")
+                         f"{box.center().y * tech.DBU:g}) after {self.repairs} searches")
 
     # -------------------------------------------------------------------------
     # Nets
@@ -1136,7 +1137,7 @@ class Router:
 
 
 def route(cell, pins, order=None, twins=(), symmetric=(), axis=None, pitch=PITCH, costs=Costs(), retries=RETRIES,
-          limit=LIMIT, weight=WEIGHT, draw=True):
+          limit=LIMIT, weight=WEIGHT, draw=True, repairs=REPAIRS):
     """Route the nets of pins over the shapes drawn in cell, and draw them there.
 
     order lists the nets in the order they are routed, by default that of
@@ -1149,7 +1150,7 @@ def route(cell, pins, order=None, twins=(), symmetric=(), axis=None, pitch=PITCH
     for pin in pins:
         if pin.layer not in LAYERS:
             raise RouteError(f"pin {pin.label}: layer {pin.layer!r} is not one of {', '.join(LAYERS)}")
-    router = Router(cell, pins, axis, pitch, costs, limit, weight)
+    router = Router(cell, pins, axis, pitch, costs, limit, weight, repairs)
     order = list(order) if order is not None else list(dict.fromkeys(pin.net for pin in pins))
     routes = router.route(order, twins, symmetric, retries)
     if draw:

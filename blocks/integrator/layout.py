@@ -450,13 +450,12 @@ def join(top, pins):
     all lie in mirrored groups and port pads are routed as mirror images.
     """
     # The loop's met3 jumpers sit beside the nets' own pins, and the router's default of four repair
-    # searches a net is too few there; route.route takes no such argument, so the module's is raised.
-    route.REPAIRS = max(route.REPAIRS, REPAIRS)
+    # searches a net is too few there.
     router_pins = [route.Pin(net, layer, tech.snap(x), tech.snap(y), name) for net, x, y, layer, name in pins]
     nets = {pin.net for pin in router_pins}
     twins = mirrored_pairs(top, router_pins, twin_nets(nets))
     order = sorted(nets, key=lambda net: (-sum(pin.net == net for pin in router_pins), net))
-    return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None), twins
+    return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS), twins
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
