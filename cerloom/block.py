@@ -54,6 +54,11 @@ class Group:
     def devices(self):
         return list(dict.fromkeys(name for row in self.rows for name in row))
 
+    @property
+    def mirrored(self):
+        """True for a group across the axis whose twin nets pair.arrange draws as mirror images."""
+        return self.place == "centre" and bool(self.twins) and not self.stack
+
 
 def twin(name, devices):
     """The twin of name, or None; a name ending in P is the twin of the name without it."""
@@ -222,7 +227,8 @@ def islands(group, devices):
     found = []
     for chosen, fingers in rows:
         members = {name: devices[name] for row in chosen for name in row}
-        for row, drawn in zip(chosen, pair.row_islands(members, chosen, fingers, "s", group.rail, 1)):
+        twins = group.twins if group.mirrored else None
+        for row, drawn in zip(chosen, pair.row_islands(members, chosen, fingers, "s", group.rail, 1, twins)):
             found.append((row, drawn))
     return found
 

@@ -189,8 +189,14 @@ def gate_centre(x, l):
     return tech.snap(x + l / 2 - tech.GRID / 4)
 
 
-def draw_row(canvas, row, track_of):
-    """Draw row on canvas; track_of(net) gives the index of the net's track in the row's channel."""
+def draw_row(canvas, row, track_of, sided=False):
+    """Draw row on canvas; track_of(net) gives the index of the net's track in the row's channel.
+
+    sided: track_of(net, x) gives the index of the track that the net's stripe at x reaches.
+    """
+    def index(net, x):
+        return track_of(net, x) if sided else track_of(net)
+
     check_size(row.kind, row.w, row.l)
     w, l, y = row.w, row.l, row.y
     implant = "nsdm" if row.kind == "nfet" else "psdm"
@@ -217,9 +223,9 @@ def draw_row(canvas, row, track_of):
         mcons = cuts(li_low, li_high, mcon, rule("ct.2"))
         for yc in mcons:
             canvas.square("mcon", xc, y(yc), mcon)
-        track = row.track_y(track_of(net))
+        track = row.track_y(index(net, xc))
         far = mcons[-1] + mcon / 2 + rule("m1.5")
-        near = -(FIRST_TRACK + track_of(net) * TRACK_PITCH) - VIA / 2 - rule("via.5a")
+        near = -(FIRST_TRACK + index(net, xc) * TRACK_PITCH) - VIA / 2 - rule("via.5a")
         canvas.rect("met1", xc - STRIPE / 2, y(near), xc + STRIPE / 2, y(far))
         canvas.square("via", xc, track, VIA)
         row.stripes.append((xc, net))
@@ -232,10 +238,10 @@ def draw_row(canvas, row, track_of):
         canvas.square("licon", xc, y(contact), licon)
         canvas.rect("li1", xc - licon / 2, y(-LI_PAD[0]), xc + licon / 2, y(-LI_PAD[1]))
         canvas.square("mcon", xc, y(contact), mcon)
-        near = -(FIRST_TRACK + track_of(net) * TRACK_PITCH) - VIA / 2 - rule("via.5a")
+        near = -(FIRST_TRACK + index(net, xc) * TRACK_PITCH) - VIA / 2 - rule("via.5a")
         far = contact + mcon / 2 + rule("m1.5")
         canvas.rect("met1", xc - STRIPE / 2, y(near), xc + STRIPE / 2, y(far))
-        canvas.square("via", xc, row.track_y(track_of(net)), VIA)
+        canvas.square("via", xc, row.track_y(index(net, xc)), VIA)
         row.stripes.append((xc, net))
 
     # li1 strap over the gate contacts of neighbouring gates on one net

@@ -25,9 +25,11 @@ A two-row group has one channel for each row, between the rows. Nets that
 both rows use are joined across the channels by met3 jumpers.
 """
 
+import math
+
 from . import tech
-from .device import (FIRST_TRACK, JUMPER, SD_WIDTH, TAP_WIDTH, TRACK_PITCH, VIA, VIA2, Canvas, Island, Row, check_size,
-                     cuts, draw_row, draw_tracks)
+from .device import (FIRST_TRACK, JUMPER, SD_WIDTH, TAP_WIDTH, TRACK, TRACK_MIN, TRACK_PITCH, VIA, VIA2, Canvas, Island,
+                     Row, check_size, cuts, draw_row, draw_tracks, gate_centre)
 from .guard import guard_ring
 from .tech import rule
 
@@ -54,12 +56,13 @@ def orientations(device, fingers, outer):
     return [columns] if columns == columns[::-1] else [columns, columns[::-1]]
 
 
-def orient(devices, units, fingers, outer, closed=True):
+def orient(devices, units, fingers, outer, closed=True, finish=None):
     """Diffusion nets of each unit, turned so that the units need the fewest diffusion breaks.
 
     Among turns with as few breaks, the one that ends more islands on the outer
     terminal wins. closed=False leaves the last unit's right end free, for a
-    half row that meets its own mirror image.
+    half row that meets its own mirror image, and finish(columns) then gives
+    the (breaks, off-terminal ends) that the last unit's columns add there.
     """
     options = [orientations(devices[name], fingers, outer) for name in units]
     outers = [getattr(devices[name], outer) for name in units]
@@ -83,6 +86,8 @@ def orient(devices, units, fingers, outer, closed=True):
         steps.append([previous for _, previous in best])
     if closed:
         costs = [(cost[0], cost[1] + int(options[-1][k][-1] != outers[-1])) for k, cost in enumerate(costs)]
+    elif finish is not None:
+        costs = [tuple(a + b for a, b in zip(cost, finish(options[-1][k]))) for k, cost in enumerate(costs)]
     choice = min(range(len(costs)), key=lambda k: (costs[k], k))
     chosen = [choice]
     for step in reversed(steps):
@@ -147,9 +152,48 @@ def build_islands(devices, units, fingers, outer, rail, dummies, columns=None):
     return islands
 
 
-def row_islands(devices, rows, fingers, outer, rail, dummies):
-    """Islands of every row as arrange draws them; a second row that is the first reversed is its point mirror."""
-    columns = [row_columns(devices, units, fingers, outer) for units in rows]
+def partners(twins):
+    """{device: twin device} in both directions."""
+    found = {}
+    for one, other in twins or ():
+        found[one], found[other] = other, one
+    return found
+
+
+def twin_row(units, partner):
+    """True when the row's right half is its left half reversed with every device replaced by its twin."""
+    count = len(units)
+    return count % 2 == 0 and all(partner.get(units[k]) == units[count - 1 - k] for k in range(count))
+
+
+def twin_columns(devices, units, partner, fingers, outer):
+    """Diffusion nets of a twin row: the left half turned for fewest breaks, the right half its mirror image
+    with each net replaced by the twin device's net on the same terminal."""
+    half = list(units[:len(units) // 2])
+
+    def image(name, nets):
+        device, twin = devices[name], devices[partner[name]]
+        terminal = {device.s: twin.s, device.d: twin.d}
+        return [terminal[net] for net in nets]
+
+    # the centre breaks unless the last unit's inner terminal is a net that both halves share
+    def finish(columns):
+        return int(image(half[-1], columns[-1:])[0] != columns[-1]), 0
+
+    left = orient(devices, half, fingers, outer, closed=False, finish=finish)
+    return left + [image(name, nets) for name, nets in zip(reversed(half), mirrored(left))]
+
+
+def row_islands(devices, rows, fingers, outer, rail, dummies, twins=None):
+    """Islands of every row as arrange draws them; a second row that is the first reversed is its point mirror.
+
+    With twins, a twin row is drawn as its left half and that half's mirror
+    image on the twin devices, so the row is symmetric about its centre up to
+    the twins' names.
+    """
+    partner = partners(twins)
+    columns = [twin_columns(devices, units, partner, fingers, outer) if partner and twin_row(units, partner)
+               else row_columns(devices, units, fingers, outer) for units in rows]
     if len(rows) == 2 and list(rows[1]) == list(rows[0])[::-1]:
         columns[1] = mirrored(columns[0])
     return [build_islands(devices, units, fingers, outer, rail, dummies, nets) for units, nets in zip(rows, columns)]
@@ -190,7 +234,7 @@ def check_group(devices, rows, fingers, outer, dummies, single=False):
 # Group
 # -----------------------------------------------------------------------------
 def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=None, ring=True, group=None,
-            twins=None, form="common_centroid", matched=None):
+            twins=None, form="common_centroid", matched=None, mirror=False):
     """Draw a matched group: (cell, {net: (x, y, layer)}) with every net labelled.
 
     devices: {instance name: Mos}; rows: one or two lists of instance names,
@@ -205,6 +249,12 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     in its own ring, with dummies like any row. form ("common_centroid" or
     "interdigitated") sets how close their centroids must lie. A request whose
     sets would not match raises ValueError naming the two devices.
+
+    mirror draws a group that straddles an axis: every twin row is symmetric
+    up to the twins' names, a twin net's track is split at the group's centre
+    line, and each piece lies at the mirror image of its twin's piece on the
+    same track. The pin map then gives a list of points for a net of several
+    pieces.
     """
     devices = {device.name: device for device in devices} if isinstance(devices, (list, tuple)) else dict(devices)
     check_group(devices, rows, fingers, outer, dummies, single=matched == [])
@@ -219,7 +269,10 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
 
     canvas = Canvas(layout, name)
     row_list = []
-    for units, islands in zip(rows, row_islands(devices, rows, fingers, outer, rail, dummies)):
+    if mirror and not twins:
+        raise ValueError("a mirrored group needs its twin devices")
+    drawn = row_islands(devices, rows, fingers, outer, rail, dummies, twins if mirror else None)
+    for units, islands in zip(rows, drawn):
         sample = devices[units[0]]
         row_list.append(Row(kind, sample.finger_w, sample.l, islands))
 
@@ -227,6 +280,9 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
     widest = max(row.width() for row in row_list)
     for row in row_list:
         row.x0 = tech.snap((widest - row.width()) / 2)
+    if mirror:
+        return mirrored_group(canvas, row_list, devices, sets, form, fingers, rail, ring, group,
+                              twin_nets(devices, twins))
     orders = []
     for row in row_list:
         nets = [net for island in row.islands for net in island.columns]
@@ -282,6 +338,193 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
         cx = row_list[0].x0 + row_list[0].width() / 2
         cy = sum(row.edge for row in row_list) / len(row_list)
         canvas.text("text", group, cx, cy + (TRACK_PITCH if tapped else 0.0))
+    return canvas.cell, pins
+
+
+# -----------------------------------------------------------------------------
+# Group across an axis
+# -----------------------------------------------------------------------------
+def stripe_places(row):
+    """(x, net) of every met1 stripe that draw_row draws for row."""
+    return [(x, net) for x, net in row.columns()] + [(gate_centre(x, row.l), net) for x, net, _ in row.gate_list()]
+
+
+def side_of(net, x, centre, partner):
+    """0 for a net that is no twin's, else -1 or 1 as x lies left or right of centre."""
+    if net not in partner:
+        return 0
+    if abs(x - centre) < 1e-6:
+        raise ValueError(f"net {net} has a stripe on the group's centre line, where no twin can mirror it")
+    return -1 if x < centre else 1
+
+
+def pieces(row, centre, partner):
+    """{(net, side): [x]} of the row's stripes, in the order that draw_row draws them."""
+    found = {}
+    for x, net in stripe_places(row):
+        found.setdefault((net, side_of(net, x, centre, partner)), []).append(x)
+    return found
+
+
+def sided_jumpers(found, centre, rail, partner):
+    """{(net, side): x} of a met3 jumper for every piece that both rows hold; twin pieces at mirrored places."""
+    if len(found) < 2:
+        return {}
+    shared = [key for key in found[0] if key in found[1] and key[0] != rail]
+    candidates = sorted({x for held in found for xs in held.values() for x in xs},
+                        key=lambda x: (abs(x - centre), x))
+    own = {}
+    for held in found:
+        for (net, _), xs in held.items():
+            own.setdefault(net, []).extend(xs)
+    placed = {}
+
+    def free(net, x, taken):
+        return (all(abs(x - other) >= JUMPER_PITCH - 1e-9 for other in taken)
+                and all(abs(x - via) >= JUMPER_CLEAR - 1e-9 for via in own[net]))
+
+    for key in shared:
+        net, side = key
+        if side >= 0:
+            continue
+        other = (partner[net], 1)
+        if other not in shared:
+            raise ValueError(f"net {net} joins both rows left of the centre, and its twin {partner[net]} does not "
+                             f"right of it")
+        for x in (x for x in candidates if x < centre - JUMPER_PITCH / 2):
+            image = tech.snap(2 * centre - x)
+            if free(net, x, placed.values()) and free(partner[net], image, [*placed.values(), x]):
+                placed[key], placed[other] = x, image
+                break
+        else:
+            raise ValueError(f"no room for mirrored jumpers of nets {net} and {partner[net]}")
+    for key in shared:
+        if key in placed:
+            continue
+        if key[1]:
+            raise ValueError(f"net {key[0]} joins both rows right of the centre, and its twin {partner[key[0]]} "
+                             f"does not left of it")
+        x = next((x for x in candidates if free(key[0], x, placed.values())), None)
+        if x is None:
+            raise ValueError(f"no room for a jumper of net {key[0]}")
+        placed[key] = x
+    return placed
+
+
+def sided_tracks(held, jumpers, centre, partner):
+    """([(index, (net, side), low, high)], track count) of one channel.
+
+    Each piece's track spans its stripes and its jumper. A twin piece and its twin's piece on the other side take one track,
+    which must then hold them as mirror images; every piece goes on the
+    track nearest the row where it clears the pieces already there.
+    """
+    end = VIA2 / 2 + rule("via2.5")
+    gap = rule("m2.2")
+    spans = {}
+    for key, xs in held.items():
+        xs = xs + ([jumpers[key]] if key in jumpers else [])
+        low, high = min(xs) - end, max(xs) + end
+        grow = math.ceil(max(0.0, (TRACK_MIN - (high - low)) / 2) / tech.GRID - 1e-9) * tech.GRID
+        spans[key] = (round(low - grow, 6), round(high + grow, 6))
+    requests, seen = [], set()
+    for key in held:
+        if key in seen:
+            continue
+        net, side = key
+        members = [key]
+        if side:
+            other = (partner[net], -side)
+            if other not in spans:
+                raise ValueError(f"net {net} has stripes {'left' if side < 0 else 'right'} of the centre, and its "
+                                 f"twin {partner[net]} has none on the other side")
+            low, high = spans[key]
+            if abs(spans[other][0] - (2 * centre - high)) > 1e-6 or abs(spans[other][1] - (2 * centre - low)) > 1e-6:
+                raise ValueError(f"the tracks of twin nets {net} and {partner[net]} are not mirror images about the "
+                                 f"group's centre")
+            if not spans[key][1] + gap <= spans[other][0] and not spans[other][1] + gap <= spans[key][0]:
+                raise ValueError(f"the tracks of twin nets {net} and {partner[net]} meet at the group's centre")
+            members.append(other)
+        seen.update(members)
+        requests.append(members)
+    tracks, placed = [], []
+    for members in requests:
+        index = 0
+        while index < len(tracks) and not all(spans[key][1] + gap <= low or high + gap <= spans[key][0]
+                                              for key in members for low, high in tracks[index]):
+            index += 1
+        if index == len(tracks):
+            tracks.append([])
+        tracks[index] += [spans[key] for key in members]
+        placed += [(index, key) + spans[key] for key in members]
+    return placed, len(tracks)
+
+
+def mirrored_group(canvas, rows, devices, sets, form, fingers, rail, ring, group, pairs):
+    """The rest of arrange for a group across an axis: channels of mirrored pieces, jumpers, ring and pins."""
+    kind = rows[0].kind
+    widest = max(row.width() for row in rows)
+    centre = widest / 2
+    for row in rows:
+        if abs(row.x0 + row.width() / 2 - centre) > 1e-9:
+            raise ValueError(f"a row of {row.width():g} um does not centre on the widest row of {widest:g} um on "
+                             f"the {tech.GRID:g} um grid")
+    partner = {one: other for one, other in pairs} | {other: one for one, other in pairs}
+    found = [pieces(row, centre, partner) for row in rows]
+    jumpers = sided_jumpers(found, centre, rail, partner)
+
+    plans = [sided_tracks(held, jumpers, centre, partner) for held in found]
+
+    # rows face each other across their channels
+    rows[0].side = 1
+    if len(rows) == 2:
+        rows[1].side, rows[1].edge = -1, 0.0
+        rows[0].edge = 2 * FIRST_TRACK + (plans[0][1] + plans[1][1] - 1) * TRACK_PITCH
+    check_matching(rows, devices, sets, form, fingers)
+    indices = [{key: index for index, key, _, _ in plan} for plan, _ in plans]
+    for row, index in zip(rows, indices):
+        draw_row(canvas, row, lambda net, x, index=index: index[(net, side_of(net, x, centre, partner))],
+                 sided=True)
+
+    tapped = len(rows) == 2 and max(row.w for row in rows) > TAP_REACH
+    if tapped:
+        channel_tap(canvas, rows, kind)
+    for key, x in jumpers.items():
+        top, bottom = rows[0].track_y(indices[0][key]), rows[1].track_y(indices[1][key])
+        for yc in (top, bottom):
+            canvas.square("via2", x, yc, VIA2)
+        end = VIA2 / 2 + rule("via2.5")
+        canvas.rect("met3", x - JUMPER / 2, bottom - end, x + JUMPER / 2, top + end)
+
+    # tracks, with the rail's tied to the ring's left side
+    low, bottom, high, top = canvas.bbox()
+    inner = (low - RING_CLEARANCE, bottom - RING_CLEARANCE, high + RING_CLEARANCE, top + RING_CLEARANCE)
+    tie = inner[0] - TAP_WIDTH / 2
+    for row, (plan, _), index in zip(rows, plans, indices):
+        for number, (net, side), start, stop in plan:
+            if ring and net == rail:
+                start = min(start, tie - VIA2 / 2 - rule("via2.5"))
+            canvas.rect("met2", start, row.track_y(number) - TRACK / 2, stop, row.track_y(number) + TRACK / 2)
+        if ring and (rail, 0) in index:
+            canvas.square("via", tie, row.track_y(index[(rail, 0)]), VIA)
+    outer = guard_ring(canvas, inner, "p" if kind == "nfet" else "n") if ring else None
+
+    # one pin for each piece, or for two pieces that a jumper joins
+    pins = {}
+    for number, (row, held, index) in enumerate(zip(rows, found, indices)):
+        for key, xs in held.items():
+            net = key[0]
+            if (ring and net == rail) or (number and key in jumpers):
+                continue
+            point = (min(xs), row.track_y(index[key]), "met2")
+            canvas.text("met2.label", net, point[0], point[1])
+            pins.setdefault(net, []).append(point)
+    pins = {net: points[0] if len(points) == 1 else points for net, points in pins.items()}
+    if ring:
+        pins[rail] = ((outer[0] + outer[2]) / 2, outer[1] + (inner[1] - outer[1]) / 2, "met1")
+        canvas.text("met1.label", rail, *pins[rail][:2])
+    if group:
+        cy = sum(row.edge for row in rows) / len(rows)
+        canvas.text("text", group, centre, cy + (TRACK_PITCH if tapped else 0.0))
     return canvas.cell, pins
 
 

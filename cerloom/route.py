@@ -428,7 +428,8 @@ WEIGHT = 1.2             # of the A* estimate; above 1 takes fewer nodes for a r
 RETRIES = 3              # routings of the whole order after the first, each with the failed net moved first
 REPAIRS = 4              # searches of one net while its Region check fails
 REACH = 20000            # nodes flooded from each pin to find the walled-in one
-CROSSOVER_ROWS = 40      # met3 rows on each side of the twins' pins tried for their crossover
+CROSSOVER_ROWS = 160     # met3 rows on each side of the twins' pins tried for their crossover
+CROSSOVER_TRIES = 6      # crossovers that fit, tried in turn while the pins cannot reach one
 
 
 class _Unroutable(Exception):
@@ -996,17 +997,31 @@ class Router:
         rows = sorted({middle + PERIOD["met3"][1] * k for k in range(-CROSSOVER_ROWS, CROSSOVER_ROWS + 1)},
                       key=lambda row: (abs(row - middle), row))
         maps = {net: self._maps(self._without(counts, net, routed)) for net in (lower, upper)}
-        chosen = None
+        tried, failed = 0, None
         for row in rows:
-            if grid.j0 <= row - 2 and row + 4 <= grid.j0 + grid.ny - 1:
-                paths, terminals = self.crossover(row, lower, upper)
-                if all(self._fits(maps[net], paths[net]) for net in (lower, upper)):
-                    chosen = paths, terminals
+            if not (grid.j0 <= row - 2 and row + 4 <= grid.j0 + grid.ny - 1):
+                continue
+            paths, terminals = self.crossover(row, lower, upper)
+            if not all(self._fits(maps[net], paths[net]) for net in (lower, upper)):
+                continue
+
+            # a crossover that fits may still be walled in from the pins; the next one that fits is tried
+            try:
+                return self._route_crossover(counts, routed, lefts, lower, upper, paths, terminals)
+            except (_Unroutable, RouteError) as error:
+                failed = error
+                tried += 1
+                if tried >= CROSSOVER_TRIES:
                     break
-        if chosen is None:
-            raise RouteError(f"twins {one} and {other}: no met3 row within {CROSSOVER_ROWS} of their pins holds "
-                             f"their crossover")
-        paths, terminals = chosen
+        if failed is not None:
+            raise failed
+        raise RouteError(f"twins {one} and {other}: no met3 row within {CROSSOVER_ROWS} of their pins holds "
+                         f"their crossover")
+
+    def _route_crossover(self, counts, routed, lefts, lower, upper, paths, terminals):
+        """Twins joined through the crossover of paths: [(net, Route)] of both."""
+        axis = dbu(self.axis)
+        grid = self.grid
         cross = {net: self._shapes(net, paths[net]) for net in (lower, upper)}
 
         def build(faults):

@@ -71,7 +71,9 @@ class Item:
 
 
 def pin_list(pins):
-    return [(net, point[0], point[1], point[2] if len(point) > 2 else "met2") for net, point in pins.items()]
+    """(net, x, y, layer) of a pin map, whose net may give a list of points."""
+    return [(net, point[0], point[1], point[2] if len(point) > 2 else "met2") for net, points in pins.items()
+            for point in (points if isinstance(points, list) else [points])]
 
 
 def draw_group(layout, group, devices, ring=True):
@@ -80,7 +82,8 @@ def draw_group(layout, group, devices, ring=True):
     if not group.stack:
         cell, pins = pair.arrange(layout, f"{NAME}_{group.name}", members, group.rows, fingers=group.fingers,
                                   outer="s", rail=group.rail, ring=ring, group=group.name,
-                                  twins=group.twins or None, form=group.form, matched=group.matched)
+                                  twins=group.twins or None, form=group.form, matched=group.matched,
+                                  mirror=group.mirrored)
         found = pin_list(pins)
         if ring:
             found = [pin for pin in found if pin[0] != group.rail] + [rail_track(cell, group.rail)]
@@ -445,16 +448,17 @@ def mirrored_pairs(top, router_pins, pairs):
 def join(top, pins):
     """Route every net of pins with cerloom.route, twins whose pins are mirror images in the mirror mode.
 
-    The centre groups draw a twin's channel track where the pair generator
-    puts it, not at the mirror image of its twin's, so only twins whose pins
-    all lie in mirrored groups and port pads are routed as mirror images.
+    Twins with a pin in a group that is not mirrored about the axis keep
+    plain routes. The twins go first, so that the crossovers of those that
+    cross the axis find free rows beside the centre groups.
     """
     # The loop's met3 jumpers sit beside the nets' own pins, and the router's default of four repair
     # searches a net is too few there.
     router_pins = [route.Pin(net, layer, tech.snap(x), tech.snap(y), name) for net, x, y, layer, name in pins]
     nets = {pin.net for pin in router_pins}
     twins = mirrored_pairs(top, router_pins, twin_nets(nets))
-    order = sorted(nets, key=lambda net: (-sum(pin.net == net for pin in router_pins), net))
+    paired = {net for pair in twins for net in pair}
+    order = sorted(nets, key=lambda net: (net not in paired, -sum(pin.net == net for pin in router_pins), net))
     return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS), twins
 
 
