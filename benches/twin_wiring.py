@@ -2,8 +2,10 @@
 # twin_wiring.py  Wiring capacitance of twin nets in an extracted netlist
 # =============================================================================
 """Each net's capacitance is the sum of every capacitor on it, and a net NAME
-is compared with its twin NAMEP. With --limit, every pair that differs by
-more than the limit is printed and the command fails.
+is compared with its twin NAMEP, or a port pair XN with XP. With --limit,
+every pair that differs by more than the limit is printed and the command
+fails. Names are compared without case, because Magic writes the block's
+inner nets in lower case.
 
     build/venv/bin/python benches/twin_wiring.py build/signoff/integrator/netlists/translinear_core.spice
     build/venv/bin/python benches/twin_wiring.py --limit 1 build/signoff/integrator/netlists/routed_halves.spice
@@ -49,14 +51,26 @@ def net_capacitance(path):
     return found
 
 
+def pairs(names):
+    """(net, twin) of names: NAME and NAMEP, then XN and XP where neither is in a pair already."""
+    by_key = {}
+    for name in names:
+        if name.lower() in by_key:
+            raise WiringError(f"nets {by_key[name.lower()]} and {name} differ only in case")
+        by_key[name.lower()] = name
+    found = [(key, key + "p") for key in sorted(by_key) if key + "p" in by_key]
+    taken = {key for pair in found for key in pair}
+    found += [(key, key[:-1] + "p") for key in sorted(by_key) if key.endswith("n") and key[:-1] + "p" in by_key
+              and key not in taken and key[:-1] + "p" not in taken]
+    return [(by_key[one], by_key[other]) for one, other in found]
+
+
 def twins(capacitance):
     """[(net, twin, C of net, C of twin, difference in % of the smaller)], greatest difference first."""
     rows = []
-    for net in sorted(capacitance):
-        twin = f"{net}P"
-        if twin in capacitance:
-            one, other = capacitance[net], capacitance[twin]
-            rows.append((net, twin, one, other, abs(one - other) / min(one, other) * 100))
+    for net, twin in pairs(capacitance):
+        one, other = capacitance[net], capacitance[twin]
+        rows.append((net, twin, one, other, abs(one - other) / min(one, other) * 100))
     if not rows:
         raise WiringError("no net has a twin NAMEP among " + ", ".join(sorted(capacitance)))
     return sorted(rows, key=lambda row: (-row[4], row[0]))

@@ -8,8 +8,9 @@ and cross-copy devices of both halves each form one common-centroid group
 across the axis. The PMOS mirrors form one group for each gate net in each
 half, and the NMOS followers and sinks form groups of twin pairs across the
 axis. A device whose body is not its type's rail stands alone in its own
-well. Every device that no rule names (bias, VREF, enable and the start
-sequence) goes to one group for each device type.
+well. Twin pairs among the remaining devices form groups of pairs across
+the axis, like the sinks. Every device that no rule names (bias, VREF,
+enable and the start sequence) goes to one group for each device type.
 
 The rows of each group are the ones that pair.arrange draws, so the dummies
 that end every island can be listed here too. sizing writes them into the
@@ -206,6 +207,19 @@ def groups(devices):
                 rows.append(left + [twin(name, devices) for name in reversed(left)])
             take(Group(f"sinks{number}" if kind == "nfet" else f"sources{number}", kind, rows, 1,
                        "interdigitated", matched=[], rail=RAIL[kind],
+                       twins=[(name, twin(name, devices)) for name in members]))
+
+    # twins among the bias, enable and start devices, as pairs across the axis
+    rest = [name for name in devices if name not in taken]
+    for kind in RAIL:
+        names = [name for name in rest if name + "P" in rest and devices[name].kind == kind
+                 and devices[name].b == RAIL[kind] and devices[name + "P"].b == RAIL[kind]]
+        for number, members in enumerate(chunks(names, devices), start=1):
+            rows = []
+            for key in dict.fromkeys(size(devices[name]) for name in members):
+                left = [name for name in members if size(devices[name]) == key for _ in range(devices[name].nf)]
+                rows.append(left + [twin(name, devices) for name in reversed(left)])
+            take(Group(f"pairs_{kind[0]}{number}", kind, rows, 1, "interdigitated", matched=[], rail=RAIL[kind],
                        twins=[(name, twin(name, devices)) for name in members]))
 
     # bias, VREF, enable and start sequence: one group for each device type, other bodies alone

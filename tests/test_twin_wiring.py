@@ -71,6 +71,23 @@ def test_netlist_without_capacitors_fails(tmp_path):
         twin_wiring.net_capacitance(write(tmp_path, text))
 
 
+def test_lower_case_names_and_port_pairs_are_twins():
+    rows = twin_wiring.twins({"a": 10e-15, "ap": 10.2e-15, "INN": 4e-15, "INP": 4.4e-15, "en": 1e-15})
+    assert [row[:2] for row in rows] == [("INN", "INP"), ("a", "ap")]
+    assert rows[0][4] == pytest.approx(10.0)
+    assert rows[1][4] == pytest.approx(2.0)
+
+
+def test_port_pair_gives_way_to_a_primed_twin():
+    rows = twin_wiring.twins({"XN": 1e-15, "XNP": 1.1e-15, "XP": 2e-15})
+    assert [row[:2] for row in rows] == [("XN", "XNP")]
+
+
+def test_names_differing_only_in_case_fail():
+    with pytest.raises(twin_wiring.WiringError, match="differ only in case"):
+        twin_wiring.twins({"a": 1e-15, "A": 1e-15, "ap": 1e-15})
+
+
 def test_netlist_without_twins_fails():
     with pytest.raises(twin_wiring.WiringError, match="no net has a twin"):
         twin_wiring.twins({"A": 1e-15, "B": 1e-15})
