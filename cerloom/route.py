@@ -441,9 +441,11 @@ class _Unroutable(Exception):
 class Router:
     """Routes the nets of pins over the shapes of cell; route() returns Routes and draws nothing."""
 
-    def __init__(self, cell, pins, axis=None, pitch=PITCH, costs=Costs(), limit=LIMIT, weight=WEIGHT, repairs=REPAIRS):
+    def __init__(self, cell, pins, axis=None, pitch=PITCH, costs=Costs(), limit=LIMIT, weight=WEIGHT, repairs=REPAIRS,
+                 keep=0.0):
         self.cell, self.axis, self.costs, self.limit, self.weight = cell, axis, costs, limit, weight
-        self.repairs = repairs
+        self.repairs, self.keep = repairs, keep
+        self.twins = set()
         self.pitch = dbu(pitch)
         self.drawn = Drawn(cell)
         self.pins = {}
@@ -880,10 +882,22 @@ class Router:
     def _route_net(self, counts, routed, net):
         def build(faults):
             mine = self._without(counts, net, routed)
+            self._keep_off(mine, routed)
             self._block(mine, [fault for _, fault in faults])
             return [(net, self._connect(net, self.pins[net], self._maps(mine)))]
 
         return self._repaired(routed, build)
+
+    def _keep_off(self, counts, routed):
+        """Widen the spacing to the routes of twins by keep, so that a plain net passes both twins alike."""
+        if not self.keep:
+            return
+        for net, pieces in routed.items():
+            if net not in self.twins:
+                continue
+            for piece in pieces:
+                for layer, boxes in piece.shapes.items():
+                    counts.metal(layer, _array(boxes), dbu(rule(SPACE[layer]) + self.keep))
 
     def _route_symmetric(self, counts, routed, net):
         """A net that is its own mirror image: its left pins joined to the axis, and that route's mirror image."""
@@ -1061,6 +1075,7 @@ class Router:
     # -------------------------------------------------------------------------
     def route(self, order, twins=(), symmetric=(), retries=RETRIES):
         units = self._units(order, twins, symmetric)
+        self.twins = {net for pair in twins for net in pair}
         attempt = 0
         while True:
             try:
@@ -1152,20 +1167,21 @@ class Router:
 
 
 def route(cell, pins, order=None, twins=(), symmetric=(), axis=None, pitch=PITCH, costs=Costs(), retries=RETRIES,
-          limit=LIMIT, weight=WEIGHT, draw=True, repairs=REPAIRS):
+          limit=LIMIT, weight=WEIGHT, draw=True, repairs=REPAIRS, keep=0.0):
     """Route the nets of pins over the shapes drawn in cell, and draw them there.
 
     order lists the nets in the order they are routed, by default that of
     their first pins. twins lists pairs of nets routed as mirror images about
     the vertical line x = axis (um), and symmetric the nets that are their own
-    mirror image. Returns Routes. A net that cannot be routed raises
-    RouteError, and then nothing is drawn.
+    mirror image. keep (um) is added to the spacing that a net routed after
+    the twins keeps from their routes. Returns Routes. A net that cannot be
+    routed raises RouteError, and then nothing is drawn.
     """
     pins = list(pins)
     for pin in pins:
         if pin.layer not in LAYERS:
             raise RouteError(f"pin {pin.label}: layer {pin.layer!r} is not one of {', '.join(LAYERS)}")
-    router = Router(cell, pins, axis, pitch, costs, limit, weight, repairs)
+    router = Router(cell, pins, axis, pitch, costs, limit, weight, repairs, keep)
     order = list(order) if order is not None else list(dict.fromkeys(pin.net for pin in pins))
     routes = router.route(order, twins, symmetric, retries)
     if draw:

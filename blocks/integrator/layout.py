@@ -445,6 +445,9 @@ def mirrored_pairs(top, router_pins, pairs):
     return found
 
 
+KEEP = 0.5               # added to a plain net's spacing from a twin's route, um
+
+
 def join(top, pins):
     """Route every net of pins with cerloom.route, twins whose pins are mirror images in the mirror mode.
 
@@ -459,7 +462,8 @@ def join(top, pins):
     twins = mirrored_pairs(top, router_pins, twin_nets(nets))
     paired = {net for pair in twins for net in pair}
     order = sorted(nets, key=lambda net: (net not in paired, -sum(pin.net == net for pin in router_pins), net))
-    return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS), twins
+    return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS,
+                       keep=KEEP), twins
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
