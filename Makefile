@@ -86,12 +86,14 @@ check-matching: $(MATCHED:%=build/gds/%.gds) build/gds/integrator.gds
 		$(BLOCK)/matching.toml || status=1; \
 	exit $$status
 
-# Twin nets of the routed cells, in the netlists that sign-off extracted, agree within 1 %.
+# Twin nets of the routed cells, in the netlists that sign-off extracted, agree within 1 %, and those of the
+# block within 2 %.
 check-twins:
 	@status=0; \
 	for cell in $(TWINS); do \
 		$(PYTHON) benches/twin_wiring.py --limit 1 $(NETLISTS)/$$cell.spice || status=1; \
 	done; \
+	$(PYTHON) benches/twin_wiring.py --limit 2 $(NETLISTS)/integrator.spice || status=1; \
 	exit $$status
 
 pytest:
