@@ -125,6 +125,69 @@ def test_twin_nets_leave_lone_nets_alone():
     assert layout_module().twin_nets({"AP"}) == []
 
 
+def placed_block():
+    """(module, top, router pins) of the placed and unrouted block, with the nets of two or more pins."""
+    import klayout.db as db
+
+    from cerloom import route, tech
+
+    module = layout_module()
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    schematic = netlist.read(SCHEMATIC, "integrator")
+    top, pins, _ = module.draw(layout, schematic)
+    module.ports(top, schematic, pins)
+    pins = [pin for pin in pins if sum(other[0] == pin[0] for other in pins) > 1]
+    return module, top, [route.Pin(net, layer, tech.snap(x), tech.snap(y), name) for net, x, y, layer, name in pins]
+
+
+def test_every_twin_pair_of_the_block_mirrors():
+    module, top, pins = placed_block()
+    pairs = module.twin_nets({pin.net for pin in pins})
+    assert {"A", "B", "D1", "D2", "D4", "G1", "G2", "KG1", "M1S", "XD", "INN", "OUTN"} <= {one for one, _ in pairs}
+    assert module.mirrored_pairs(top, pins, pairs) == pairs
+
+
+def test_a_twin_piece_one_grid_step_wider_leaves_the_mirror_mode():
+    import klayout.db as db
+
+    from cerloom import tech
+
+    module, top, pins = placed_block()
+    piece = next(pin for pin in pins if pin.name == "loop.A")
+    layer = top.cell.layout().layer(*tech.layers()["met2"])
+    x, y = round(piece.x / tech.DBU), round(piece.y / tech.DBU)
+    metal = db.Region(top.cell.begin_shapes_rec(layer)).merged()
+    shape = metal.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+    top.cell.shapes(layer).insert(shape.bbox().moved(-round(tech.GRID / tech.DBU), 0))
+    pairs = module.mirrored_pairs(top, pins, module.twin_nets({pin.net for pin in pins}))
+    assert ("A", "AP") not in pairs and ("B", "BP") in pairs
+
+
+# -----------------------------------------------------------------------------
+# Twin devices of the bias groups
+# -----------------------------------------------------------------------------
+def test_bias_twins_form_pair_groups_across_the_axis():
+    found = block.groups(devices())
+    held = {name: group for group in found for name in group.devices}
+    for name in ("SM1", "TG1", "KG1", "TG2", "KG2", "SA", "PG", "S1", "S2"):
+        group = held[name]
+        assert group is held[name + "P"] and group.name.startswith("pairs_") and group.mirrored, name
+        row = next(row for row in group.rows if name in row)
+        assert row == [block.twin(unit, devices()) for unit in reversed(row)]
+    for group in found:
+        if group.stack:
+            assert not [name for name in group.devices if name + "P" in held], group.name
+
+
+def test_lone_bias_device_stays_in_the_bias_group():
+    found = {"SW": mos("SW", "X", "EN", "VSS"), "SWP": mos("SWP", "XP", "EN", "VSS"), "MB": mos("MB", "Y", "Y", "VSS"),
+             "MBQ": mos("MBQ", "Y", "Y", "VSS")}
+    groups = {group.name: group for group in block.groups(found)}
+    assert groups["pairs_n1"].rows == [["SW", "SW", "SWP", "SWP"]]
+    assert groups["bias_n"].devices == ["MB", "MBQ"]
+
+
 # -----------------------------------------------------------------------------
 # Bias groups' shelves and tap rows
 # -----------------------------------------------------------------------------

@@ -417,3 +417,56 @@ def test_the_band_keeps_a_twin_its_spacing_from_the_axis(layer, x, free):
     router = route.Router(top.cell, pins, axis=0.0)
     maps = router._maps(router.base, band=True)
     assert bool(maps["node"][router.grid.node(layer, route.dbu(x), route.dbu(4.0))]) is free
+
+
+# -----------------------------------------------------------------------------
+# Crossovers walled in from the pins, and the keep from twins
+# -----------------------------------------------------------------------------
+def fenced_cell():
+    """The crossing twins of (-9, 0) and (9, 5), with a frame on every layer round the crossovers nearest them.
+
+    Two specks far off widen the grid, so that rows outside the frame hold crossovers too.
+    """
+    top, pins = twin_cell([(-9, 0), (9, 5)])
+    top.rect("met1", -12.2, -10.2, -12.0, -10.0)
+    top.rect("met1", 12.0, 15.0, 12.2, 15.2)
+    for layer in LAYERS:
+        for box in ((-3.3, -0.3, 3.3, 0.0), (-3.3, 5.0, 3.3, 5.3), (-3.3, 0.0, -3.0, 5.0), (3.0, 0.0, 3.3, 5.0)):
+            top.rect(layer, *box)
+    return top, pins
+
+
+@pytest.mark.parametrize("tries, routed", [(1, False), (2, True)])
+def test_a_walled_in_crossover_gives_way_to_the_next_that_fits(monkeypatch, tries, routed):
+    monkeypatch.setattr(route, "CROSSOVER_TRIES", tries)
+    top, pins = fenced_cell()
+    if not routed:
+        with pytest.raises(RouteError, match="walled in"):
+            route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0, draw=False, retries=0)
+        return
+    routes = route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0, draw=False, retries=0)
+    one, other = routes.nets["A"], routes.nets["AP"]
+    assert one.length == other.length and apart(one, other)
+    inside = db.Region(db.Box(route.dbu(-3.0), 0, route.dbu(3.0), route.dbu(5.0)))
+    assert one.region("met4").interacting(inside).is_empty()
+
+
+def keep_cell():
+    """Twins A and AP along y = 0, and a plain net N whose shortest route runs beside A."""
+    top, pins = twin_cell([(-9, 0), (-3, 0)])
+    for x in (-9.5, -3.5):
+        stub(top, "met2", x, 1.5)
+        pins.append(Pin("N", "met2", x, 1.5))
+    return top, pins
+
+
+@pytest.mark.parametrize("keep, near", [(0.0, True), (0.5, False)])
+def test_a_plain_net_keeps_its_keep_from_the_twins(keep, near):
+    top, pins = keep_cell()
+    routes = route.route(top.cell, pins, ["A", "AP", "N"], twins=[("A", "AP")], axis=0.0, draw=False, keep=keep)
+    found = False
+    for layer in LAYERS:
+        space = route.dbu(tech.rule(route.SPACE[layer]) + 0.5)
+        for twin in ("A", "AP"):
+            found |= routes.nets["N"].region(layer).separation_check(routes.nets[twin].region(layer), space).count() > 0
+    assert found is near
