@@ -71,6 +71,21 @@ differ in centroid by more than one grid step (common centroid) or half a
 unit pitch (interdigitated), or in source-left less drain-left fingers per
 finger.
 
+A group that straddles the block's axis is drawn with ``mirror=True`` and its
+twin devices. A row whose right half is its left half reversed, with every
+device replaced by its twin, is then drawn as its left half and that half's
+mirror image on the twins, and the left half is turned so that the centre
+shares diffusion where a net of both halves allows. Each twin net's channel
+track is split at the group's centre line, and each piece lies on the same
+track as its twin's piece on the other side, at its mirror image. A piece that
+both rows hold on one side is joined by a met3 jumper, and the twin's jumper
+stands at its mirror image. Every other piece is a pin of its own, so a net
+whose devices lie on both sides of the centre, as in the loop, has a pin on
+each side. Nets of no twin keep one track across the group. A piece takes the
+track nearest its row that it clears by the met2 spacing. The generator raises
+``ValueError`` when a twin net has a stripe on the centre line or when two
+twin pieces are not mirror images.
+
 The diffusion breaks wherever two neighbouring units face each other with
 different nets. Every island of diffusion, at a row end or at a break, ends in
 one dummy gate, so every unit sees the same edges. A dummy shares diffusion
@@ -425,9 +440,14 @@ shapes keep their spacing from the axis, so that they keep twice that from
 their image. Twins with pins on both sides of the axis cross it through one
 crossover on four met3 rows and three met4 columns, in which each net has
 4 um of met3, 3 um of met4 and four via3. Each net's left part joins the
-crossover, and its right part is the mirror image of its twin's left part. A
-net that is its own mirror image, such as a supply, is routed from its left
-pins to the axis and mirrored there.
+crossover, and its right part is the mirror image of its twin's left part.
+The crossover takes the free met3 row nearest the pins, within 160 rows on
+each side, and a crossover that its pins cannot reach gives way to the next
+one that fits, six at most. A net that is its own mirror image, such as a
+supply, is routed from its left pins to the axis and mirrored there. A plain
+net routed after the twins can keep an added distance (``keep``) from their
+routes on each layer, so that it does not run beside one twin at the minimum
+spacing while the other has no such neighbour.
 
 6.1 Routed gallery cell
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -537,9 +557,11 @@ sorts the schematic's devices into groups by rule. The loop and the cross
 copy are each one common-centroid group across the axis, and the PMOS mirrors
 form one group for each gate net of each half, whose twin is its mirror
 image. The followers, whose body is their source, stand alone in their own
-wells, and the sinks form twin pairs across the axis. Every device that no
-rule names, the bias, VREF, enable and start-sequence devices, goes to one
-group for each device type. The sizing writer lists the dummies that end the
+wells, and the sinks form twin pairs across the axis. The twin pairs among
+the bias, enable and start-sequence devices (SM1, TG1, KG1, TG2, KG2, SA, PG,
+S1, S2 and their twins) form pair groups across the axis in the same way.
+Every device that no rule names, the remaining bias, VREF, enable and
+start-sequence devices, goes to one group for each device type. The sizing writer lists the dummies that end the
 groups' islands in the schematic, from the same rows, so LVS compares them.
 ``make constraints`` writes ``blocks/integrator/matching.toml`` from the same
 rules, and a test holds the committed file equal to it.
@@ -556,11 +578,98 @@ every diffusion within the 15 um of LU.2 and LU.3. A tap row stops 0.3 um
 short of the ring, so that the ring stays one closed ring for the matching
 check, and its met1 joins the ring.
 
-Twin nets are routed in the router's mirror mode where every pin of one net
-maps onto a pin of its twin. That holds for OUTN and OUTP, whose pins lie in
-the mirrored output mirror groups and the port row. The groups across the axis
-place each net's channel track where the pair generator assigns it, so the
-other twins keep plain routes.
+Every group across the axis is drawn in the pair generator's mirror form, so
+the mirror about x = 0 maps every pin of a twin net onto a pin of its twin,
+and every twin pair is routed in the router's mirror mode: A, B, D1, D2, D4,
+G1, G2, KG1, M1S, XD, INN and OUTN with their twins. KG2 and KG2P need no
+route, because a jumper of their pair group joins their pins. The twins are
+routed first, so that the crossovers of the nets that cross the axis find free
+rows beside the centre groups, and every plain net keeps 0.5 um more than the
+spacing from the twins' routes.
+
+The table below gives the wiring capacitance of each twin pair in the
+extracted netlist, from ``signoff run signoff/integrator.toml --only
+drc,lvs,pex`` and ``make check-twins`` at commit ``4185265``, against the
+limit of 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Twin
+     - Net, fF
+     - Twin, fF
+     - Difference, %
+   * - XD
+     - XDP
+     - 71.27
+     - 70.23
+     - 1.49
+   * - KG1
+     - KG1P
+     - 26.92
+     - 27.14
+     - 0.81
+   * - A
+     - AP
+     - 371.92
+     - 369.00
+     - 0.79
+   * - G2
+     - G2P
+     - 36.89
+     - 36.63
+     - 0.73
+   * - B
+     - BP
+     - 63.32
+     - 63.73
+     - 0.64
+   * - D1
+     - D1P
+     - 75.10
+     - 75.47
+     - 0.49
+   * - G1
+     - G1P
+     - 78.27
+     - 78.62
+     - 0.44
+   * - OUTN
+     - OUTP
+     - 13.24
+     - 13.29
+     - 0.38
+   * - INN
+     - INP
+     - 54.09
+     - 54.29
+     - 0.37
+   * - KG2
+     - KG2P
+     - 12.44
+     - 12.42
+     - 0.17
+   * - D2
+     - D2P
+     - 66.96
+     - 66.87
+     - 0.13
+   * - M1S
+     - M1SP
+     - 52.25
+     - 52.31
+     - 0.10
+   * - D4
+     - D4P
+     - 38.95
+     - 38.91
+     - 0.10
+
+The four pair groups add their rings to the centre column, and the block's
+bounding box in sign-off grew from 28,174 um² at commit ``8fb1703`` to
+31,409 um² at commit ``4185265``, both from ``signoff run
+signoff/integrator.toml --only drc,lvs,pex``.
 
 7.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
