@@ -8,7 +8,8 @@ over the capm and one met4 strap up and one met3 strap down. The straps of
 every unit have the same shape and run across all the buses of their side,
 so only the via that lands on the unit's own bus differs. The top plates
 join on met3 buses above the row and the bottom plates on met2 buses below
-it. A dummy slot at each end repeats the plates and straps without a capm,
+it, one bus for each net, so capacitors that share a bottom plate share its
+bus. A dummy slot at each end repeats the plates and straps without a capm,
 so the end units see the same metal as the inner ones.
 """
 
@@ -73,18 +74,20 @@ def mim_stripes(layout, name, unit_w, unit_l, order, nets, units=None, dummies=D
     if dummies < 0:
         raise ValueError(f"dummies = {dummies}; a row has no fewer than none")
     slots = unit_lefts(len(letters), unit_w, dummies)
-    buses = list(nets)
+    uppers = list(dict.fromkeys(top_net for top_net, _ in nets.values()))
+    lowers = list(dict.fromkeys(bottom_net for _, bottom_net in nets.values()))
 
     # bus rows above and below
     top = [(unit_l + BUS_CLEAR + k * (BUS + BUS_SPACE), unit_l + BUS_CLEAR + k * (BUS + BUS_SPACE) + BUS)
-           for k in range(len(buses))]
+           for k in range(len(uppers))]
     bottom = [(-BUS_CLEAR - k * (BUS + BUS_SPACE) - BUS, -BUS_CLEAR - k * (BUS + BUS_SPACE))
-              for k in range(len(buses))]
+              for k in range(len(lowers))]
     left = slots[0][0] + unit_w / 2 - STRAP / 2 - BUS
     right = slots[-1][0] + unit_w / 2 + STRAP / 2 + BUS
-    for k in range(len(buses)):
-        canvas.rect("met3", left, top[k][0], right, top[k][1])
-        canvas.rect("met2", left, bottom[k][0], right, bottom[k][1])
+    for low, high in top:
+        canvas.rect("met3", left, low, right, high)
+    for low, high in bottom:
+        canvas.rect("met2", left, low, right, high)
 
     for x, position in slots:
         centre = x + unit_w / 2
@@ -105,11 +108,13 @@ def mim_stripes(layout, name, unit_w, unit_l, order, nets, units=None, dummies=D
                 canvas.square("via3", xc, yc, rule("via3.1"))
 
         # landing on the unit's own buses
-        k = buses.index(letters[position])
+        top_net, bottom_net = nets[letters[position]]
+        k = uppers.index(top_net)
         margin = max(rule("via3.5"), rule("m4.3"))
         for xc in cuts(centre - STRAP / 2 + margin, centre + STRAP / 2 - margin, rule("via3.1"), rule("via3.2")):
             for yc in cuts(top[k][0] + margin, top[k][1] - margin, rule("via3.1"), rule("via3.2")):
                 canvas.square("via3", xc, yc, rule("via3.1"))
+        k = lowers.index(bottom_net)
         margin = max(rule("via2.5"), rule("m3.4"))
         for xc in cuts(centre - STRAP / 2 + margin, centre + STRAP / 2 - margin, rule("via2.1a"), rule("via2.2")):
             for yc in cuts(bottom[k][0] + margin, bottom[k][1] - margin, rule("via2.1a"), rule("via2.2")):
@@ -117,10 +122,10 @@ def mim_stripes(layout, name, unit_w, unit_l, order, nets, units=None, dummies=D
 
     # labels at the left end of every bus, clear of the straps
     pins = {}
-    for k, letter in enumerate(buses):
-        top_net, bottom_net = nets[letter]
-        pins[top_net] = (left + BUS / 2, sum(top[k]) / 2)
-        pins[bottom_net] = (left + BUS / 2, sum(bottom[k]) / 2)
-        canvas.text("met3.label", top_net, *pins[top_net])
-        canvas.text("met2.label", bottom_net, *pins[bottom_net])
+    for net, (low, high) in zip(uppers, top):
+        pins[net] = (left + BUS / 2, (low + high) / 2)
+        canvas.text("met3.label", net, *pins[net])
+    for net, (low, high) in zip(lowers, bottom):
+        pins[net] = (left + BUS / 2, (low + high) / 2)
+        canvas.text("met2.label", net, *pins[net])
     return canvas.cell, pins

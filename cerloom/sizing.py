@@ -59,10 +59,12 @@ class Sizing:
     copy_w: float = 30.0        # NMOS mirror of the cross copy
     copy_l: float = 4.0
     copy_source: str = "VREF"   # source rail of the cross copy's NMOS mirror
-    cap_side: float = 56.0      # integrating MIM, square
+    cap_side: float = 56.0      # integrating MIM, the side of one square of its area
+    cap_units: int = 4          # equal square units of each integrating MIM, four to a string pair
     comp_side: float = 5.0      # dominant pole of each B follower; larger slows the integrator
     sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
+    vref_comp_units: int = 2      # its equal square units, one on each side of the layout's axis
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
     bias_switch_w: float = 4.2  # SB1, which passes IBIAS onto NB in weak inversion
@@ -77,6 +79,11 @@ class Sizing:
     gate_threshold: float = 70e-9     # mean current of P1 and P1P at which the gates count as down
 
     def check(self):
+        if self.cap_units < 4 or self.cap_units % 4:
+            raise SizingError(f"the integrating MIM has {self.cap_units} units; the layout's strings need a "
+                              "multiple of four")
+        if self.vref_comp_units < 1 or self.vref_comp_units > 1 and self.vref_comp_units % 2:
+            raise SizingError(f"CF has {self.vref_comp_units} units; the layout needs one or an even number")
         if self.gain_m < 1:
             raise SizingError(f"output gain m = {self.gain_m}; it must be at least 1")
         if self.shift not in ("pmos", "nmos"):
@@ -109,8 +116,10 @@ def _mos(name, d, g, s, b, model, w, l, nf=1):
     return f"X{name} {d} {g} {s} {b} {model} W={w:g} L={l:g} nf={nf}"
 
 
-def _cap(name, top, bottom, side):
-    return f"X{name} {top} {bottom} {MIM} W={side:g} L={side:g} MF=1"
+def _cap(name, top, bottom, side, units=1):
+    """A MIM of the area of a square of side, as units equal squares; ngspice reads the count as m, not MF."""
+    unit = tech.snap(side / math.sqrt(units))
+    return f"X{name} {top} {bottom} {MIM} W={unit:g} L={unit:g} m={units}"
 
 
 def half(sizing, side):
@@ -156,7 +165,7 @@ def half(sizing, side):
         "* constant sink, which sets the DC gain and keeps a half from resting at a rail",
         _mos(f"NK{side}", n("A"), sink_gate, sink_source, "VSS", NFET, s.startup_w, 2),
         "* integrating capacitor and its precharge",
-        _cap(f"C{side}", n("A"), "VREF", s.cap_side),
+        _cap(f"C{side}", n("A"), "VREF", s.cap_side, s.cap_units),
         _mos(f"SA{side}", n("A"), "ENB", "IBIAS", "VSS", NFET, 0.42, 4),
     ]
     return lines
@@ -191,7 +200,7 @@ def schematic_text(sizing=None):
         _mos("PF", "DF", "PB", "VDD", "VDD", PFET, 1, 4),
         _mos("MF", "DF", "VG", "VREF", "VSS", NFET, 55, 1, 4),
         _mos("MFS", "VREF", "DF", "VSS", "VSS", NFET, 8, 1, 2),
-        _cap("CF", "DF", "VSS", s.vref_comp_side),
+        _cap("CF", "DF", "VSS", s.vref_comp_side, s.vref_comp_units),
         _mos("SV1", "VREF", "ENB", "VSS", "VSS", NFET, 0.42, 0.35),
         _mos("SV2", "VG", "ENB", "VSS", "VSS", NFET, 0.42, 2),
     ]
@@ -352,7 +361,7 @@ def integrating_cap(subcircuit, side="", corner_cap="nom", gate_per_um2=0.0):
         raise SizingError(f"the schematic has no integrating capacitor C{side} with W and L")
     devices = subcircuit.mos()
     gates = sum(devices[name].w * devices[name].l for name in (f"M1{side}", f"M4{side}"))
-    mim = mim_cap(instance.params["w"], instance.params["l"], corner_cap) * instance.params.get("mf", 1)
+    mim = mim_cap(instance.params["w"], instance.params["l"], corner_cap) * instance.params.get("m", 1)
     return mim + gate_per_um2 * gates
 
 

@@ -164,3 +164,113 @@ def test_short_stack_needs_no_tap_row():
     module = layout_module()
     places, shelves, gaps = module.shelf_places([(0.0, 0.0, 14.4, 2.8)] * 3, 50.0)
     assert gaps == [] and len(shelves) == 1
+
+
+# -----------------------------------------------------------------------------
+# Integrating capacitors' strings
+# -----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def capacitor_units(tmp_path_factory):
+    """{net of the top plate: [capm box in um]} of the unrouted block, each unit's net read from the GDS."""
+    import klayout.db as db
+
+    from cerloom import tech
+
+    path, _, _, _, _ = layout_module().build(tmp_path_factory.mktemp("block"), routed=False)
+    drawing = db.Layout()
+    drawing.read(str(path))
+    top = drawing.cell("integrator")
+    top.flatten(True)
+    region = lambda name: db.Region(top.begin_shapes_rec(drawing.layer(*tech.layers()[name]))).merged()
+    capm, met4, via3, met3 = region("capm"), region("met4"), region("via3"), region("met3")
+    labels = db.Texts(top.begin_shapes_rec(drawing.layer(*tech.layers()["met3.label"])))
+    found = {}
+    for unit in capm.each():
+        plate = met4.interacting(db.Region(unit))
+        landing = (via3 & plate) - capm
+        buses = met3.interacting(landing)
+        names = {text.string for text in labels.interacting(buses).each()}
+        assert len(names) == 1, f"unit at {unit.bbox()} lands on {names or 'no labelled bus'}"
+        box = unit.bbox()
+        found.setdefault(names.pop(), []).append((box.left * tech.DBU, box.bottom * tech.DBU,
+                                                  box.right * tech.DBU, box.top * tech.DBU))
+    return found
+
+
+def test_strings_hold_four_units_of_each_integrating_capacitor(capacitor_units):
+    assert len(capacitor_units["A"]) == 4 and len(capacitor_units["AP"]) == 4
+
+
+def test_mirror_maps_each_unit_of_c_onto_one_of_cp(capacitor_units):
+    image = sorted((round(-right, 3), round(bottom, 3), round(-left, 3), round(top, 3))
+                   for left, bottom, right, top in capacitor_units["A"])
+    assert image == sorted(tuple(round(value, 3) for value in box) for box in capacitor_units["AP"])
+
+
+def test_c_and_cp_share_one_centroid_on_the_axis(capacitor_units):
+    def centroid(boxes):
+        return (sum(left + right for left, _, right, _ in boxes) / (2 * len(boxes)),
+                sum(bottom + top for _, bottom, _, top in boxes) / (2 * len(boxes)))
+
+    one, other = centroid(capacitor_units["A"]), centroid(capacitor_units["AP"])
+    assert one[0] == pytest.approx(0.0, abs=0.005) and other[0] == pytest.approx(0.0, abs=0.005)
+    assert one[1] == pytest.approx(other[1], abs=0.005)
+
+
+def test_every_string_runs_parallel_to_the_axis_and_holds_both(capacitor_units):
+    columns = {}
+    for net, boxes in capacitor_units.items():
+        if net in ("A", "AP"):
+            for left, _, right, _ in boxes:
+                columns.setdefault(round((left + right) / 2, 3), []).append(net)
+    assert len(columns) == 4
+    assert all(sorted(nets) == ["A", "AP"] for nets in columns.values())
+
+
+# -----------------------------------------------------------------------------
+# Tiers of the floorplan
+# -----------------------------------------------------------------------------
+def boxed(module, drawing, name, width, height, form):
+    import klayout.db as db
+
+    from cerloom import tech
+
+    cell = drawing.create_cell(name)
+    cell.shapes(drawing.layer(*tech.layers()["met1"])).insert(db.DBox(0, 0, width, height))
+    return module.Item(name, cell, [], form)
+
+
+def test_item_a_little_taller_than_every_tier_raises_one():
+    import klayout.db as db
+
+    module = layout_module()
+    drawing = db.Layout()
+    drawing.dbu = 0.005
+    centre = boxed(module, drawing, "centre", 40.0, 20.0, "centre")
+    tall = boxed(module, drawing, "tall", 10.0, 22.0, "free")
+    tiers = module.pack([centre, tall], 40.0)
+    assert len(tiers) == 1
+    assert tiers[0].height == pytest.approx(22.0)
+
+
+def test_item_that_fits_beside_keeps_the_tier():
+    import klayout.db as db
+
+    module = layout_module()
+    drawing = db.Layout()
+    drawing.dbu = 0.005
+    centre = boxed(module, drawing, "centre", 40.0, 20.0, "centre")
+    short = boxed(module, drawing, "short", 10.0, 18.0, "free")
+    tiers = module.pack([centre, short], 40.0)
+    assert len(tiers) == 1 and tiers[0].height == pytest.approx(20.0)
+
+
+def test_item_too_wide_for_the_half_fails_the_width():
+    import klayout.db as db
+
+    module = layout_module()
+    drawing = db.Layout()
+    drawing.dbu = 0.005
+    centre = boxed(module, drawing, "centre", 40.0, 20.0, "centre")
+    wide = boxed(module, drawing, "wide", 40.0, 5.0, "free")
+    assert module.pack([centre, wide], 40.0) is None

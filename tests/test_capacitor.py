@@ -105,3 +105,27 @@ def test_small_unit_raises():
     with pytest.raises(ValueError, match=r"below the minimum capm width of 1.0 um \(capm.1\)"):
         capacitor.mim_stripes(layout(), "small", 0.8, 10, "ABBA BAAB", NETS, UNITS)
 
+
+
+# -----------------------------------------------------------------------------
+# Shared plates
+# -----------------------------------------------------------------------------
+def buses(drawing, cell, name):
+    found = db.Region(cell.begin_shapes_rec(drawing.layer(*tech.layers()[name]))).merged()
+    return [polygon.bbox() for polygon in found.each() if polygon.bbox().width() > 10 * polygon.bbox().height()]
+
+
+def test_shared_bottom_plate_takes_one_bus():
+    drawing = layout()
+    cell, pins = capacitor.mim_stripes(drawing, "shared", 4.0, 4.0, "ABBA", {"A": ("TA", "BOT"), "B": ("TB", "BOT")})
+    assert len(buses(drawing, cell, "met3")) == 2
+    assert len(buses(drawing, cell, "met2")) == 1
+    assert sorted(pins) == ["BOT", "TA", "TB"]
+
+
+def test_distinct_bottom_plates_take_a_bus_each():
+    drawing = layout()
+    cell, pins = capacitor.mim_stripes(drawing, "apart", 4.0, 4.0, "ABBA", NETS)
+    assert len(buses(drawing, cell, "met3")) == 2
+    assert len(buses(drawing, cell, "met2")) == 2
+    assert sorted(pins) == ["BA", "BB", "TA", "TB"]

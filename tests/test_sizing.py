@@ -114,3 +114,36 @@ def test_schematic_holds_no_designed_loss(schematic):
 def test_thermal_voltage():
     assert sizing.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-3)
     assert math.isclose(sizing.gm_over_id(1e-6, 1.0, 0.025), 1 / 0.025, rel_tol=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Capacitors in units
+# -----------------------------------------------------------------------------
+def test_integrating_capacitor_keeps_its_area_in_four_units(schematic):
+    for name in ("C", "CP"):
+        params = schematic.instances[name].params
+        assert params["m"] == 4
+        assert params["w"] * params["l"] * params["m"] == pytest.approx(sizing.Sizing().cap_side ** 2)
+
+
+def test_vref_capacitor_keeps_its_area_in_two_units(schematic):
+    params = schematic.instances["CF"].params
+    assert params["m"] == 2
+    assert params["w"] * params["l"] * params["m"] == pytest.approx(sizing.Sizing().vref_comp_side ** 2, abs=0.25)
+
+
+@pytest.mark.parametrize("units", [2, 6])
+def test_integrating_units_not_a_multiple_of_four_raise(units):
+    with pytest.raises(sizing.SizingError, match="multiple of four"):
+        sizing.schematic_text(sizing.Sizing(cap_units=units))
+
+
+def test_eight_integrating_units_pass():
+    text = sizing.schematic_text(sizing.Sizing(cap_units=8))
+    assert "XC A VREF sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8 m=8" in text
+
+
+@pytest.mark.parametrize("units", [0, 3])
+def test_vref_units_neither_one_nor_even_raise(units):
+    with pytest.raises(sizing.SizingError, match="CF has"):
+        sizing.schematic_text(sizing.Sizing(vref_comp_units=units))

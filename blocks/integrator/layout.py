@@ -34,6 +34,7 @@ BAND = 24.0              # shelves of a bias group between two tap rows, so ever
 TAP_BREAK = 0.30         # a bias group's tap row to its ring, above difftap.3
 BIAS_WIDTH = 54.0        # rows of a bias group, within the MIM string's width, which sets the block's half
 MIM_GAP = 3.0            # capacitor plates to the active area, above capm.11
+STRING_GAP = 2.0         # between the buses of two strings of the integrating capacitors
 PORT_PAD = 0.60          # met3 port pad
 PORT_ROOM = 3.0          # port row above the top tier
 ROUTE_PITCH = 1.0        # placements keep every cell's own 0.5 um tracks on the router's met3 rows
@@ -211,9 +212,14 @@ def rail_track(cell, rail):
     raise ValueError(f"{cell.name}: no met2 track of {rail} reaches the ring")
 
 
-def draw_capacitor(layout, instance):
-    """One capacitor of the schematic as a string of its MF units; (cell, pins)."""
-    units = int(instance.params.get("mf", instance.params.get("m", 1)))
+def unit_count(instance):
+    """Units of a capacitor instance: its m, which ngspice multiplies by (MF it ignores)."""
+    return int(instance.params.get("m", 1))
+
+
+def draw_capacitor(layout, instance, units=None):
+    """One capacitor of the schematic as a row of its units, or of the given number of them; (cell, pins)."""
+    units = units or unit_count(instance)
     top, bottom = instance.nets
     cell, pins = capacitor.mim_stripes(layout, f"{NAME}_{instance.name.lower()}", instance.params["w"],
                                        instance.params["l"], "A" * units, {"A": (top, bottom)}, dummies=0)
@@ -221,8 +227,44 @@ def draw_capacitor(layout, instance):
     return cell, [(net, x, y, layers[net]) for net, (x, y) in pins.items()]
 
 
+def draw_strings(layout, one, other):
+    """The units of twin capacitors one and other in two strings parallel to the axis; (cell, pins).
+
+    The cell is the half left of the axis: an outer string of one's and
+    other's units in turn, AB AB, and an inner string BA BA. The half right of
+    the axis is the same cell drawn with the two capacitors swapped and
+    mirrored, so the mirror maps one onto other, and the units of each lie
+    about one centroid on the axis. A unit of each ends a string as often as
+    a unit of its twin does, so the strings need no dummy units.
+    """
+    units = unit_count(one)
+    if units % 4 or unit_count(other) != units:
+        raise ValueError(f"{one.name} and {other.name} hold {units} and {unit_count(other)} units; the "
+                         "strings need the same multiple of four")
+    if (one.params["w"], one.params["l"]) != (other.params["w"], other.params["l"]):
+        raise ValueError(f"{one.name} and {other.name} have units of different sizes")
+    nets = {"A": tuple(one.nets), "B": tuple(other.nets)}
+    canvas = Canvas(layout, f"{NAME}_{one.name.lower()}_strings")
+    found = []
+    x = 0.0
+    for where, order in (("outer", "AB"), ("inner", "BA")):
+        cell, pins = capacitor.mim_stripes(layout, f"{NAME}_{one.name.lower()}_{where}", one.params["w"],
+                                           one.params["l"], order * (units // 4), nets, dummies=0)
+        box = cell.dbbox()
+
+        # turned a quarter left, so that the string runs along y with its top plates' buses on its left
+        dx = tech.snap(x + box.top)
+        canvas.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, round(dx / tech.DBU), 0)))
+        for net, (px, py) in pins.items():
+            layer = "met3" if net in (nets["A"][0], nets["B"][0]) else "met2"
+            found.append((net, tech.snap(dx - py), tech.snap(px), layer))
+
+        x = dx - box.bottom + STRING_GAP
+    return canvas.cell, found
+
+
 def items(layout, schematic, ring=True):
-    """Every group and capacitor of the block as items, and the capacitor pair beside the active area."""
+    """Every group and capacitor of the block as items, and the integrating capacitors' strings."""
     devices = schematic.mos()
     by_name = {}
     for group in block.groups(devices):
@@ -234,24 +276,37 @@ def items(layout, schematic, ring=True):
             by_name[group.name].twin = by_name[group.name + "p"]
     found = [item for item in by_name.values() if item.form != "twin"]
 
-    # capacitors: twins as mirrored pairs, the largest pair beside the active area
+    # capacitors: the largest twin pair in strings beside the active area, the rest as rows whose 1 um buses
+    # straddle a met3 row of the router's grid, twins mirrored
     capacitors = {name: instance for name, instance in schematic.instances.items() if instance.model == MIM}
-    strings = None
+    twins = [name for name in capacitors if name + "P" in capacitors]
+    if not twins:
+        raise ValueError("the schematic holds no twin capacitors to place beside the active area")
+    area = lambda instance: instance.params["w"] * instance.params["l"] * unit_count(instance)
+    largest = max(twins, key=lambda name: (area(capacitors[name]), name))
     for name in capacitors:
-        if name.endswith("P") and name[:-1] in capacitors:
+        if name in (largest, largest + "P") or name.endswith("P") and name[:-1] in capacitors:
             continue
-        # the 1 um buses straddle a met3 row of the router's grid
-        cell, pins = draw_capacitor(layout, capacitors[name])
+        instance = capacitors[name]
+        units = unit_count(instance)
+        if name + "P" not in capacitors and units % 2 == 0:
+            # a capacitor of an even number of units: half of them on each side, mirrored
+            cell, pins = draw_capacitor(layout, instance, units // 2)
+            item = Item(name.lower(), cell, pins, "pair", shift=ROUTE_PITCH / 2)
+            item.twin = Item(name.lower() + "_mirrored", cell, pins, "twin", shift=ROUTE_PITCH / 2)
+            found.append(item)
+            continue
+        cell, pins = draw_capacitor(layout, instance)
         item = Item(name.lower(), cell, pins, "free", shift=ROUTE_PITCH / 2)
         if name + "P" in capacitors:
             twin_cell, twin_pins = draw_capacitor(layout, capacitors[name + "P"])
             item.form, item.twin = "pair", Item(name.lower() + "p", twin_cell, twin_pins, "twin", shift=ROUTE_PITCH / 2)
-            if strings is None or item.width * item.height > strings.width * strings.height:
-                strings = item
         found.append(item)
-    if strings is None:
-        raise ValueError("the schematic holds no twin capacitors to place beside the active area")
-    found.remove(strings)
+    one, other = capacitors[largest], capacitors[largest + "P"]
+    cell, pins = draw_strings(layout, one, other)
+    strings = Item(largest.lower(), cell, pins, "pair")
+    twin_cell, twin_pins = draw_strings(layout, other, one)
+    strings.twin = Item(largest.lower() + "p", twin_cell, twin_pins, "twin")
     return found, strings
 
 
@@ -297,8 +352,16 @@ def fit(tier, item, sides, half):
     return False
 
 
-def pack(found, half):
-    """Tiers of width 2 half: centre items each start one, pairs and free items fill the sides."""
+ORDERS = {
+    "tallest": lambda item: (-item.height, item.name),
+    "largest": lambda item: (-item.width * item.height, item.name),
+    "widest": lambda item: (-item.width, item.name),
+    "pairs first": lambda item: (item.form != "pair", -item.height, item.name),
+}
+
+
+def pack(found, half, order="tallest"):
+    """Tiers of width 2 half: centre items each start one, pairs and free items fill the sides in order."""
     tiers = []
     for item in sorted((item for item in found if item.form == "centre"), key=lambda item: (-item.height, item.name)):
         if item.width / 2 > half:
@@ -317,32 +380,48 @@ def pack(found, half):
             tier.height += growth
         else:
             tiers.append(Tier(item.height, item))
-    rest = sorted((item for item in found if item.form != "centre"), key=lambda item: (-item.height, item.name))
+    rest = sorted((item for item in found if item.form != "centre"), key=ORDERS[order])
     for item in rest:
         if item.width + GAP / 2 > half:
             return None
         sides = (-1,) if item.form == "pair" else (-1, 1)
-        if not any(fit(tier, item, sides, half) for tier in tiers):
-            tier = Tier(item.height)
-            tiers.append(tier)
+        if any(fit(tier, item, sides, half) for tier in tiers):
+            continue
+        # the tier that grows least to hold the item, if it grows less than a new tier would add
+        best = None
+        for tier in tiers:
+            trial = Tier(math.inf, tier.centre, tier.stacked, {side: list(boxes) for side, boxes in tier.taken.items()})
+            if fit(trial, item, sides, half):
+                _, _, _, low = trial.placed[-1]
+                growth = max(0.0, low + item.height - tier.height)
+                if growth < item.height + TIER_GAP - 1e-9 and (best is None or growth < best[0] - 1e-9):
+                    best = (growth, tier)
+        if best:
+            growth, tier = best
+            tier.height += growth
             fit(tier, item, sides, half)
+            continue
+        tier = Tier(item.height)
+        tiers.append(tier)
+        fit(tier, item, sides, half)
     return tiers
 
 
 def floorplan(found, strings):
-    """(tiers, half width) of the smallest block area over the widths tried."""
+    """(tiers, half width) of the smallest block area over the widths and orders tried."""
     least = max(max(item.width / 2 if item.form == "centre" else item.width + GAP / 2 for item in found),
                 strings.width + MIM_GAP / 2)
     best = None
     for step in range(40):
         half = tech.snap(least + step * WIDTH_STEP / 2)
-        tiers = pack(found, half)
-        if tiers is None:
-            continue
-        height = sum(tier.height for tier in tiers) + TIER_GAP * len(tiers) + strings.height + MIM_GAP
-        area = 2 * half * height
-        if best is None or area < best[0] - 1e-9:
-            best = (area, tiers, half)
+        for order in ORDERS:
+            tiers = pack(found, half, order)
+            if tiers is None:
+                continue
+            height = sum(tier.height for tier in tiers) + TIER_GAP * len(tiers) + strings.height + MIM_GAP
+            area = 2 * half * height
+            if best is None or area < best[0] - 1e-9:
+                best = (area, tiers, half)
     if best is None:
         raise ValueError("no floorplan width holds every group")
     return best[1], best[2]
