@@ -60,7 +60,7 @@ class Sizing:
     copy_l: float = 4.0
     copy_source: str = "VREF"   # source rail of the cross copy's NMOS mirror
     cap_side: float = 56.0      # integrating MIM, the side of one square of its area
-    cap_units: int = 4          # equal square units of each integrating MIM, four to a string pair
+    cap_units: int = 4          # equal square units of each integrating MIM, a multiple of four for the layout
     comp_side: float = 5.0      # dominant pole of each B follower; larger slows the integrator
     sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
@@ -79,9 +79,9 @@ class Sizing:
     gate_threshold: float = 70e-9     # mean current of P1 and P1P at which the gates count as down
 
     def check(self):
-        if self.cap_units < 4 or self.cap_units % 4:
+        if self.cap_units != 1 and (self.cap_units < 4 or self.cap_units % 4):
             raise SizingError(f"the integrating MIM has {self.cap_units} units; the layout's strings need a "
-                              "multiple of four")
+                              "multiple of four, and the first revisions had one")
         if self.vref_comp_units < 1 or self.vref_comp_units > 1 and self.vref_comp_units % 2:
             raise SizingError(f"CF has {self.vref_comp_units} units; the layout needs one or an even number")
         if self.gain_m < 1:
@@ -117,7 +117,13 @@ def _mos(name, d, g, s, b, model, w, l, nf=1):
 
 
 def _cap(name, top, bottom, side, units=1):
-    """A MIM of the area of a square of side, as units equal squares; ngspice reads the count as m, not MF."""
+    """A MIM of the area of a square of side, as units equal squares.
+
+    ngspice multiplies by m and ignores MF, so units are counted in m; a
+    single unit keeps the MF=1 of the first revisions' schematics.
+    """
+    if units == 1:
+        return f"X{name} {top} {bottom} {MIM} W={side:g} L={side:g} MF=1"
     unit = tech.snap(side / math.sqrt(units))
     return f"X{name} {top} {bottom} {MIM} W={unit:g} L={unit:g} m={units}"
 

@@ -45,8 +45,9 @@ def test_second_series_starts_at_the_first_revision():
     assert attempts.attempt(1, 2) == attempts.attempt(12, 1)
 
 
-def test_last_attempt_is_the_committed_sizing_before_the_start_sequence():
-    assert attempts.attempt(max(attempts.SECOND), 2) == replace(sizing.Sizing(), start="pullups")
+def test_last_attempt_is_the_committed_sizing_before_the_start_sequence_and_the_units():
+    assert attempts.attempt(max(attempts.SECOND), 2) == replace(sizing.Sizing(), start="pullups", cap_units=1,
+                                                                vref_comp_units=1)
 
 
 def test_first_series_output_unit_follows_the_mirror_unit():

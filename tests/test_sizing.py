@@ -132,10 +132,15 @@ def test_vref_capacitor_keeps_its_area_in_two_units(schematic):
     assert params["w"] * params["l"] * params["m"] == pytest.approx(sizing.Sizing().vref_comp_side ** 2, abs=0.25)
 
 
-@pytest.mark.parametrize("units", [2, 6])
+@pytest.mark.parametrize("units", [0, 2, 6])
 def test_integrating_units_not_a_multiple_of_four_raise(units):
     with pytest.raises(sizing.SizingError, match="multiple of four"):
         sizing.schematic_text(sizing.Sizing(cap_units=units))
+
+
+def test_one_integrating_unit_writes_the_first_revisions_line():
+    text = sizing.schematic_text(sizing.Sizing(cap_units=1))
+    assert "XC A VREF sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1" in text
 
 
 def test_eight_integrating_units_pass():
