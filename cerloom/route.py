@@ -542,6 +542,9 @@ class Router:
             mine.metal(layer, boxes, dbu(rule(SPACE[layer])), -1)
             if layer in WIDE_SPACE:
                 mine.metal(layer, wide, dbu(rule(WIDE_SPACE[layer])), -1)
+                # beside its own wide metal without touching it, a route keeps the wide spacing: DRC does not
+                # know the two for one net
+                near.metal(layer, wide, dbu(rule(WIDE_SPACE[layer])))
             pieces[layer].append(boxes)
         for route in routed.get(net, []):
             for layer, boxes in route.shapes.items():
@@ -1009,7 +1012,7 @@ class Router:
         middle = int(round((centre[one] + centre[other]) / 2 / self.pitch))
         middle -= middle % PERIOD["met3"][1]
         rows = sorted({middle + PERIOD["met3"][1] * k for k in range(-CROSSOVER_ROWS, CROSSOVER_ROWS + 1)},
-                      key=lambda row: (abs(row - middle), row))
+                      key=lambda row: (not self._in_channel(row), abs(row - middle), row))
         maps = {net: self._maps(self._without(counts, net, routed)) for net in (lower, upper)}
         tried, failed = 0, None
         for row in rows:
@@ -1031,6 +1034,14 @@ class Router:
             raise failed
         raise RouteError(f"twins {one} and {other}: no met3 row within {CROSSOVER_ROWS} of their pins holds "
                          f"their crossover")
+
+    def _in_channel(self, row):
+        """True if the band of a crossover on row, and a track beyond it, holds no drawn li1, met1 or met2: a
+        channel between cells, where the pins' routes can reach it, rather than over a cell's own wiring."""
+        p, axis = self.pitch, dbu(self.axis)
+        c, r = 4 * p, 2 * p
+        band = db.Region(db.Box(axis - c - 2 * p, row * p - r - 2 * p, axis + c + 2 * p, row * p + 2 * r + 2 * p))
+        return all(self.drawn.metal[layer].interacting(band).is_empty() for layer in ("li1", "met1", "met2"))
 
     def _route_crossover(self, counts, routed, lefts, lower, upper, paths, terminals):
         """Twins joined through the crossover of paths: [(net, Route)] of both."""

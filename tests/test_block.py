@@ -303,37 +303,52 @@ def boxed(module, drawing, name, width, height, form):
     return module.Item(name, cell, [], form)
 
 
-def test_item_a_little_taller_than_every_tier_raises_one():
+def drawing():
     import klayout.db as db
 
+    result = db.Layout()
+    result.dbu = 0.005
+    return result
+
+
+def test_centre_item_straddles_the_axis_and_a_pair_sits_beside_it():
     module = layout_module()
-    drawing = db.Layout()
-    drawing.dbu = 0.005
-    centre = boxed(module, drawing, "centre", 40.0, 20.0, "centre")
-    tall = boxed(module, drawing, "tall", 10.0, 22.0, "free")
-    tiers = module.pack([centre, tall], 40.0)
-    assert len(tiers) == 1
-    assert tiers[0].height == pytest.approx(22.0)
+    found = drawing()
+    centre = boxed(module, found, "centre", 40.0, 20.0, "centre")
+    pair = boxed(module, found, "pair", 10.0, 8.0, "pair")
+    spots = module.fill([centre, pair], 40.0, "centre first, tallest")
+    placed = {spot.item.name: spot for spot in spots}
+    assert placed["centre"].left == pytest.approx(-20.0) and placed["centre"].bottom == pytest.approx(0.0)
+    assert placed["pair"].side == -1 and placed["pair"].bottom == pytest.approx(0.0)
+    assert placed["pair"].left + 10.0 == pytest.approx(-20.0 - module.GAP)
 
 
-def test_item_that_fits_beside_keeps_the_tier():
-    import klayout.db as db
-
+def test_pair_without_room_beside_goes_above():
     module = layout_module()
-    drawing = db.Layout()
-    drawing.dbu = 0.005
-    centre = boxed(module, drawing, "centre", 40.0, 20.0, "centre")
-    short = boxed(module, drawing, "short", 10.0, 18.0, "free")
-    tiers = module.pack([centre, short], 40.0)
-    assert len(tiers) == 1 and tiers[0].height == pytest.approx(20.0)
+    found = drawing()
+    centre = boxed(module, found, "centre", 40.0, 20.0, "centre")
+    pair = boxed(module, found, "pair", 10.0, 8.0, "pair")
+    spots = module.fill([centre, pair], 29.0, "centre first, tallest")
+    placed = {spot.item.name: spot for spot in spots}
+    assert placed["pair"].bottom >= 20.0 + module.TIER_GAP - 1e-9
 
 
 def test_item_too_wide_for_the_half_fails_the_width():
-    import klayout.db as db
-
     module = layout_module()
-    drawing = db.Layout()
-    drawing.dbu = 0.005
-    centre = boxed(module, drawing, "centre", 40.0, 20.0, "centre")
-    wide = boxed(module, drawing, "wide", 40.0, 5.0, "free")
-    assert module.pack([centre, wide], 40.0) is None
+    found = drawing()
+    centre = boxed(module, found, "centre", 40.0, 20.0, "centre")
+    wide = boxed(module, found, "wide", 40.0, 5.0, "free")
+    assert module.fill([centre, wide], 40.0, "tallest") is None
+    assert module.fill([boxed(module, found, "broad", 80.01, 5.0, "centre")], 40.0, "tallest") is None
+
+
+@pytest.mark.parametrize("plate, gap", [(False, 2.5), (True, 3.0)])
+def test_boxes_keep_the_gap_and_fail_a_grid_step_closer(plate, gap):
+    module = layout_module()
+    one = (0.0, 0.0, 10.0, 10.0, plate)
+    assert module.apart(one, (10.0 + gap, 0.0, 20.0, 10.0, False))
+    assert not module.apart(one, (10.0 + gap - 0.005, 0.0, 20.0, 10.0, False))
+    assert module.apart((10.0 + gap, 0.0, 20.0, 10.0, False), one)
+    assert not module.apart((10.0 + gap - 0.005, 0.0, 20.0, 10.0, False), one)
+    assert module.apart(one, (0.0, 10.0 + module.TIER_GAP, 10.0, 20.0, False))
+    assert not module.apart(one, (0.0, 10.0 + module.TIER_GAP - 0.005, 10.0, 20.0, False))

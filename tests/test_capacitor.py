@@ -129,3 +129,25 @@ def test_distinct_bottom_plates_take_a_bus_each():
     assert len(buses(drawing, cell, "met3")) == 2
     assert len(buses(drawing, cell, "met2")) == 2
     assert sorted(pins) == ["BA", "BB", "TA", "TB"]
+
+
+# -----------------------------------------------------------------------------
+# Units of the integrator's capacitors in ngspice
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["C", "CF"])
+def test_integrator_capacitor_line_simulates_every_unit(name, tmp_path):
+    """The line of the schematic, simulated, against a hand figure of all its units; MF alone gives one."""
+    instance = netlist.read(ROOT / "blocks" / "integrator" / "integrator.spice", "integrator").instances[name]
+    line = next(line for line in (ROOT / "blocks" / "integrator" / "integrator.spice").read_text().splitlines()
+                if line.startswith(f"X{name} "))
+    words = line.split()
+    body = (f"VDRIVE top 0 DC 0 AC 1\n"
+            f"XUNITS top 0 {' '.join(words[3:])}\n"
+            f".control\nac lin 1 {FREQUENCY} {FREQUENCY}\n"
+            f"let total_pf = abs(imag(i(vdrive))) / (2 * pi * {FREQUENCY}) * 1e12\n"
+            f"echo total_pf = $&total_pf\n.endc\n")
+    figures = spice.run("* MIM units", body, spice.corners()["tt"], tmp_path)
+    w, l, units = instance.params["w"], instance.params["l"], instance.params["m"]
+    assert units > 1
+    expected = units * (2.0 * w * l + 0.15 * 2 * (w + l)) * 1e-3
+    assert figures["total_pf"] == pytest.approx(expected, rel=0.02)

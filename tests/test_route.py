@@ -438,7 +438,9 @@ def fenced_cell():
 
 @pytest.mark.parametrize("tries, routed", [(1, False), (2, True)])
 def test_a_walled_in_crossover_gives_way_to_the_next_that_fits(monkeypatch, tries, routed):
+    # every row counts as a channel, so the rows inside the frame, nearest the pins, are tried first
     monkeypatch.setattr(route, "CROSSOVER_TRIES", tries)
+    monkeypatch.setattr(route.Router, "_in_channel", lambda router, row: True)
     top, pins = fenced_cell()
     if not routed:
         with pytest.raises(RouteError, match="walled in"):
@@ -470,3 +472,38 @@ def test_a_plain_net_keeps_its_keep_from_the_twins(keep, near):
         for twin in ("A", "AP"):
             found |= routes.nets["N"].region(layer).separation_check(routes.nets[twin].region(layer), space).count() > 0
     assert found is near
+
+
+@pytest.mark.parametrize("y, channel", [(0.0, False), (2.5, False), (9.0, True), (-6.0, True)])
+def test_a_row_over_drawn_wiring_at_the_axis_is_no_channel(y, channel):
+    top, pins = fenced_cell()
+    router = route.Router(top.cell, pins, axis=0.0)
+    assert router._in_channel(route.dbu(y) // router.pitch) is channel
+
+
+def test_the_first_crossover_tried_lies_in_a_channel(monkeypatch):
+    # one try: the frame's rows are no longer tried first, so the twins route
+    monkeypatch.setattr(route, "CROSSOVER_TRIES", 1)
+    top, pins = fenced_cell()
+    routes = route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0, draw=False, retries=0)
+    assert routes.nets["A"].length == routes.nets["AP"].length
+
+
+# -----------------------------------------------------------------------------
+# A net's own wide metal
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("x, free", [(4.0, True), (3.0, False), (1.0, True)])
+def test_a_route_beside_its_own_wide_plate_keeps_the_wide_spacing(x, free):
+    """A 5 um met4 plate of N from x = -2.5 to 2.5: beside it without touching, N keeps m4.5ab's 0.4 um, which
+    a 0.3 um met4 wire at x = 3 misses by 0.05 um though it keeps m4.2's 0.3 um; at x = 1 it lies on the plate,
+    which it may touch."""
+    top = canvas()
+    top.rect("met4", -2.5, -2.5, 2.5, 2.5)
+    top.rect("met3", -0.2, -0.2, 0.2, 0.2)
+    top.square("via3", 0.0, 0.0, tech.rule("via3.1"))
+    stub(top, "met2", 0.0, 10.0)
+    top.rect("met3", -0.3, 9.7, 0.3, 10.3)
+    pins = [Pin("N", "met3", 0.0, 0.0), Pin("N", "met2", 0.0, 10.0)]
+    router = route.Router(top.cell, pins)
+    maps = router._maps(router._without(router.base, "N", {}))
+    assert bool(maps["node"][router.grid.node("met4", route.dbu(x), route.dbu(0.0))]) is free

@@ -26,8 +26,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # -----------------------------------------------------------------------------
 # Floorplan spacings, um
 # -----------------------------------------------------------------------------
-GAP = 2.5                # ring to ring inside a tier, above nwell.2a between wells of two nets
-TIER_GAP = 3.0           # between tiers
+GAP = 2.5                # ring to ring side by side, above nwell.2a between wells of two nets
+TIER_GAP = 3.0           # between items one above the other
 STACK_GAP = 1.0          # between the rows of a bias group
 SHELF_GAP = 1.5          # between the shelves of a bias group, round a tap row
 BAND = 24.0              # shelves of a bias group between two tap rows, so every diffusion lies within 15 um
@@ -36,10 +36,11 @@ BIAS_WIDTH = 54.0        # rows of a bias group, within the MIM string's width, 
 MIM_GAP = 3.0            # capacitor plates to the active area, above capm.11
 STRING_GAP = 2.0         # between the buses of two strings of the integrating capacitors
 PORT_PAD = 0.60          # met3 port pad
-PORT_ROOM = 3.0          # port row above the top tier
+PORT_ROOM = 3.0          # port row above the highest item
 ROUTE_PITCH = 1.0        # placements keep every cell's own 0.5 um tracks on the router's met3 rows
 REPAIRS = 16             # repair searches of one net in the router
 WIDTH_STEP = 2.0         # block widths tried by the packer
+HALF_STEPS = 60          # half widths tried by the floorplan, WIDTH_STEP / 2 apart
 
 
 # -----------------------------------------------------------------------------
@@ -56,6 +57,7 @@ class Item:
     twin: "Item" = None
     where: tuple = None                # (dx, dy) of the placed cell, um
     shift: float = 0.0                 # added to a placement on the grid
+    plate: bool = False                # a MIM capacitor, kept MIM_GAP from every other item
     box: tuple = field(init=False)
 
     def __post_init__(self):
@@ -295,21 +297,22 @@ def items(layout, schematic, ring=True):
         if name + "P" not in capacitors and units % 2 == 0:
             # a capacitor of an even number of units: half of them on each side, mirrored
             cell, pins = draw_capacitor(layout, instance, units // 2)
-            item = Item(name.lower(), cell, pins, "pair", shift=ROUTE_PITCH / 2)
-            item.twin = Item(name.lower() + "_mirrored", cell, pins, "twin", shift=ROUTE_PITCH / 2)
+            item = Item(name.lower(), cell, pins, "pair", shift=ROUTE_PITCH / 2, plate=True)
+            item.twin = Item(name.lower() + "_mirrored", cell, pins, "twin", shift=ROUTE_PITCH / 2, plate=True)
             found.append(item)
             continue
         cell, pins = draw_capacitor(layout, instance)
-        item = Item(name.lower(), cell, pins, "free", shift=ROUTE_PITCH / 2)
+        item = Item(name.lower(), cell, pins, "free", shift=ROUTE_PITCH / 2, plate=True)
         if name + "P" in capacitors:
             twin_cell, twin_pins = draw_capacitor(layout, capacitors[name + "P"])
-            item.form, item.twin = "pair", Item(name.lower() + "p", twin_cell, twin_pins, "twin", shift=ROUTE_PITCH / 2)
+            item.form = "pair"
+            item.twin = Item(name.lower() + "p", twin_cell, twin_pins, "twin", shift=ROUTE_PITCH / 2, plate=True)
         found.append(item)
     one, other = capacitors[largest], capacitors[largest + "P"]
     cell, pins = draw_strings(layout, one, other)
-    strings = Item(largest.lower(), cell, pins, "pair")
+    strings = Item(largest.lower(), cell, pins, "pair", plate=True)
     twin_cell, twin_pins = draw_strings(layout, other, one)
-    strings.twin = Item(largest.lower() + "p", twin_cell, twin_pins, "twin")
+    strings.twin = Item(largest.lower() + "p", twin_cell, twin_pins, "twin", plate=True)
     return found, strings
 
 
@@ -317,114 +320,94 @@ def items(layout, schematic, ring=True):
 # Floorplan
 # -----------------------------------------------------------------------------
 @dataclass
-class Tier:
-    height: float
-    centre: Item = None
-    stacked: list = field(default_factory=list)                     # (item, low) of centre items above the first
-    taken: dict = field(default_factory=lambda: {-1: [], 1: []})   # side: [(inner, outer, low, high)] from the axis
-    placed: list = field(default_factory=list)                      # (item, side, inner, low)
+class Spot:
+    """A placed item: its box's left and bottom edges in the block, and its side of the axis."""
 
-
-def free(tier, side, box):
-    inner, outer, low, high = box
-    return all(outer + GAP <= other[0] + 1e-9 or other[1] + GAP <= inner + 1e-9
-               or high + GAP <= other[2] + 1e-9 or other[3] + GAP <= low + 1e-9 for other in tier.taken[side])
-
-
-def fit(tier, item, sides, half):
-    """Place item on the first of sides with room, nearest the axis and lowest first; True if placed.
-
-    A pair needs the same room on both sides, its twin taking the mirror image.
-    """
-    start = tier.centre.width / 2 + GAP if tier.centre else GAP / 2
-    for side in sides:
-        both = (-1, 1) if item.form == "pair" else (side,)
-        inners = sorted({start} | {box[1] + GAP for s in both for box in tier.taken[s]})
-        lows = sorted({0.0} | {box[3] + GAP for s in both for box in tier.taken[s]})
-        for inner in inners:
-            if inner + item.width > half + 1e-9:
-                continue
-            for low in lows:
-                box = (inner, inner + item.width, low, low + item.height)
-                if box[3] > tier.height + 1e-9 or not all(free(tier, s, box) for s in both):
-                    continue
-                for s in both:
-                    tier.taken[s].append(box)
-                tier.placed.append((item, side, inner, low))
-                return True
-    return False
+    item: Item
+    side: int                          # 0 across the axis, -1 left (a pair's twin mirrored right), 1 right
+    left: float
+    bottom: float
 
 
 ORDERS = {
+    "centre first, tallest": lambda item: (item.form != "centre", -item.height, item.name),
+    "centre first, widest": lambda item: (item.form != "centre", -item.width, item.name),
     "tallest": lambda item: (-item.height, item.name),
     "largest": lambda item: (-item.width * item.height, item.name),
     "widest": lambda item: (-item.width, item.name),
-    "pairs first": lambda item: (item.form != "pair", -item.height, item.name),
 }
 
 
-def pack(found, half, order="tallest"):
-    """Tiers of width 2 half: centre items each start one, pairs and free items fill the sides in order."""
-    tiers = []
-    for item in sorted((item for item in found if item.form == "centre"), key=lambda item: (-item.height, item.name)):
-        if item.width / 2 > half:
-            return None
-        # a narrower centre item stacks on the centre column that grows least
-        best = None
-        for tier in tiers:
-            used = tier.centre.height + sum(GAP + other.height for other, _ in tier.stacked)
-            growth = max(0.0, used + GAP + item.height - tier.height)
-            if item.width <= tier.centre.width + 1e-9 and growth < item.height + TIER_GAP - 1e-9:
-                if best is None or growth < best[0] - 1e-9:
-                    best = (growth, tier, used + GAP)
-        if best:
-            growth, tier, low = best
-            tier.stacked.append((item, low))
-            tier.height += growth
-        else:
-            tiers.append(Tier(item.height, item))
-    rest = sorted((item for item in found if item.form != "centre"), key=ORDERS[order])
-    for item in rest:
-        if item.width + GAP / 2 > half:
-            return None
-        sides = (-1,) if item.form == "pair" else (-1, 1)
-        if any(fit(tier, item, sides, half) for tier in tiers):
-            continue
-        # the tier that grows least to hold the item, if it grows less than a new tier would add
-        best = None
-        for tier in tiers:
-            trial = Tier(math.inf, tier.centre, tier.stacked, {side: list(boxes) for side, boxes in tier.taken.items()})
-            if fit(trial, item, sides, half):
-                _, _, _, low = trial.placed[-1]
-                growth = max(0.0, low + item.height - tier.height)
-                if growth < item.height + TIER_GAP - 1e-9 and (best is None or growth < best[0] - 1e-9):
-                    best = (growth, tier)
-        if best:
-            growth, tier = best
-            tier.height += growth
-            fit(tier, item, sides, half)
-            continue
-        tier = Tier(item.height)
-        tiers.append(tier)
-        fit(tier, item, sides, half)
-    return tiers
+def apart(one, other):
+    """True if boxes (left, bottom, right, top, plate) keep the floorplan's gaps."""
+    gap = MIM_GAP if one[4] or other[4] else GAP
+    return (one[2] + gap <= other[0] + 1e-9 or other[2] + gap <= one[0] + 1e-9
+            or one[3] + TIER_GAP <= other[1] + 1e-9 or other[3] + TIER_GAP <= one[1] + 1e-9)
 
 
-def floorplan(found, strings):
-    """(tiers, half width) of the smallest block area over the widths and orders tried."""
-    least = max(max(item.width / 2 if item.form == "centre" else item.width + GAP / 2 for item in found),
-                strings.width + MIM_GAP / 2)
+def fill(found, half, order):
+    """Spots of every item in a block of width 2 half, each placed lowest and then nearest the axis, in order;
+    None if an item does not fit the width.
+
+    A centre item straddles the axis, a pair's twin takes the mirror image of
+    its place, and a free item goes to either side.
+    """
+    boxes, spots = [], []
+    for item in sorted(found, key=ORDERS[order]):
+        width = item.width
+        edge = (MIM_GAP if item.plate else GAP) / 2
+        sides = (0,) if item.form == "centre" else (-1,) if item.form == "pair" else (-1, 1)
+        if item.form == "centre" and width / 2 > half + 1e-9:
+            return None
+        bottoms = sorted({on_grid(-item.box[1]) + item.shift + item.box[1]}
+                         | {on_grid(box[3] + TIER_GAP - item.box[1]) + item.shift + item.box[1] for box in boxes})
+        chosen = None
+        for bottom in bottoms:
+            top = bottom + item.height
+            found_here = []
+            for side in sides:
+                if side == 0:
+                    lefts = [tech.snap(-width / 2)]
+                else:
+                    near = -edge - width if side < 0 else edge
+                    lefts = {near} | {box[0] - GAP - width for box in boxes} | {box[2] + GAP for box in boxes}
+                    lefts = [tech.snap(left) for left in lefts
+                             if (left + width <= -edge + 1e-9 if side < 0 else left >= edge - 1e-9)
+                             and -half - 1e-9 <= left and left + width <= half + 1e-9]
+                for left in lefts:
+                    mine = [(left, bottom, left + width, top, item.plate)]
+                    if item.form == "pair":
+                        mine.append((-left - width, bottom, -left, top, item.plate))
+                    if all(apart(one, box) for one in mine for box in boxes):
+                        found_here.append((abs(left + width / 2), side, left))
+            if found_here:
+                _, side, left = min(found_here)
+                chosen = (side, left, bottom)
+                break
+        if chosen is None:
+            return None
+        side, left, bottom = chosen
+        boxes.append((left, bottom, left + width, bottom + item.height, item.plate))
+        if item.form == "pair":
+            boxes.append((-left - width, bottom, -left, bottom + item.height, item.plate))
+        spots.append(Spot(item, side, left, bottom))
+    return spots
+
+
+def floorplan(found):
+    """(spots, half width) of the smallest block area over the widths and orders tried."""
+    least = max(item.width / 2 if item.form == "centre" else item.width + GAP / 2 for item in found)
     best = None
-    for step in range(40):
+    for step in range(HALF_STEPS):
         half = tech.snap(least + step * WIDTH_STEP / 2)
         for order in ORDERS:
-            tiers = pack(found, half, order)
-            if tiers is None:
+            spots = fill(found, half, order)
+            if spots is None:
                 continue
-            height = sum(tier.height for tier in tiers) + TIER_GAP * len(tiers) + strings.height + MIM_GAP
+            height = max(spot.bottom + spot.item.height for spot in spots) - min(spot.bottom for spot in spots)
             area = 2 * half * height
             if best is None or area < best[0] - 1e-9:
-                best = (area, tiers, half)
+                best = (area, spots, half)
     if best is None:
         raise ValueError("no floorplan width holds every group")
     return best[1], best[2]
@@ -433,9 +416,9 @@ def floorplan(found, strings):
 # -----------------------------------------------------------------------------
 # Placement
 # -----------------------------------------------------------------------------
-def place(top, item, dx, dy, mirrored=False, shift=0.0):
-    """Place item's cell moved by (dx, dy), dy raised to the grid and then by shift; mirrored about x = 0."""
-    dx, dy = tech.snap(dx), on_grid(dy) + (shift or item.shift)
+def place(top, item, dx, dy, mirrored=False):
+    """Place item's cell moved by (dx, dy), which fill keeps on the grid; mirrored about x = 0."""
+    dx, dy = tech.snap(dx), tech.snap(dy)
     if mirrored:
         trans = db.Trans(db.Trans.M90, round(-dx / tech.DBU), round(dy / tech.DBU))
     else:
@@ -449,30 +432,15 @@ def place(top, item, dx, dy, mirrored=False, shift=0.0):
 def draw(layout, schematic, ring=True):
     """The block's top cell with every item placed; (canvas, pins for the router)."""
     found, strings = items(layout, schematic, ring=ring)
-    tiers, half = floorplan(found, strings)
+    spots, half = floorplan(found + [strings])
     top = Canvas(layout, NAME)
     pins = []
-
-    # capacitor strings at the foot, C left of the axis and its twin mirrored
-    dx = -MIM_GAP / 2 - strings.box[2]
-    pins += place(top, strings, dx, -strings.box[1])
-    pins += place(top, strings.twin, dx, -strings.box[1], mirrored=True)
-    y = strings.height + MIM_GAP + ROUTE_PITCH
-
-    # active tiers above, the tallest first
-    for tier in tiers:
-        if tier.centre:
-            for item, low in [(tier.centre, 0.0)] + tier.stacked:
-                pins += place(top, item, -(item.box[0] + item.box[2]) / 2, y + low - item.box[1])
-        for item, side, inner, low in tier.placed:
-            if side == -1:
-                dx = -inner - item.box[2]
-                pins += place(top, item, dx, y + low - item.box[1])
-                if item.twin is not None:
-                    pins += place(top, item.twin, dx, y + low - item.box[1], mirrored=True)
-            else:
-                pins += place(top, item, inner - item.box[0], y + low - item.box[1])
-        y += tier.height + TIER_GAP
+    for spot in spots:
+        item = spot.item
+        dx, dy = spot.left - item.box[0], spot.bottom - item.box[1]
+        pins += place(top, item, dx, dy)
+        if item.form == "pair":
+            pins += place(top, item.twin, dx, dy, mirrored=True)
     return top, pins, half
 
 
