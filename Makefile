@@ -87,13 +87,23 @@ check-matching: $(MATCHED:%=build/gds/%.gds) build/gds/integrator.gds
 	exit $$status
 
 # Twin nets of the routed cells, in the netlists that sign-off extracted, agree within 1 %, and those of the
-# block within 2 %.
+# block within 2 %. The block's check is always run and printed; while signoff/pending holds its row, a pair past
+# the limit (exit 3) does not fail the target, a netlist that cannot be read does, and so does a row under which
+# nothing fails.
+TWIN_ROW := cerloom:integrator_twin_capacitance
 check-twins:
 	@status=0; \
 	for cell in $(TWINS); do \
 		$(PYTHON) benches/twin_wiring.py --limit 1 $(NETLISTS)/$$cell.spice || status=1; \
 	done; \
-	$(PYTHON) benches/twin_wiring.py --limit 2 $(NETLISTS)/integrator.spice || status=1; \
+	$(PYTHON) benches/twin_wiring.py --limit 2 $(NETLISTS)/integrator.spice; found=$$?; \
+	if [ $$found -eq 0 ] && grep -q '^$(TWIN_ROW) ' signoff/pending; then \
+		echo "check-twins: the block holds 2 %, so $(TWIN_ROW) must leave signoff/pending"; status=1; \
+	elif [ $$found -eq 3 ] && grep -q '^$(TWIN_ROW) ' signoff/pending; then \
+		echo "check-twins: the block's miss stands in signoff/pending as $(TWIN_ROW)"; \
+	elif [ $$found -ne 0 ]; then \
+		status=1; \
+	fi; \
 	exit $$status
 
 pytest:

@@ -20,6 +20,9 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 _VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$", re.I)
 
 
+PAST_LIMIT = 3           # exit status when a pair is past the limit; a netlist that cannot be read exits 1
+
+
 class WiringError(ValueError):
     pass
 
@@ -100,7 +103,7 @@ def main(argv=None):
         print(f"{net:>8} {twin:>8} {one * 1e15:>10.2f} {other * 1e15:>10.2f} {difference:>13.2f}")
     for fault in faults:
         print(f"twin_wiring: {fault}", file=sys.stderr)
-    return 1 if faults else 0
+    return PAST_LIMIT if faults else 0
 
 
 if __name__ == "__main__":

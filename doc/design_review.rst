@@ -1763,15 +1763,63 @@ and where each case stands.
      - ``drc`` of the block in sign-off
      - passing
    * - Finding 12: the mirror maps C onto C in an ABBA array across the axis.
-     - C and CP stand side by side, one on each side of the axis.
-     - ``lvs`` of the block in sign-off
+     - C and CP are four units each, interleaved in two strings on each side
+       that run parallel to the axis, AB and BA, and the half right of the
+       axis is the left half with the two capacitors swapped, mirrored. The
+       mirror maps every unit of C onto one of CP, and both have one centroid
+       on the axis.
+     - ``test_mirror_maps_each_unit_of_c_onto_one_of_cp``,
+       ``test_c_and_cp_share_one_centroid_on_the_axis``,
+       ``test_every_string_runs_parallel_to_the_axis_and_holds_both``; ``lvs``
+       of the block in sign-off
      - passing
-   * - Finding 12: twin nets routed as mirror images.
-     - OUTN and OUTP are routed in the mirror mode. The centre groups place a
-       twin net's channel track where the pair generator assigns it, so the
-       other twins keep plain routes.
-     - ``cerloom:integrator_twin_routes`` in ``signoff/pending``
-     - open
+   * - The schematic wrote the units of a MIM as ``MF=4``, which ngspice
+       ignores: the kit's subcircuit takes ``mult``, and ngspice multiplies by
+       ``m``. A second simulation of the line gave 1.585 pF for C, one unit,
+       against 6.339 pF with ``m=4`` (run V).
+     - The sizing writes the units as ``m``; a single unit keeps the
+       ``MF=1`` of the first revisions, which the kit reads as one.
+     - ``test_integrator_capacitor_line_simulates_every_unit``, for C and CF
+     - fixed
+   * - Finding 12: twin nets routed as mirror images. The centre groups
+       placed a twin net's channel track where the pair generator assigned it,
+       so only OUTN and OUTP were routed in the mirror mode.
+     - ``pair.arrange(mirror=True)`` draws each row of a group across the
+       axis as its left half and the mirror image, and splits every twin net's
+       track at the centre line, each piece at its twin's image. The bias
+       twins (SM1, TG1, KG1, TG2, KG2, SA, PG, S1, S2) form pair groups
+       across the axis. Every twin pair is routed in the mirror mode.
+     - ``test_mirrored_group_places_each_twin_piece_at_its_twins_image``,
+       ``test_every_twin_pair_of_the_block_mirrors``,
+       ``test_bias_twins_form_pair_groups_across_the_axis``
+     - fixed
+   * - With many twins crossing the axis, the crossover nearest the pins
+       that fits is walled in from them, over a centre group's own wiring.
+     - The next crossover that fits is tried, six at most, and rows whose
+       crossover band holds no drawn li1, met1 or met2, channels between the
+       cells, are tried first.
+     - ``test_a_walled_in_crossover_gives_way_to_the_next_that_fits``,
+       ``test_a_row_over_drawn_wiring_at_the_axis_is_no_channel``,
+       ``test_the_first_crossover_tried_lies_in_a_channel``
+     - fixed
+   * - A route of DF passed 0.235 um from its own CF top plate on met4,
+       which Magic and KLayout flag as m4.5ab, since they do not know the two
+       as one net.
+     - Beside its own metal wider than 3 um, without touching it, a route
+       keeps the wide spacing.
+     - ``test_a_route_beside_its_own_wide_plate_keeps_the_wide_spacing``;
+       ``drc`` of the block in sign-off
+     - fixed
+   * - Twin wiring capacitance on the extracted block, within 2 %. Plain
+       nets, VSS, VDD, IBIAS and VREF above all, run beside one twin and not
+       the other, since the bias groups, which hold no twins, stand on one
+       side each.
+     - Plain nets keep 0.5 um more than the spacing from the twins' routes.
+       With the bias groups in a band above every mirrored item, every signal
+       twin held 1.7 % and KG1 read 3.87 %, at 38,867 um²; the floorplan kept
+       is the smaller one, where G2 and D4 miss.
+     - ``make check-twins`` (``benches/twin_wiring.py --limit 2``)
+     - open, in ``signoff/pending``
    * - Finding 13: ``doubled_w`` after extraction.
      - Planted on M2P with W and fingers doubled, the block redrawn, and
        judged on the extracted unity-gain row. On the extracted netlist of

@@ -96,7 +96,7 @@ def test_netlist_without_twins_fails():
 def test_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.spice")], capture_output=True,
                             text=True)
-    assert result.returncode != 0
+    assert result.returncode == 1
     assert "cannot read the netlist" in result.stderr
 
 
@@ -126,5 +126,5 @@ def test_command_fails_on_a_pair_past_its_limit(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "--limit", "5", str(path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     result = subprocess.run([sys.executable, str(SCRIPT), "--limit", "4", str(path)], capture_output=True, text=True)
-    assert result.returncode == 1
+    assert result.returncode == twin_wiring.PAST_LIMIT
     assert result.stderr.strip() == "twin_wiring: G1 and G1P differ by 4.55 %, more than 4 %"
