@@ -1832,17 +1832,37 @@ and where each case stands.
      - ``make constraints`` draws into ``build/constraints``.
      - ``lvs`` of the block in sign-off
      - fixed
-   * - The area row: 28,561 um² against 20,000 um². The groups with their
-       rings and the MIM strings alone take about 20,500 um².
-     - Open. C and CP over the active area, or smaller groups, are needed.
+   * - The area row, 20,000 um². Three floorplans were drawn, each through
+       drc, lvs and pex: tiers with C and CP as one plate each side by side
+       below them, 28,561 um² (run T); C and CP interleaved in strings, with a
+       tier raised before a new one is opened and four orders tried,
+       28,494 um² (run W); every twin mirrored, the bias twins in four pair
+       groups, and each item placed lowest and then nearest the axis,
+       32,453 um² (run X). The tiers gave 33,129 um² for the third's groups,
+       and the bias groups in a band above every mirrored item 38,867 um².
+     - Open. The ringed groups, CF, C4 and the integrating strings sum to
+       20,936 um² (run X) before any gap or route, so no floorplan with C and
+       CP beside the active area, as the architecture's section 11 places
+       them, meets the row. The nine groups across the axis stack 154 um
+       tall. The row needs C and CP over the active area, with the groups
+       under the plates free of met3 and their routes on met1 and met2, or
+       smaller start-sequence and bias groups (2,500 um² of pair groups and
+       3,080 um² of bias groups).
      - ``area`` in sign-off
      - open
    * - Over 40 mismatch samples on the extracted block one sample draws
        0.079 uA, an order below every other, which reads as a die that did not
        start.
-     - Open, not yet studied.
-     - ``supply_mismatch`` in sign-off
-     - open
+     - Studied: an operating point with EN high from the outset is not
+       unique on every mismatched die. On sample 22 of run W's extraction at
+       tt, ngspice's transient fallback found 0.184 uA and its gmin stepping
+       2.77 uA, while the same die started by EN rising at 10 us drew
+       0.874 uA from 1.5 to 2 ms (run V). The supply and offset benches now
+       enable the block and average over 1.5 to 2 ms, after the slowest
+       mismatch sample's enable settling. At tt without mismatch the started
+       block draws 0.864251 uA against the operating point's 0.864253 uA.
+     - ``supply_mismatch`` and ``output_offset`` in sign-off
+     - studied; the supply row over 40 samples stays out of reach
 
 The block's figures after extraction at five corners, from ``signoff run
 signoff/integrator.toml`` at commit 29c81f4 (run T), are in the library guide,
@@ -1951,3 +1971,23 @@ from the project's root on the commit given, which holds the command's code.
        and pex passing on thirteen cells, faults 3 of 3, SIGNOFF OPEN, and
        the figures of run T again)
      - ec10084
+   * - V
+     - A deck of ``V1 in 0 dc 0 ac 1`` and ``XA in 0
+       sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=4``, and the same with
+       ``m=4`` and with ``W=56 L=56 MF=1``, by ``build/venv/bin/python -m
+       cerloom.spice DECK --corner tt``; and the supply and offset decks of
+       run W's sample 22 at tt, run by ngspice with ``set ngbehavior=hsa``,
+       with EN rising at 10 us and with EN high from the outset
+     - 4b1bb73
+   * - W
+     - ``signoff run signoff/integrator.toml --only drc,lvs,pex`` (drc, lvs
+       and pex pass on thirteen cells) at 21429cb; then, on that extraction,
+       whose layout 4b1bb73 keeps, ``signoff sim signoff/integrator.toml
+       supply --samples 40`` and ``signoff sim signoff/integrator.toml offset
+       --samples 40`` with the benches of 4b1bb73
+     - 21429cb, 4b1bb73
+   * - X
+     - ``make`` and ``signoff run signoff/integrator.toml --only
+       drc,lvs,pex`` (drc, lvs and pex pass on thirteen cells), ``make
+       check-matching`` and ``make check-twins``
+     - 4abb698

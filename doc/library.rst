@@ -401,7 +401,8 @@ or met4 are joined into one box, so that no notch is left between them.
      - wires and pads on its layer
      - 0.14 to 0.30
      - li.3, m1.2, m2.2, m3.2, m4.2
-   * - metal wider than 3 um
+   * - metal wider than 3 um, of any net, the route's own where it does not
+       touch it
      - wires and pads on its layer
      - 0.28 (met1, met2), 0.40 (met3, met4)
      - m1.3ab, m2.3ab, m3.3cd, m4.5ab
@@ -442,8 +443,10 @@ crossover on four met3 rows and three met4 columns, in which each net has
 4 um of met3, 3 um of met4 and four via3. Each net's left part joins the
 crossover, and its right part is the mirror image of its twin's left part.
 The crossover takes the free met3 row nearest the pins, within 160 rows on
-each side, and a crossover that its pins cannot reach gives way to the next
-one that fits, six at most. A net that is its own mirror image, such as a
+each side, among the rows whose crossover band holds no drawn li1, met1 or
+met2 first, which lie in the channels between cells rather than over a
+cell's own wiring. A crossover that its pins cannot reach gives way to the
+next one that fits, six at most. A net that is its own mirror image, such as a
 supply, is routed from its left pins to the axis and mirrored there. A plain
 net routed after the twins can keep an added distance (``keep``) from their
 routes on each layer, so that it does not run beside one twin at the minimum
@@ -566,10 +569,19 @@ groups' islands in the schematic, from the same rows, so LVS compares them.
 ``make constraints`` writes ``blocks/integrator/matching.toml`` from the same
 rules, and a test holds the committed file equal to it.
 
-The groups are packed in tiers about the axis at x = 0, each centre group on
-the axis and each pair mirrored, above C and CP, which stand side by side so
-that the mirror maps C onto CP. Every placement keeps the cells' own 0.5 um
-channel tracks on the router's nodes. A two-row group whose fingers are wider
+C and CP are four units each of 28 by 28 um. On each side of the axis at
+x = 0 two strings run parallel to it, the outer one a unit of C above a unit
+of CP and the inner one the reverse, and the half right of the axis is the
+left half with C and CP swapped and mirrored. So the mirror maps every unit of
+C onto one of CP, the units of each have one centroid on the axis, and each
+capacitor has as many units at a string's end as its twin. CF is two units,
+one on each side. The floorplan places every group and capacitor in turn,
+each as low as it fits and then nearest the axis: a centre group straddles
+the axis, a pair's twin takes the mirror image of its place, and a bias group
+goes to either side. Groups keep 2.5 um side by side and 3 um one above the
+other, and capacitors 3 um from everything. Five orders and 60 widths are
+tried, and the smallest bounding box is kept. Every placement keeps the
+cells' own 0.5 um channel tracks on the router's nodes. A two-row group whose fingers are wider
 than 12 um gets a tap along its channel, so that no diffusion lies farther
 than LU.2's 15 um from a tap. A bias group holds one row for each device,
 packed tallest first in columns on shelves no wider than 54 um. The shelves
@@ -669,7 +681,12 @@ limit of 2 %.
 The four pair groups add their rings to the centre column, and the block's
 bounding box in sign-off grew from 28,174 um² at commit ``8fb1703`` to
 31,409 um² at commit ``4185265``, both from ``signoff run
-signoff/integrator.toml --only drc,lvs,pex``.
+signoff/integrator.toml --only drc,lvs,pex``. With the strings and the
+floorplan above, the same run gives 32,453 um² at commit ``4abb698``, where
+``make check-twins`` gives G2 and G2P 3.89 % apart and D4 and D4P 2.11 %, and
+every other pair within 1.5 %. Plain nets, VSS, VDD, IBIAS and VREF above all,
+run beside one twin and not the other there, since each bias group stands on
+one side; that miss stands in ``signoff/pending``.
 
 7.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
