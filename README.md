@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell and the integrator into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell and the integrator, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell and of the integrator in the netlists that sign-off extracted (`make check-twins`, within 1 % for the gallery cell and 2 % for the integrator), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
+`make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell and the integrator into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell and the integrator, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell and of the integrator in the netlists that sign-off extracted (`make check-twins`, within 1 % for the gallery cell and 2 % for the integrator; the integrator's miss stands in `signoff/pending` and fails the target once that row is gone), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
 
 The matching check (`python -m cerloom.rules GDS SCHEMATIC CONSTRAINTS`) reads a GDS, the schematic's subcircuit named as the GDS's top cell, and the matching constraints. Each `[[group]]` gives `name`, `devices`, `ring`, `form` (`common_centroid` or `interdigitated`) and, where the group holds more than one matched set, `matched`. A top-level `exempt` list names the schematic's dummies. From the geometry alone it judges each group's ring, the dummies at every row end, the devices' centroids, the gates' orientation, the balance of source-left and drain-left fingers, and metal drawn over one matched device and not its twin, and prints one line for each fault.
 
