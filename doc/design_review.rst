@@ -1860,7 +1860,9 @@ and where each case stands.
        0.874 uA from 1.5 to 2 ms (run V). The supply and offset benches now
        enable the block and average over 1.5 to 2 ms, after the slowest
        mismatch sample's enable settling. At tt without mismatch the started
-       block draws 0.864251 uA against the operating point's 0.864253 uA.
+       block draws 0.864251 uA against the operating point's 0.864253 uA, and
+       the offset bench's DC gain from its 2 % input step, 47.13 or
+       33.47 dB, agrees with the ac bench's 33.5 dB (run V).
      - ``supply_mismatch`` and ``output_offset`` in sign-off
      - studied; the supply row over 40 samples stays out of reach
 
