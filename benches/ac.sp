@@ -38,5 +38,10 @@ meas ac dc_gain_db find level_db at=1
 meas ac crossing when magnitude=1 fall=1
 let unity_gain_khz = crossing / 1000
 echo "unity_gain_khz = $&unity_gain_khz"
+* The response is kept for the datasheet's plots.
+let phase_deg = 180 / pi * cph(ratio)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt magnitude phase_deg
 .endc
 .end

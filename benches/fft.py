@@ -40,9 +40,27 @@ def read(path):
 
 def thd_db(times, values, frequency=1e3, periods=2, harmonics=range(2, 10)):
     """THD in dB over the last whole periods, harmonic amplitudes summed in power."""
+    harmonics = list(harmonics)
+    if not harmonics or min(harmonics) < 2:
+        raise WaveformError(f"harmonics must be 2 or above, got {harmonics}")
+    amplitudes = spectrum(times, values, frequency, periods, max(harmonics))
+    fundamental = amplitudes[1]
+    if fundamental == 0:
+        raise WaveformError(f"the waveform holds no {frequency:g} Hz component")
+    power = sum(amplitudes[harmonic] ** 2 for harmonic in harmonics)
+    if power == 0:
+        return -math.inf
+    return 20 * math.log10(math.sqrt(power) / fundamental)
+
+
+def spectrum(times, values, frequency=1e3, periods=2, highest=9):
+    """Amplitudes of the fundamental and its harmonics up to `highest`, over the last whole periods.
+
+    Entry k of the returned array is the amplitude at k times the frequency,
+    entry 0 the mean.
+    """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
-    harmonics = list(harmonics)
     if times.ndim != 1 or times.shape != values.shape or times.size < 2:
         raise WaveformError("times and values must be two vectors of one length, at least two samples")
     if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
@@ -51,8 +69,6 @@ def thd_db(times, values, frequency=1e3, periods=2, harmonics=range(2, 10)):
     if np.any(np.diff(times) <= 0):
         bad = np.flatnonzero(np.diff(times) <= 0)[0] + 1
         raise WaveformError(f"time does not rise at sample {bad} ({times[bad]:g} s)")
-    if not harmonics or min(harmonics) < 2:
-        raise WaveformError(f"harmonics must be 2 or above, got {harmonics}")
 
     # Window of whole periods
     span = periods / frequency
@@ -65,19 +81,14 @@ def thd_db(times, values, frequency=1e3, periods=2, harmonics=range(2, 10)):
     # Uniform grid at the median step
     inside = times >= start - 1e-9 * span
     step = float(np.median(np.diff(times[inside]))) if np.count_nonzero(inside) > 1 else span
-    count = max(int(round(span / step)), 4 * periods * max(harmonics))
+    count = max(int(round(span / step)), 4 * periods * highest)
     grid = start + span * np.arange(count) / count
     samples = np.interp(grid, times, values)
 
     # Rectangular window, fundamental at bin periods
-    spectrum = np.abs(np.fft.rfft(samples)) * 2 / count
-    fundamental = spectrum[periods]
-    if fundamental == 0:
-        raise WaveformError(f"the waveform holds no {frequency:g} Hz component")
-    power = sum(spectrum[harmonic * periods] ** 2 for harmonic in harmonics)
-    if power == 0:
-        return -math.inf
-    return 20 * math.log10(math.sqrt(power) / fundamental)
+    bins = np.abs(np.fft.rfft(samples)) * 2 / count
+    bins[0] /= 2
+    return bins[: periods * highest + 1 : periods]
 
 
 def _numeric(word):
