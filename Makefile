@@ -12,9 +12,12 @@ GDS         := $(CELLS:%=build/gds/%.gds) build/gds/integrator.gds
 BLOCK       := blocks/integrator
 
 TWINS       := routed_halves
+DIE_BENCHES := supply ac distortion enable offset
+CORES       ?= 3
 NETLISTS    := build/signoff/integrator/netlists
 
-.PHONY: all install layouts devices schematic constraints check-matching check-twins test pytest signoff pending clean
+.PHONY: all install layouts devices schematic constraints check-matching check-twins test pytest signoff pending \
+        datasheet datasheet-runs clean
 
 all: install layouts devices
 
@@ -25,7 +28,7 @@ install: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,doc]'
 	touch $@
 
 # -----------------------------------------------------------------------------
@@ -99,6 +102,21 @@ pytest:
 
 signoff:
 	signoff run signoff/integrator.toml
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+# Each run leaves its command and commit in its own folder, so every plot and table names the run that made it.
+# The tree must be committed first.
+datasheet-runs: all
+	$(PYTHON) doc/plots.py record build/signoff/integrator -- signoff run signoff/integrator.toml -j $(CORES)
+	@for bench in $(DIE_BENCHES); do \
+		$(PYTHON) doc/plots.py record build/signoff/integrator.sim.$$bench -- \
+			signoff sim signoff/integrator.toml $$bench --samples 40 --corner tt -j $(CORES) || exit 1; \
+	done
+
+datasheet: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py
 
 pending:
 	@echo "Open items in signoff/pending:"

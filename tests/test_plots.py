@@ -1,0 +1,349 @@
+# =============================================================================
+# test_plots.py  Datasheet plots, statistics and readers
+# =============================================================================
+import hashlib
+import importlib.util
+import json
+import math
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from conftest import ROOT, new_layout
+
+_spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(plots)
+
+_spec = importlib.util.spec_from_file_location("fft", ROOT / "benches" / "fft.py")
+fft = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(fft)
+
+
+# -----------------------------------------------------------------------------
+# Statistics
+# -----------------------------------------------------------------------------
+def test_summary_by_hand():
+    found = plots.summary([1.0, 2.0, 3.0, 4.0], high=3.5)
+    assert found["count"] == 4
+    assert found["mean"] == pytest.approx(2.5)
+    assert found["sigma"] == pytest.approx(math.sqrt(5 / 3))
+    assert (found["least"], found["greatest"], found["outside"]) == (1.0, 4.0, 1)
+
+
+def test_summary_least_and_greatest_in_both_orders():
+    first, second = plots.summary([3.0, 1.0]), plots.summary([1.0, 3.0])
+    assert (first["least"], first["greatest"]) == (second["least"], second["greatest"]) == (1.0, 3.0)
+
+
+@pytest.mark.parametrize("values, low, high, outside", [
+    ([1.0, 1.0001], None, 1.0, 1),
+    ([0.9999, 1.0], None, 1.0, 0),
+    ([29.999, 30.0], 30.0, None, 1),
+    ([30.0, 30.001], 30.0, None, 0),
+    ([59.99, 100.0, 140.01], 60.0, 140.0, 2),
+    ([60.0, 100.0, 140.0], 60.0, 140.0, 0),
+])
+def test_summary_counts_just_past_each_limit(values, low, high, outside):
+    assert plots.summary(values, low, high)["outside"] == outside
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, math.nan], [1.0, math.inf]])
+def test_summary_refuses_too_few_or_broken_values(values):
+    with pytest.raises(plots.DatasheetError):
+        plots.summary(values)
+
+
+# -----------------------------------------------------------------------------
+# Printed figures and sample runs
+# -----------------------------------------------------------------------------
+def test_printed_reads_ngspice_and_echo_lines():
+    text = "No. of Data Rows : 141\ndc_gain_db          =  3.346577e+01\nunity_gain_khz = 88.6377\n"
+    assert plots.printed(text) == {"dc_gain_db": pytest.approx(33.46577), "unity_gain_khz": pytest.approx(88.6377)}
+
+
+def test_printed_refuses_a_word_for_a_number():
+    with pytest.raises(plots.DatasheetError, match="not a number"):
+        plots.printed("unity_gain_khz = failed\n")
+
+
+def test_printed_refuses_two_values_of_one_name():
+    with pytest.raises(plots.DatasheetError, match="printed twice"):
+        plots.printed("current_ua = 0.8\ncurrent_ua = 0.9\n")
+
+
+def samples(folder, bench, values, name="current_ua", start=1):
+    for number, value in enumerate(values, start):
+        run = folder / "spec" / bench / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"Circuit: * run\n{name} = {value}\n")
+
+
+def test_sample_values_in_sample_order(tmp_path):
+    samples(tmp_path, "supply", [0.8, 0.9, 1.1])
+    assert plots.sample_values(tmp_path, "supply", "current_ua", count=3) == [0.8, 0.9, 1.1]
+
+
+def test_sample_values_read_the_post_log(tmp_path):
+    samples(tmp_path, "enable", [1, 2], name="other")
+    for number, value in ((1, 40.0), (2, 60.0)):
+        (tmp_path / "spec" / "enable" / f"tt_sample_{number}" / "post.log").write_text(f"settle_us = {value}\n")
+    assert plots.sample_values(tmp_path, "enable", "settle_us", count=2) == [40.0, 60.0]
+
+
+def test_sample_values_refuse_a_missing_sample(tmp_path):
+    samples(tmp_path, "supply", [0.8, 0.9, 1.1])
+    (tmp_path / "spec" / "supply" / "tt_sample_2" / "run.log").unlink()
+    (tmp_path / "spec" / "supply" / "tt_sample_2").rmdir()
+    with pytest.raises(plots.DatasheetError, match="not samples 1 to 3"):
+        plots.sample_values(tmp_path, "supply", "current_ua", count=3)
+
+
+def test_sample_values_refuse_an_extra_sample(tmp_path):
+    samples(tmp_path, "supply", [0.8, 0.9, 1.1, 1.2])
+    with pytest.raises(plots.DatasheetError, match="not samples 1 to 3"):
+        plots.sample_values(tmp_path, "supply", "current_ua", count=3)
+
+
+def test_sample_values_refuse_a_run_without_the_figure(tmp_path):
+    samples(tmp_path, "supply", [0.8, 0.9])
+    (tmp_path / "spec" / "supply" / "tt_sample_2" / "run.log").write_text("Error: singular matrix\n")
+    with pytest.raises(plots.DatasheetError, match="no line 'current_ua = number'"):
+        plots.sample_values(tmp_path, "supply", "current_ua", count=2)
+
+
+def test_sample_values_refuse_an_unreadable_log(tmp_path):
+    samples(tmp_path, "supply", [0.8, 0.9])
+    (tmp_path / "spec" / "supply" / "tt_sample_1" / "run.log").write_bytes(b"\xff\xfe\x00garbled")
+    with pytest.raises(plots.DatasheetError, match="cannot read"):
+        plots.sample_values(tmp_path, "supply", "current_ua", count=2)
+
+
+def test_sample_values_refuse_a_missing_bench(tmp_path):
+    with pytest.raises(plots.DatasheetError, match="holds 0 sample runs"):
+        plots.sample_values(tmp_path, "supply", "current_ua", count=2)
+
+
+# -----------------------------------------------------------------------------
+# Run records and sign-off's files
+# -----------------------------------------------------------------------------
+def test_record_names_command_and_commit(tmp_path):
+    (tmp_path / plots.RECORD).write_text(json.dumps({"command": "signoff run signoff/integrator.toml",
+                                                     "commit": "abc1234", "exit": 0}))
+    assert plots.naming(plots.read_record(tmp_path)) == "signoff run signoff/integrator.toml at commit abc1234"
+
+
+@pytest.mark.parametrize("text", [None, "{not json", json.dumps({"command": "signoff run x"}),
+                                  json.dumps({"command": "", "commit": "abc1234"}), json.dumps([1, 2])])
+def test_record_refuses_a_missing_or_garbled_file(tmp_path, text):
+    if text is not None:
+        (tmp_path / plots.RECORD).write_text(text)
+    with pytest.raises(plots.DatasheetError):
+        plots.read_record(tmp_path)
+
+
+def test_values_csv_grouped_by_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nthd,tt,-47.2,dB,layout\nthd,ss,-43.5,dB,layout\n")
+    assert plots.read_values(path) == {"thd": [("tt", -47.2), ("ss", -43.5)]}
+
+
+@pytest.mark.parametrize("text", ["", "name,value\nthd,1\n", "row,where,value,unit,netlist\nthd,tt,none,dB,layout\n",
+                                  "row,where,value,unit,netlist\nthd\n"])
+def test_values_csv_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(plots.DatasheetError):
+        plots.read_values(path)
+
+
+def test_values_csv_refuses_a_missing_file(tmp_path):
+    with pytest.raises(plots.DatasheetError, match="cannot read"):
+        plots.read_values(tmp_path / "values.csv")
+
+
+def response(path, frequency, magnitude, phase=None):
+    phase = [-90.0] * len(frequency) if phase is None else phase
+    lines = [" frequency       magnitude       phase_deg"]
+    lines += [f" {f:.8e} {m:.8e} {p:.8e}" for f, m, p in zip(frequency, magnitude, phase)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_response_read_back(tmp_path):
+    response(tmp_path / "ac.txt", [1.0, 10.0], [100.0, 10.0], [-89.0, -90.0])
+    frequency, magnitude, phase = plots.read_response(tmp_path / "ac.txt")
+    assert list(frequency) == [1.0, 10.0] and list(magnitude) == [100.0, 10.0] and list(phase) == [-89.0, -90.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency magnitude\n 1 2\n 10 3\n",
+    " frequency magnitude phase_deg\n 1 2 3\n",
+    " frequency magnitude phase_deg\n 1 2 3\n 10 nan 3\n",
+    " frequency magnitude phase_deg\n 10 2 3\n 1 2 3\n",
+    " frequency magnitude phase_deg\n 1 2 3\n 10 2 3 4\n",
+])
+def test_response_refuses_a_garbled_file(tmp_path, text):
+    (tmp_path / "ac.txt").write_text(text)
+    with pytest.raises(plots.DatasheetError):
+        plots.read_response(tmp_path / "ac.txt")
+
+
+def test_response_refuses_a_missing_file(tmp_path):
+    with pytest.raises(plots.DatasheetError, match="cannot read"):
+        plots.read_response(tmp_path / "ac.txt")
+
+
+# -----------------------------------------------------------------------------
+# Integrating region
+# -----------------------------------------------------------------------------
+def test_integrating_region_by_hand():
+    # |H| f is 50, 90 and 200 kHz; the last lies above 100 kHz
+    assert plots.integrating_region_khz([1e3, 1e4, 2e5], [50.0, 9.0, 1.0]) == pytest.approx(90.0)
+
+
+def test_integrating_region_takes_the_greatest_in_both_orders():
+    assert plots.integrating_region_khz([1e3, 1e4], [90.0, 5.0]) == pytest.approx(90.0)
+    assert plots.integrating_region_khz([1e3, 1e4], [5.0, 9.0]) == pytest.approx(90.0)
+
+
+def test_integrating_region_of_an_ideal_integrator():
+    frequency = np.logspace(0, 7, 141)
+    assert plots.integrating_region_khz(frequency, 1e5 / frequency) == pytest.approx(100.0)
+
+
+def test_integrating_region_refuses_a_response_above_the_band():
+    with pytest.raises(plots.DatasheetError, match="below"):
+        plots.integrating_region_khz([2e5, 3e5], [1.0, 0.5])
+
+
+# -----------------------------------------------------------------------------
+# Harmonic spectrum
+# -----------------------------------------------------------------------------
+def test_spectrum_gives_each_harmonic_against_the_fundamental():
+    times = np.arange(0, 4e-3 + 0.5e-6, 1e-6)
+    values = 2e-7 + 1e-6 * np.sin(2 * np.pi * 1e3 * times) + 1e-8 * np.sin(2 * np.pi * 3e3 * times + 0.4)
+    amplitudes = fft.spectrum(times, values)
+    assert len(amplitudes) == 10
+    assert amplitudes[0] == pytest.approx(2e-7, rel=1e-3)
+    assert amplitudes[1] == pytest.approx(1e-6, rel=1e-3)
+    assert amplitudes[3] / amplitudes[1] == pytest.approx(0.01, rel=1e-2)
+    assert amplitudes[2] / amplitudes[1] < 1e-5
+
+
+# -----------------------------------------------------------------------------
+# Every plot and table from made-up runs
+# -----------------------------------------------------------------------------
+def recorded(folder, command):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / plots.RECORD).write_text(json.dumps({"command": command, "commit": "abc1234", "exit": 0}))
+
+
+def drawing(path):
+    layout = new_layout()
+    top = layout.create_cell("integrator")
+    top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 2000, 1000))
+    layout.write(str(path))
+    return path
+
+
+def runs(base, gds):
+    """Sign-off folders as the recorded runs leave them, with waveforms of known shape."""
+    main = base / "integrator"
+    recorded(main, "signoff run signoff/integrator.toml")
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    (main / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {str(gds): digest}}))
+    values = ["row,where,value,unit,netlist"]
+    for corner in ("tt", "ss"):
+        values += [f"supply_current,{corner},0.85,uA,layout", f"thd,{corner},-45,dB,layout",
+                   f"unity_gain_frequency,{corner},90,kHz,layout"]
+    values += ["area,integrator,28561,um2,layout"]
+    (main / "spec").mkdir()
+    (main / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+
+    times = np.arange(0, 4e-3 + 0.5e-6, 1e-6)
+    output = 1e-6 * np.sin(2 * np.pi * 1e3 * times) + 5e-9 * np.sin(2 * np.pi * 3e3 * times)
+    for corner in ("tt", "ss"):
+        folder = main / "spec" / "distortion" / corner
+        folder.mkdir(parents=True)
+        (folder / "distortion.txt").write_text(" time output\n" + "".join(f" {t:.9e} {v:.9e}\n"
+                                                                          for t, v in zip(times, output)))
+        (folder / "run.log").write_text("fourier_thd_db = -46.0\n")
+        (folder / "post.log").write_text("thd_db = -46.0\n")
+
+    folder = main / "spec" / "enable" / "tt"
+    folder.mkdir(parents=True)
+    times = np.arange(0, 4e-3, 1e-6)
+    enable = np.where(times > 20e-6, 0.8, 0.0)
+    settled = 200e-9 * (1 - np.exp(-np.clip(times - 20e-6, 0, None) / 10e-6))
+    rows = [" time v(en) i(vip) i(vin) i(vop) i(von)"]
+    rows += [f" {t:.9e} {e:.9e} {s:.9e} {s:.9e} {s:.9e} {s:.9e}" for t, e, s in zip(times, enable, settled)]
+    (folder / "enable.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("\n")
+    (folder / "post.log").write_text("settle_us = 46.0\n")
+
+    rng = np.random.default_rng(3)
+    for bench in plots.DIE_BENCHES:
+        sim = base / f"integrator.sim.{bench}"
+        recorded(sim, f"signoff sim signoff/integrator.toml {bench} --samples 40 --corner tt")
+        names = [name for _, source, name, _, _ in plots.DIE_FIGURES if source == bench]
+        for number in range(plots.SAMPLES + 1):
+            folder = sim / "spec" / bench / ("tt" if number == 0 else f"tt_sample_{number}")
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("".join(f"{name} = {rng.normal(50, 5):.4f}\n" for name in names))
+            if bench == "ac":
+                frequency = np.logspace(0, 7, 141)
+                response(folder / "ac.txt", frequency, 9e4 / np.hypot(frequency, 2e3), -90 * np.ones(141))
+    return base
+
+
+def test_generate_writes_every_plot_and_table(tmp_path):
+    gds = drawing(tmp_path / "block.gds")
+    out = tmp_path / "doc"
+    out.mkdir()
+
+    written = plots.generate(runs(tmp_path / "signoff", gds), out, gds, equation=False)
+
+    names = sorted(path.name for path in written)
+    assert names == sorted(["integrator_ac.png", "integrator_thd.png", "integrator_enable.png",
+                            "integrator_mismatch.png", "integrator_layout.png", "integrator_figures.inc"])
+    assert all(path.stat().st_size > 1000 for path in written)
+    tables = (out / "integrator_figures.inc").read_text()
+    assert "signoff run signoff/integrator.toml`` at commit ``abc1234``" in tables
+    assert "Generated by make datasheet" in tables
+    assert "680" in tables  # 0.85 uA at 0.8 V
+
+
+def test_generate_refuses_a_run_without_its_record(tmp_path):
+    gds = drawing(tmp_path / "block.gds")
+    base = runs(tmp_path / "signoff", gds)
+    (base / "integrator.sim.enable" / plots.RECORD).unlink()
+    with pytest.raises(plots.DatasheetError, match="no readable run record"):
+        plots.generate(base, tmp_path, gds, equation=False)
+
+
+def test_generate_refuses_a_missing_waveform(tmp_path):
+    gds = drawing(tmp_path / "block.gds")
+    base = runs(tmp_path / "signoff", gds)
+    (base / "integrator" / "spec" / "enable" / "tt" / "enable.txt").unlink()
+    with pytest.raises(plots.DatasheetError, match="enable"):
+        plots.generate(base, tmp_path, gds, equation=False)
+
+
+def test_layout_refuses_a_gds_drawn_after_the_run(tmp_path):
+    gds = drawing(tmp_path / "block.gds")
+    base = runs(tmp_path / "signoff", gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 500, 500))
+    layout.write(str(gds))
+    with pytest.raises(plots.DatasheetError, match="drawn again after the run"):
+        plots.generate(base, tmp_path, gds, equation=False)
+
+
+def test_layout_refuses_a_gds_that_the_run_did_not_read(tmp_path):
+    gds = drawing(tmp_path / "block.gds")
+    base = runs(tmp_path / "signoff", gds)
+    with pytest.raises(plots.DatasheetError, match="did not read"):
+        plots.generate(base, tmp_path, drawing(tmp_path / "other.gds"), equation=False)
