@@ -347,3 +347,39 @@ def test_layout_refuses_a_gds_that_the_run_did_not_read(tmp_path):
     base = runs(tmp_path / "signoff", gds)
     with pytest.raises(plots.DatasheetError, match="did not read"):
         plots.generate(base, tmp_path, drawing(tmp_path / "other.gds"), equation=False)
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+def die_found(sigma):
+    found = {name: plots.summary([1.0, 3.0]) for _, _, name, _, _ in plots.DIE_FIGURES}
+    found["output_offset_pct"] = {"count": 40, "mean": 0.0, "sigma": sigma, "least": -1.0, "greatest": 1.0,
+                                  "outside": 0}
+    return found
+
+
+@pytest.mark.parametrize("sigma, words", [(2.0001, "σ over"), (2.0, "σ within")])
+def test_die_table_judges_the_offset_by_its_sigma(sigma, words):
+    rows = {"output_offset": {"name": "output_offset", "max": 2, "statistic": "sigma"}}
+    table = plots.die_table(die_found(sigma), rows)
+    offset = table.split("* - Output offset")[1].split("* -")[0]
+    assert f"- {words}" in offset and "σ ≤ 2" in offset
+
+
+def test_die_table_counts_samples_outside_a_row():
+    rows = {"supply_mismatch": {"name": "supply_mismatch", "max": 1.0}}
+    found = die_found(1.0)
+    found["current_ua"] = plots.summary([0.9, 1.0, 1.0001, 1.5], high=1.0)
+    supply = plots.die_table(found, rows).split("* - Supply current")[1].split("* -")[0]
+    # mean 4.4001 / 4, sigma the root of 0.21998 / 3
+    assert [line.strip("- ").strip() for line in supply.strip().splitlines()[1:]] == \
+        ["1.1", "0.2708", "0.9", "1.5", "4", "≤ 1", "2"]
+
+
+def test_corner_table_places_each_corner_in_its_column():
+    rows = {"thd": {"name": "thd", "max": -40, "unit": "dB"}, "area": {"name": "area", "max": 20000, "unit": "um2"}}
+    values = {"thd": [("ss", -43.5), ("tt", -47.2)], "area": [("integrator", 28561.4)]}
+    table = plots.corner_table(values, rows, ["tt", "ss"])
+    assert "   * - THD, dB\n     - −47.2\n     - −43.5\n     - ≤ −40\n" in table
+    assert "   * - Area, um2\n     - 28,561\n     - \n     - ≤ 20,000\n" in table
