@@ -17,7 +17,7 @@ CORES       ?= 3
 NETLISTS    := build/signoff/integrator/netlists
 
 .PHONY: all install layouts devices schematic constraints check-matching check-twins test pytest signoff pending \
-        datasheet datasheet-runs clean
+        datasheet datasheet-runs datasheet-signoff datasheet-samples clean
 
 all: install layouts devices
 
@@ -108,8 +108,12 @@ signoff:
 # -----------------------------------------------------------------------------
 # Each run leaves its command and commit in its own folder, so every plot and table names the run that made it.
 # The tree must be committed first.
-datasheet-runs: all
+datasheet-runs: datasheet-signoff datasheet-samples
+
+datasheet-signoff: all
 	$(PYTHON) doc/plots.py record build/signoff/integrator -- signoff run signoff/integrator.toml -j $(CORES)
+
+datasheet-samples: all
 	@for bench in $(DIE_BENCHES); do \
 		$(PYTHON) doc/plots.py record build/signoff/integrator.sim.$$bench -- \
 			signoff sim signoff/integrator.toml $$bench --samples 40 --corner tt -j $(CORES) || exit 1; \

@@ -288,7 +288,8 @@ def equation_khz(folder):
     subcircuit = netlist.parse(sizing.schematic_text(), "integrator")
     gate = devicedata.load(CORNER)["nfet"]["gate_cap_per_um2"]
     omega = sizing.built_unity_gain(subcircuit, figures["m4_current"], n, corner.temp, gate_per_um2=gate)
-    return {"khz": omega / (2 * math.pi) / 1e3, "m4_na": figures["m4_current"] * 1e9, "n": n}
+    cap = sizing.integrating_cap(subcircuit, gate_per_um2=gate)
+    return {"khz": omega / (2 * math.pi) / 1e3, "m4_na": figures["m4_current"] * 1e9, "n": n, "cap_pf": cap * 1e12}
 
 
 # -----------------------------------------------------------------------------
@@ -569,7 +570,8 @@ def generate(signoff=SIGNOFF, out=DOC, gds=GDS, equation=True):
         predicted = equation_khz(ROOT / "build" / "datasheet" / "equation")
         parts.append(_part("equation", _list_table(["Figure", "Value, kHz", "Source"], [
             ["Equation 18, with M4's own current and M1's n", f"{predicted['khz']:.1f}",
-             f"schematic at {CORNER}, M4 at {predicted['m4_na']:.1f} nA, n = {predicted['n']:.3f}"],
+             f"schematic at {CORNER}, M4 at {predicted['m4_na']:.1f} nA, n = {predicted['n']:.3f}, "
+             f"C = {predicted['cap_pf']:.2f} pF"],
             ["Unity-gain crossing", f"{crossing:.1f}",
              f"extracted block at {CORNER}, ``{runs['ac']['command']}`` at commit ``{runs['ac']['commit']}``"],
             ["Integrating region, greatest \\|H\\| f below 100 kHz", f"{region:.1f}", "the same run's ``ac.txt``"]])))
