@@ -10,8 +10,9 @@ Companding integrator
 
 The block integrates the difference of two unipolar input currents and
 delivers the result as two output currents, from a 0.8 V supply in SKY130
-(sky130A). It is the loop filter of the subthreshold current-sensing CT ΣΔ
-modulator, after Section 4 of that paper, with
+(sky130A). It is the loop filter of the modulator of *Subthreshold
+current-sensing continuous-time ΣΔ modulator*, after Section 4 of that paper,
+with
 
     i_out+ − i_out− = m · K · I_M4 / (n · U_T · C) · ∫ (i_in+ − i_in−) dt
 
@@ -29,7 +30,7 @@ M1 to the output (P1O, seven units) and, through an NMOS mirror, out of the
 other half's A. Each PMOS mirror diode is level-shifted by a wide PMOS device
 (F1, F2), which gives the loop's drains more headroom than a plain diode. A
 constant sink NK on each A is the only designed loss and sets the DC gain. C
-is a 56 um × 56 um ``cap_mim_m3_1`` on each half (6.31 pF nominal). VREF comes
+is a 56 um × 56 um ``cap_mim_m3_1`` on each half. VREF comes
 from a flipped voltage follower, and a start sequence holds every leg off while
 EN is low and releases the loops once VREF and the mirror gates are up.
 
@@ -193,9 +194,8 @@ the enable settling of a sample grow with the magnitude of its output offset.
 The dies of the largest offset draw the most supply and cross unity gain far
 above the band. One sample of the run draws about a tenth of the nominal
 supply and keeps less than 20 dB of DC gain, and the cause of that state is
-not located.
-The THD row, which the block meets at every corner, is missed on most
-samples, and which of the mismatched devices set it is not located.
+not located. The THD row, which the block meets at every corner, is missed
+on most samples, and which of the mismatched devices set it is not located.
 
 .. figure:: integrator_mismatch.png
 
@@ -226,10 +226,10 @@ adds to A.
 5. Against the paper's filter
 -----------------------------
 
-Section 6 of the paper gives 630 nW for its current-mode low-pass filter at
-0.8 V, measured on a 0.18 um prototype without its current references. The
-block's own supply current, which leaves out IBIAS and the input currents in
-the same way, gives the power below. The paper's figure is that of one
+Section 6 of the modulator paper gives 630 nW for its current-mode low-pass
+filter at 0.8 V, measured on a 0.18 um prototype without its current
+references. The block's own supply current, which leaves out IBIAS and the
+input currents in the same way, gives the power below. The paper's figure is that of one
 measured die, while the block's are simulated after extraction, at the nominal
 point and as the mean over mismatch samples.
 

@@ -10,8 +10,10 @@ import json
 import math
 import re
 import statistics as stats
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -335,11 +337,9 @@ def plot_response(folder, run, path):
     plt, figure = _figure(6.0, 4.4)
     top, bottom = figure.subplots(2, 1, sharex=True)
     for number in range(1, SAMPLES + 1):
-        sample = Path(folder) / "spec" / "ac" / f"{CORNER}_sample_{number}" / "ac.txt"
-        if sample.exists():
-            other = read_response(sample)
-            top.semilogx(other[0], 20 * np.log10(other[1]), color="0.8", linewidth=0.5)
-            bottom.semilogx(other[0], other[2], color="0.8", linewidth=0.5)
+        other = read_response(Path(folder) / "spec" / "ac" / f"{CORNER}_sample_{number}" / "ac.txt")
+        top.semilogx(other[0], 20 * np.log10(other[1]), color="0.8", linewidth=0.5)
+        bottom.semilogx(other[0], other[2], color="0.8", linewidth=0.5)
     top.semilogx(frequency, 20 * np.log10(magnitude), color="C0")
     bottom.semilogx(frequency, phase, color="C0")
     top.axhline(0, color="0.5", linewidth=0.5)
@@ -538,6 +538,14 @@ def die_table(found, rows):
 def generate(signoff=SIGNOFF, out=DOC, gds=GDS, equation=True):
     """Every PNG and the generated tables; returns the paths written."""
     signoff, out = Path(signoff), Path(out)
+    try:
+        return _generate(signoff, out, gds, equation)
+    finally:
+        for left in out.glob(".plots.*"):
+            shutil.rmtree(left, ignore_errors=True)
+
+
+def _generate(signoff, out, gds, equation):
     main = signoff / MAIN
     runs = {"main": read_record(main)}
     for bench in DIE_BENCHES:
@@ -562,13 +570,15 @@ def generate(signoff=SIGNOFF, out=DOC, gds=GDS, equation=True):
     if not corners:
         raise DatasheetError(f"{main / 'spec' / 'values.csv'} names no corner")
 
+    # Every file is drawn aside first, so a run that fails midway leaves the committed set whole.
+    draft = Path(tempfile.mkdtemp(prefix=".plots.", dir=out))
     written = [
-        plot_response(signoff / f"{MAIN}.sim.ac", runs["ac"], out / "integrator_ac.png"),
-        plot_spectrum(main, runs["main"], out / "integrator_thd.png", corners),
-        plot_enable(main, runs["main"], out / "integrator_enable.png"),
+        plot_response(signoff / f"{MAIN}.sim.ac", runs["ac"], draft / "integrator_ac.png"),
+        plot_spectrum(main, runs["main"], draft / "integrator_thd.png", corners),
+        plot_enable(main, runs["main"], draft / "integrator_enable.png"),
         plot_histograms(samples, limits, [runs[bench] for bench in ("supply", "ac", "offset", "enable")],
-                        out / "integrator_mismatch.png"),
-        plot_layout(gds, runs["main"], out / "integrator_layout.png"),
+                        draft / "integrator_mismatch.png"),
+        plot_layout(gds, runs["main"], draft / "integrator_layout.png"),
     ]
 
     # Tables
@@ -609,9 +619,15 @@ def generate(signoff=SIGNOFF, out=DOC, gds=GDS, equation=True):
         [f"This block, mean of {found['current_ua']['count']} mismatch samples at {CORNER}", f"{vdd:g}",
          f"{die_nw:.0f}", _share(die_nw, paper_nw), f"``{runs['supply']['command']}`` at commit "
          f"``{runs['supply']['commit']}``"]])))
-    tables = out / "integrator_figures.inc"
+    tables = draft / "integrator_figures.inc"
     tables.write_text("\n".join(parts))
-    return written + [tables]
+
+    placed = []
+    for path in written + [tables]:
+        placed.append(out / path.name)
+        path.replace(placed[-1])
+    draft.rmdir()
+    return placed
 
 
 def main(argv=None):

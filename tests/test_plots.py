@@ -330,8 +330,11 @@ def test_generate_refuses_a_missing_waveform(tmp_path):
     gds = drawing(tmp_path / "block.gds")
     base = runs(tmp_path / "signoff", gds)
     (base / "integrator" / "spec" / "enable" / "tt" / "enable.txt").unlink()
+    out = tmp_path / "doc"
+    out.mkdir()
     with pytest.raises(plots.DatasheetError, match="enable"):
-        plots.generate(base, tmp_path, gds, equation=False)
+        plots.generate(base, out, gds, equation=False)
+    assert list(out.iterdir()) == []
 
 
 def test_layout_refuses_a_gds_drawn_after_the_run(tmp_path):
@@ -415,3 +418,11 @@ def test_row_states_refuse_a_missing_or_garbled_report(tmp_path, text):
                                                      (630.0, 630.0, "+0.0 %")])
 def test_share_against_a_reference_in_both_orders(value, reference, words):
     assert plots._share(value, reference) == words
+
+
+def test_generate_refuses_a_sample_without_its_response(tmp_path):
+    gds = drawing(tmp_path / "block.gds")
+    base = runs(tmp_path / "signoff", gds)
+    (base / "integrator.sim.ac" / "spec" / "ac" / "tt_sample_7" / "ac.txt").unlink()
+    with pytest.raises(plots.DatasheetError, match="tt_sample_7"):
+        plots.generate(base, tmp_path, gds, equation=False)
