@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 `make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell and the integrator into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell and the integrator, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell in the netlists that sign-off extracted (`make check-twins`, within 1 %), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
 
-The datasheet `doc/integrator.rst` is drawn from recorded sign-off runs. On a committed tree, `make datasheet-runs` runs `signoff run signoff/integrator.toml` and a 40-sample `signoff sim` at tt of each of the benches `supply`, `ac`, `distortion`, `enable` and `offset` (about 50 minutes on three cores), and leaves each run's command and commit in its folder. `make datasheet` then draws every PNG of the datasheet and writes its tables, naming those runs, and fails when a run or a waveform is missing or the GDS was drawn again after the run.
+The datasheet `doc/integrator.rst` is drawn from recorded sign-off runs. On a committed tree, `make datasheet-runs` runs `signoff run signoff/integrator.toml` and a 40-sample `signoff sim` at tt of each of the benches `supply`, `ac`, `distortion`, `enable` and `offset` (about an hour on three cores), and leaves each run's command and commit in its folder. `make datasheet` then draws every PNG of the datasheet and writes its tables, naming those runs, and fails when a run or a waveform is missing or the GDS was drawn again after the run.
 
 The matching check (`python -m cerloom.rules GDS SCHEMATIC CONSTRAINTS`) reads a GDS, the schematic's subcircuit named as the GDS's top cell, and the matching constraints. Each `[[group]]` gives `name`, `devices`, `ring`, `form` (`common_centroid` or `interdigitated`) and, where the group holds more than one matched set, `matched`. A top-level `exempt` list names the schematic's dummies. From the geometry alone it judges each group's ring, the dummies at every row end, the devices' centroids, the gates' orientation, the balance of source-left and drain-left fingers, and metal drawn over one matched device and not its twin, and prints one line for each fault.
 
