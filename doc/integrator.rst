@@ -193,9 +193,14 @@ lifting the current of one half, so the supply, the unity-gain frequency and
 the enable settling of a sample grow with the magnitude of its output offset.
 The dies of the largest offset draw the most supply and cross unity gain far
 above the band. One sample of the run draws about a tenth of the nominal
-supply and keeps less than 20 dB of DC gain, and the cause of that state is
-not located. The THD row, which the block meets at every corner, is missed
-on most samples, and which of the mismatched devices set it is not located.
+supply and keeps less than 20 dB of DC gain. It is sample 24, whose operating
+point needed the transient fallback, as stated below the table. In its run of
+the enable bench, a transient from EN low, its outputs end at 231 and 193 nA
+against the matched 231 nA (the means over 2.2 to 2.45 ms of ``enable.txt``
+in the runs of the table, sample 24 and tt), so the block runs there, and the operating point
+of the other three benches is another state of the block, which was not
+located. The THD row, which the block meets at every corner, is missed on most
+samples, and which of the mismatched devices set it is not located.
 
 .. figure:: integrator_mismatch.png
 

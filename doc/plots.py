@@ -169,6 +169,40 @@ def sample_values(folder, bench, name, count=SAMPLES, corner=CORNER):
     return values
 
 
+def fallback_samples(folder, bench, count=SAMPLES, corner=CORNER):
+    """Sample numbers whose operating point converged only by ngspice's transient fallback."""
+    base = Path(folder) / "spec" / bench
+    found = []
+    for number in range(1, count + 1):
+        log = base / f"{corner}_sample_{number}" / "run.log"
+        try:
+            text = log.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise DatasheetError(f"{log}: cannot read ({error})") from None
+        if "Transient op started" in text:
+            found.append(number)
+    return found
+
+
+def fallback_words(fallbacks):
+    """A sentence naming the samples of each bench whose operating point needed the transient fallback."""
+    samples = {}
+    for bench, numbers in fallbacks.items():
+        for number in numbers:
+            samples.setdefault(number, []).append(bench)
+    if not samples:
+        return "Every sample's operating point converged without ngspice's transient fallback.\n"
+    parts = [f"sample {number} in the {_series(benches)} run{'s' * (len(benches) > 1)}"
+             for number, benches in sorted(samples.items())]
+    return (f"The operating point of {_series(parts)} converged only by ngspice's transient fallback, "
+            "so a node of each may float or be unsettled.\n")
+
+
+def _series(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def summary(values, low=None, high=None):
     """Count, mean, sample sigma, least, greatest and the count outside [low, high]."""
     values = [float(value) for value in values]
@@ -560,6 +594,7 @@ def _generate(signoff, out, gds, equation):
         row = rows.get(row_name, {}) if row_name else {}
         bounded = row.get("statistic") != "sigma"
         found[name] = summary(samples[name], row.get("min") if bounded else None, row.get("max") if bounded else None)
+    fallbacks = {bench: fallback_samples(signoff / f"{MAIN}.sim.{bench}", bench) for bench in DIE_BENCHES}
     limits = {name: (rows[row_name].get("min"), rows[row_name].get("max"), rows[row_name].get("statistic"))
               for _, _, name, _, row_name in DIE_FIGURES if row_name}
 
@@ -598,7 +633,7 @@ def _generate(signoff, out, gds, equation):
              _part("corners", f"Figures from {main_run}.\n\n"
                    + corner_table(values, rows, corners, row_states(main / "report.json"))),
              _part("die", f"Figures from {die_runs} at commit ``{'``, ``'.join(commits)}``.\n\n"
-                   + die_table(found, rows))]
+                   + die_table(found, rows) + "\n" + fallback_words(fallbacks))]
     if equation:
         predicted = equation_khz(ROOT / "build" / "datasheet" / "equation")
         parts.append(_part("equation", _list_table(["Figure", "Value, kHz", "Equation against it", "Source"], [

@@ -426,3 +426,26 @@ def test_generate_refuses_a_sample_without_its_response(tmp_path):
     (base / "integrator.sim.ac" / "spec" / "ac" / "tt_sample_7" / "ac.txt").unlink()
     with pytest.raises(plots.DatasheetError, match="tt_sample_7"):
         plots.generate(base, tmp_path, gds, equation=False)
+
+
+# -----------------------------------------------------------------------------
+# Operating points by the transient fallback
+# -----------------------------------------------------------------------------
+def test_fallback_samples_found_by_their_log(tmp_path):
+    samples(tmp_path, "supply", [0.8, 0.9, 1.1])
+    log = tmp_path / "spec" / "supply" / "tt_sample_2" / "run.log"
+    log.write_text("Note: Transient op started\nNote: Transient op finished successfully\n" + log.read_text())
+    assert plots.fallback_samples(tmp_path, "supply", count=3) == [2]
+
+
+def test_fallback_samples_refuse_a_missing_log(tmp_path):
+    samples(tmp_path, "supply", [0.8])
+    with pytest.raises(plots.DatasheetError, match="tt_sample_2"):
+        plots.fallback_samples(tmp_path, "supply", count=2)
+
+
+def test_fallback_words_name_each_sample_with_its_benches():
+    words = plots.fallback_words({"supply": [24], "ac": [24, 3], "offset": []})
+    assert words == ("The operating point of sample 3 in the ac run and sample 24 in the supply and ac runs "
+                     "converged only by ngspice's transient fallback, so a node of each may float or be unsettled.\n")
+    assert plots.fallback_words({"supply": []}).startswith("Every sample's operating point")
