@@ -11,9 +11,11 @@ Integrator harmonic distortion at 1 kHz
 * -----------------------------------------------------------------------------
 * Bench
 * -----------------------------------------------------------------------------
-* The differential input amplitude is Ib/2, split as +Ib/4 and -Ib/4.
+* The differential input amplitude is Ib/2, split as +Ib/4 and -Ib/4. EN rises
+* at 10 us, so the block starts through its own start sequence, as the supply
+* bench explains.
 VDD  vdd  0 {vdd}
-VEN  en   0 {vdd}
+VEN  en   0 pwl(0 0 10u 0 11u {vdd})
 IB   0 ibias {ib}
 IINP 0 inp   sin({ib} {swing} 1k)
 IINN 0 inn   sin({ib} {-swing} 1k)

@@ -1859,7 +1859,10 @@ and where each case stands.
        2.77 uA, while the same die started by EN rising at 10 us drew
        0.874 uA from 1.5 to 2 ms (run V). The supply and offset benches now
        enable the block and average over 1.5 to 2 ms, after the slowest
-       mismatch sample's enable settling. At tt without mismatch the started
+       mismatch sample's enable settling, and the distortion bench enables
+       it at 10 us and takes THD from 2 to 4 ms as before. The ac bench still
+       linearises about the operating point, which holds at the five corners
+       and may not on a mismatched die. At tt without mismatch the started
        block draws 0.864251 uA against the operating point's 0.864253 uA, and
        the offset bench's DC gain from its 2 % input step, 47.13 or
        33.47 dB, agrees with the ac bench's 33.5 dB (run V).
