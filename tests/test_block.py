@@ -94,7 +94,7 @@ def layout_module():
 def test_placed_block_passes_the_matching_check(tmp_path):
     from cerloom import rules
 
-    path, area, _, _, _ = layout_module().build(tmp_path, routed=False)
+    path, area, _, _, _, _ = layout_module().build(tmp_path, routed=False)
     found, summary = rules.check(path, SCHEMATIC, ROOT / "blocks" / "integrator" / "matching.toml")
     assert found == []
     assert area > 0
@@ -107,7 +107,7 @@ def test_block_without_one_ring_fails_the_matching_check(tmp_path):
     draw = module.draw_group
     module.draw_group = lambda layout, group, devices, ring=True: draw(layout, group, devices, ring and
                                                                         group.name != "loop")
-    path, _, _, _, _ = module.build(tmp_path, routed=False)
+    path, _, _, _, _, _ = module.build(tmp_path, routed=False)
     found, _ = rules.check(path, SCHEMATIC, ROOT / "blocks" / "integrator" / "matching.toml")
     assert found == ["loop: guard ring missing"]
 
@@ -239,7 +239,7 @@ def capacitor_units(tmp_path_factory):
 
     from cerloom import tech
 
-    path, _, _, _, _ = layout_module().build(tmp_path_factory.mktemp("block"), routed=False)
+    path, _, _, _, _, _ = layout_module().build(tmp_path_factory.mktemp("block"), routed=False)
     drawing = db.Layout()
     drawing.read(str(path))
     top = drawing.cell("integrator")
@@ -352,3 +352,39 @@ def test_boxes_keep_the_gap_and_fail_a_grid_step_closer(plate, gap):
     assert not module.apart((10.0 + gap - 0.005, 0.0, 20.0, 10.0, False), one)
     assert module.apart(one, (0.0, 10.0 + module.TIER_GAP, 10.0, 20.0, False))
     assert not module.apart(one, (0.0, 10.0 + module.TIER_GAP - 0.005, 10.0, 20.0, False))
+
+
+# -----------------------------------------------------------------------------
+# Floorplans handed to the router in turn
+# -----------------------------------------------------------------------------
+def test_a_floorplan_that_does_not_route_gives_way_to_the_next(tmp_path, monkeypatch):
+    from cerloom import route
+
+    module = layout_module()
+    calls = []
+
+    def join(top, pins):
+        calls.append(top.cell.dbbox())
+        if len(calls) == 1:
+            raise route.RouteError("net X: pin X.A is walled in")
+        return None, []
+
+    monkeypatch.setattr(module, "join", join)
+    path, area, _, _, twins, missed = module.build(tmp_path)
+    assert missed == [(1, "net X: pin X.A is walled in")]
+    assert path.is_file() and len(calls) == 2
+    assert calls[0].width() * calls[0].height() <= calls[1].width() * calls[1].height()
+
+
+def test_no_floorplan_routing_fails_naming_each(tmp_path, monkeypatch):
+    from cerloom import route
+
+    module = layout_module()
+    monkeypatch.setattr(module, "FLOORPLANS", 2)
+
+    def join(top, pins):
+        raise route.RouteError("net X: walled in")
+
+    monkeypatch.setattr(module, "join", join)
+    with pytest.raises(route.RouteError, match="floorplan 1: net X: walled in; floorplan 2: net X: walled in"):
+        module.build(tmp_path)

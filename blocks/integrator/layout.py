@@ -41,6 +41,7 @@ ROUTE_PITCH = 1.0        # placements keep every cell's own 0.5 um tracks on the
 REPAIRS = 16             # repair searches of one net in the router
 WIDTH_STEP = 2.0         # block widths tried by the packer
 HALF_STEPS = 60          # half widths tried by the floorplan, WIDTH_STEP / 2 apart
+FLOORPLANS = 6           # floorplans handed to the router in turn, the smallest first, until one routes
 
 
 # -----------------------------------------------------------------------------
@@ -394,10 +395,10 @@ def fill(found, half, order):
     return spots
 
 
-def floorplan(found):
-    """(spots, half width) of the smallest block area over the widths and orders tried."""
+def floorplans(found):
+    """[(area, spots, half width)] over the widths and orders tried, the smallest area first, one for each area."""
     least = max(item.width / 2 if item.form == "centre" else item.width + GAP / 2 for item in found)
-    best = None
+    found_plans = {}
     for step in range(HALF_STEPS):
         half = tech.snap(least + step * WIDTH_STEP / 2)
         for order in ORDERS:
@@ -405,12 +406,11 @@ def floorplan(found):
             if spots is None:
                 continue
             height = max(spot.bottom + spot.item.height for spot in spots) - min(spot.bottom for spot in spots)
-            area = 2 * half * height
-            if best is None or area < best[0] - 1e-9:
-                best = (area, spots, half)
-    if best is None:
+            area = round(2 * half * height, 3)
+            found_plans.setdefault(area, (area, spots, half))
+    if not found_plans:
         raise ValueError("no floorplan width holds every group")
-    return best[1], best[2]
+    return [found_plans[area] for area in sorted(found_plans)]
 
 
 # -----------------------------------------------------------------------------
@@ -429,10 +429,14 @@ def place(top, item, dx, dy, mirrored=False):
     return [(net, sign * (x + dx), y + dy, layer, f"{item.name}.{net}") for net, x, y, layer in item.pins]
 
 
-def draw(layout, schematic, ring=True):
-    """The block's top cell with every item placed; (canvas, pins for the router)."""
+def draw(layout, schematic, ring=True, choice=0):
+    """The block's top cell with every item placed by the floorplan of rank choice; (canvas, pins for the router,
+    half width), or None if fewer floorplans were found."""
     found, strings = items(layout, schematic, ring=ring)
-    spots, half = floorplan(found + [strings])
+    plans = floorplans(found + [strings])
+    if choice >= len(plans):
+        return None
+    _, spots, half = plans[choice]
     top = Canvas(layout, NAME)
     pins = []
     for spot in spots:
@@ -514,25 +518,40 @@ def join(top, pins):
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
-    """Draw the block into folder/integrator.gds; (path, area um2, seconds to draw, seconds to route, mirrored twins)."""
-    start = time.perf_counter()
+    """Draw the block into folder/integrator.gds; (path, area um2, seconds to draw, seconds to route, mirrored twins,
+    [(floorplan rank, the router's error)] of the floorplans that did not route).
+
+    The floorplans are drawn smallest first, and the first that the router
+    completes is kept, FLOORPLANS at most.
+    """
     schematic = netlist.read(schematic_path, NAME)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top, pins, _half = draw(layout, schematic, ring=ring)
-    labels = ports(top, schematic, pins)
-    drawn = time.perf_counter()
-    twins = []
-    if routed:
-        _routes, twins = join(top, [pin for pin in pins if sum(other[0] == pin[0] for other in pins) > 1])
-    finished = time.perf_counter()
-    box = top.cell.dbbox()
-    path = Path(folder) / f"{NAME}.gds"
-    layout.write(str(path), gallery.write_options())
-    missing = [port for port in schematic.ports if port not in labels]
-    if missing:
-        raise ValueError(f"no label for the ports {', '.join(missing)}")
-    return path, box.width() * box.height(), drawn - start, finished - drawn, twins
+    missed = []
+    for choice in range(FLOORPLANS):
+        start = time.perf_counter()
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+        drawn_block = draw(layout, schematic, ring=ring, choice=choice)
+        if drawn_block is None:
+            break
+        top, pins, _half = drawn_block
+        labels = ports(top, schematic, pins)
+        drawn = time.perf_counter()
+        twins = []
+        if routed:
+            try:
+                _routes, twins = join(top, [pin for pin in pins if sum(other[0] == pin[0] for other in pins) > 1])
+            except route.RouteError as error:
+                missed.append((choice + 1, str(error)))
+                continue
+        finished = time.perf_counter()
+        box = top.cell.dbbox()
+        path = Path(folder) / f"{NAME}.gds"
+        layout.write(str(path), gallery.write_options())
+        missing = [port for port in schematic.ports if port not in labels]
+        if missing:
+            raise ValueError(f"no label for the ports {', '.join(missing)}")
+        return path, box.width() * box.height(), drawn - start, finished - drawn, twins, missed
+    raise route.RouteError("no floorplan routed: " + "; ".join(f"floorplan {rank}: {error}" for rank, error in missed))
 
 
 def main(argv=None):
@@ -547,13 +566,15 @@ def main(argv=None):
         print(CONSTRAINTS)
     folder = gallery.output_folder(args.folder)
     try:
-        path, area, drawing, routing, twins = build(folder, routed=not args.unrouted)
-    except (ValueError, OSError) as error:
+        path, area, drawing, routing, twins, missed = build(folder, routed=not args.unrouted)
+    except (ValueError, OSError, route.RouteError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for rank, error in missed:
+        print(f"floorplan {rank} did not route: {error}")
     print(path)
-    print(f"integrator: {area:.1f} um2, drawn in {drawing:.2f} s, routed in {routing:.2f} s"
-          + (" (not routed)" if args.unrouted else ""))
+    print(f"integrator: {area:.1f} um2, floorplan {len(missed) + 1}, drawn in {drawing:.2f} s, routed in "
+          f"{routing:.2f} s" + (" (not routed)" if args.unrouted else ""))
     if twins:
         print("twins routed as mirror images: " + ", ".join(f"{one} and {other}" for one, other in twins))
     return 0
