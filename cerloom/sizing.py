@@ -63,6 +63,7 @@ class Sizing:
     comp_side: float = 5.0      # dominant pole of each B follower; larger slows the integrator
     sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
+    vref_source_units: int = 6    # PB currents in PF, the VREF follower's bias, which damps VREF's own pole
     vref_diode_l: float = 5.6   # MD; a longer diode lifts VREF
     startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
     bias_switch_w: float = 4.2  # SB1, which passes IBIAS onto NB in weak inversion
@@ -87,6 +88,8 @@ class Sizing:
             raise SizingError(f"start {self.start!r} is neither 'sequence' nor 'pullups'")
         if self.gate_boost_units < 1 or self.vref_boost_units < 1:
             raise SizingError("the start sinks and the VREF start source need at least one unit each")
+        if self.vref_source_units < 1:
+            raise SizingError(f"vref_source_units = {self.vref_source_units}; the VREF follower needs at least one unit")
         if not 0 < self.gate_sense_share <= 1 or not self.gate_threshold > 0:
             raise SizingError("the gate sensor needs a share in (0, 1] and a positive threshold")
         for name in ("loop_l", "pmos_l", "output_l", "source_l", "follower_l", "follower_sink_l", "copy_l", "sink_l",
@@ -101,6 +104,7 @@ class Sizing:
 # Schematic writer
 # -----------------------------------------------------------------------------
 NFET, PFET, MIM = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1"
+PB_W = 0.5   # unit of the PMOS bias, L = 4
 
 
 def _mos(name, d, g, s, b, model, w, l, nf=1):
@@ -183,12 +187,12 @@ def schematic_text(sizing=None):
             _mos("SB2", "NB", "ENB", "VSS", "VSS", NFET, 0.42, 2)]),
         "* PMOS bias at a quarter of IBIAS",
         _mos("MNP", "PB", *sinks(s), "VSS", NFET, s.loop_w13 / 4, s.loop_l),
-        _mos("PB", "PB", "PB", "VDD", "VDD", PFET, 0.5, 4),
+        _mos("PB", "PB", "PB", "VDD", "VDD", PFET, PB_W, 4),
         _mos("SPB", "PB", "EN", "VDD", "VDD", PFET, 0.42, 8),
         "* VREF, flipped voltage follower",
         _mos("PD", "VG", "PB", "VDD", "VDD", PFET, 0.5, 4),
         _mos("MD", "VG", "VG", "VSS", "VSS", NFET, 0.42, s.vref_diode_l),
-        _mos("PF", "DF", "PB", "VDD", "VDD", PFET, 1, 4),
+        _mos("PF", "DF", "PB", "VDD", "VDD", PFET, PB_W * s.vref_source_units, 4),
         _mos("MF", "DF", "VG", "VREF", "VSS", NFET, 55, 1, 4),
         _mos("MFS", "VREF", "DF", "VSS", "VSS", NFET, 8, 1, 2),
         _cap("CF", "DF", "VSS", s.vref_comp_side),
