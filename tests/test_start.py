@@ -144,16 +144,25 @@ def test_every_sink_on_ibias_has_its_source_switched():
 
 
 @pytest.mark.parametrize("change", [dict(gate_boost_units=0), dict(vref_boost_units=0), dict(gate_sense_share=0.0),
-                                    dict(gate_sense_share=1.01), dict(gate_threshold=0.0)])
+                                    dict(gate_sense_share=1.01), dict(gate_threshold=0.0), dict(vref_source_units=0)])
 def test_start_sizing_out_of_range_raises(change):
     with pytest.raises(sizing.SizingError):
         replace(sizing.Sizing(), **change).check()
 
 
 @pytest.mark.parametrize("change", [dict(gate_boost_units=1), dict(vref_boost_units=1), dict(gate_sense_share=1.0),
-                                    dict(gate_threshold=1e-12)])
+                                    dict(gate_threshold=1e-12), dict(vref_source_units=1)])
 def test_start_sizing_at_its_limits_passes(change):
     replace(sizing.Sizing(), **change).check()
+
+
+@pytest.mark.parametrize("units", [1, 6, 7])
+def test_vref_follower_bias_counts_pb_units(units):
+    devices = netlist.parse(sizing.schematic_text(replace(sizing.Sizing(), vref_source_units=units)),
+                            "integrator").mos()
+    assert devices["PF"].w == pytest.approx(units * devices["PB"].w)
+    assert devices["PF"].l == devices["PB"].l
+    assert devices["PF"].g == devices["PB"].g == "PB"
 
 
 # -----------------------------------------------------------------------------
