@@ -50,7 +50,7 @@ class AttemptError(ValueError):
 # their schematics did before the start sequence. The output mirror's unit follows the mirror unit.
 FIRST_FIXED = dict(start="pullups", shift="nmos", output_l=4.0, source_w=2.0, source_l=4.0, follower_sink_w=0.75,
                    follower_sink_l=2.0, copy_source="VREF", sink_l=2.0, vref_diode_l=1.6,
-                   bias_switch_w=0.42)
+                   bias_switch_w=0.42, vref_source_units=2)
 FIRST_START = dict(gain_m=4, loop_l=2.0, loop_w13=60.0, loop_w24=120.0, pmos_w=4.0, follower_w=100.0,
                    cap_side=28.0, comp_side=22.0, startup_w=3.0)
 FIRST = {

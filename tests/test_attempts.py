@@ -45,8 +45,15 @@ def test_second_series_starts_at_the_first_revision():
     assert attempts.attempt(1, 2) == attempts.attempt(12, 1)
 
 
+@pytest.mark.xfail(strict=True, reason="after the second series the VREF follower took six PB units in PF and MD "
+                                       "of L = 11.2 um, so the committed sizing no longer equals the series' last")
 def test_last_attempt_is_the_committed_sizing_before_the_start_sequence():
     assert attempts.attempt(max(attempts.SECOND), 2) == replace(sizing.Sizing(), start="pullups")
+
+
+def test_last_attempt_is_the_committed_sizing_with_its_former_vref_follower():
+    former = replace(sizing.Sizing(), start="pullups", vref_source_units=2, vref_diode_l=5.6)
+    assert attempts.attempt(max(attempts.SECOND), 2) == former
 
 
 def test_first_series_output_unit_follows_the_mirror_unit():
