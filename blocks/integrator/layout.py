@@ -28,7 +28,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # -----------------------------------------------------------------------------
 GAP = 2.5                # ring to ring side by side, above nwell.2a between wells of two nets
 TIER_GAP = 3.0           # between items one above the other
-STACK_GAP = 1.0          # between the rows of a bias group
+STACK_GAP = 1.5          # between the rows of a bias group, room for a route out of a row between two long ones
 SHELF_GAP = 1.5          # between the shelves of a bias group, round a tap row
 BAND = 24.0              # shelves of a bias group between two tap rows, so every diffusion lies within 15 um
 TAP_BREAK = 0.30         # a bias group's tap row to its ring, above difftap.3
