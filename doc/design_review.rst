@@ -1832,6 +1832,30 @@ and where each case stands.
      - ``make constraints`` draws into ``build/constraints``.
      - ``lvs`` of the block in sign-off
      - fixed
+   * - After extraction the enable row read 58.8, 51.8, 42.8, 52.1 and
+       49.8 us, and enable_held 58.0, 51.5, 42.3, 51.8 and 49.7 us, at tt,
+       ss, ff, sf and fs (run T). Extraction adds 141 fF of wiring and
+       283 um² of source diffusion on VREF, and the flipped follower that
+       holds it rang: DF fell to 0.336 V and VREF peaked at 0.468 V at 18 us
+       at tt, and settled within 2 mV only at 48.5 us. Removing VREF's,
+       DF's, M1S's and M1SP's wiring and junctions alone gave 39.9 us.
+     - PF carries six PB units instead of two (``vref_source_units``), which
+       damps the follower, and MD and MT are 11.2 um long instead of 5.6 um,
+       which lifts VG by what the larger current takes off VREF, so VREF
+       stays at 166 mV. PF alone (attempt 1) lowered VREF by 22 mV and THD at
+       ff read −39.7 dB. Records in ``signoff/attempts/enable_settling`` and
+       ``signoff/attempts/enable_held``.
+     - ``enable`` and ``enable_held`` in sign-off;
+       ``test_vref_follower_bias_counts_pb_units``
+     - met at five corners (run Y)
+   * - With MD and MT of 11.2 um, the block's router found VLOW's pin in the
+       bias group walled in between two long rows, on every floorplan.
+     - The rows of a bias group stand 1.5 um apart instead of 1.0 um; the
+       floorplans go to the router smallest first until one routes, six at
+       most, and ``make`` prints any that did not.
+     - ``test_a_floorplan_that_does_not_route_gives_way_to_the_next``,
+       ``test_no_floorplan_routing_fails_naming_each``; ``make``
+     - fixed
    * - The area row, 20,000 um². Three floorplans were drawn, each through
        drc, lvs and pex: tiers with C and CP as one plate each side by side
        below them, 28,561 um² (run T); C and CP interleaved in strings, with a

@@ -388,3 +388,19 @@ def test_no_floorplan_routing_fails_naming_each(tmp_path, monkeypatch):
     monkeypatch.setattr(module, "join", join)
     with pytest.raises(route.RouteError, match="floorplan 1: net X: walled in; floorplan 2: net X: walled in"):
         module.build(tmp_path)
+
+
+def test_group_whose_halves_are_not_twins_is_drawn_whole():
+    import dataclasses
+
+    import klayout.db as db
+
+    found = devices()
+    m2p = found["M2P"]
+    found["M2P"] = dataclasses.replace(m2p, w=2 * m2p.w, nf=2 * m2p.nf)
+    loop = next(group for group in block.groups(found) if group.name == "loop")
+    assert loop.mirrored
+    drawing = db.Layout()
+    drawing.dbu = 0.005
+    cell, pins = layout_module().draw_group(drawing, loop, found)
+    assert {"A", "AP", "INN", "INP"} <= {net for net, *_ in pins}

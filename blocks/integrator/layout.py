@@ -84,10 +84,19 @@ def draw_group(layout, group, devices, ring=True):
     """One group of cerloom.block as a cell with its ring; (cell, pins)."""
     members = {name: devices[name] for name in group.devices}
     if not group.stack:
-        cell, pins = pair.arrange(layout, f"{NAME}_{group.name}", members, group.rows, fingers=group.fingers,
-                                  outer="s", rail=group.rail, ring=ring, group=group.name,
-                                  twins=group.twins or None, form=group.form, matched=group.matched,
-                                  mirror=group.mirrored)
+        options = dict(fingers=group.fingers, outer="s", rail=group.rail, ring=ring, group=group.name,
+                       twins=group.twins or None, form=group.form, matched=group.matched)
+        # A group whose halves are not twins, as when a device of one half is resized alone, cannot be drawn
+        # as mirror images; it is drawn whole, and its twin nets keep plain routes.
+        mirror = group.mirrored
+        if mirror:
+            scratch = db.Layout()
+            scratch.dbu = tech.DBU
+            try:
+                pair.arrange(scratch, group.name, members, group.rows, mirror=True, **options)
+            except ValueError:
+                mirror = False
+        cell, pins = pair.arrange(layout, f"{NAME}_{group.name}", members, group.rows, mirror=mirror, **options)
         found = pin_list(pins)
         if ring:
             found = [pin for pin in found if pin[0] != group.rail] + [rail_track(cell, group.rail)]
