@@ -1817,7 +1817,8 @@ and where each case stands.
      - Plain nets keep 0.5 um more than the spacing from the twins' routes.
        With the bias groups in a band above every mirrored item, every signal
        twin held 1.7 % and KG1 read 3.87 %, at 38,867 um²; the floorplan kept
-       is the smaller one, where G2 and D4 miss.
+       is the smaller one, where D4 reads 3.29 %, B 2.93 %, OUTN 2.32 % and
+       KG2 2.18 % (run Y).
      - ``make check-twins`` (``benches/twin_wiring.py --limit 2``)
      - open, in ``signoff/pending``
    * - Finding 13: ``doubled_w`` after extraction.
@@ -1847,7 +1848,11 @@ and where each case stands.
        ``signoff/attempts/enable_held``.
      - ``enable`` and ``enable_held`` in sign-off;
        ``test_vref_follower_bias_counts_pb_units``
-     - met at five corners (run Y)
+     - met at five corners on the earlier floorplan, 36.0, 38.8, 25.7, 35.2
+       and 39.3 us at 1d61c4e. On the block as now drawn (run Y) enable_held
+       is met at five corners and enable reads 50.2 us at tt, where the
+       outputs ring after the release, and 41.1, 32.8, 36.9 and 41.0 us at
+       ss, ff, sf and fs: open, in ``signoff/pending``
    * - With MD and MT of 11.2 um, the block's router found VLOW's pin in the
        bias group walled in between two long rows, on every floorplan.
      - The rows of a bias group stand 1.5 um apart instead of 1.0 um; the
@@ -2020,3 +2025,16 @@ from the project's root on the commit given, which holds the command's code.
        drc,lvs,pex`` (drc, lvs and pex pass on thirteen cells), ``make
        check-matching`` and ``make check-twins``
      - 4abb698
+   * - Y
+     - ``make datasheet-signoff CORES=4``, which runs ``signoff run
+       signoff/integrator.toml -j 4`` (drc, lvs and pex pass on thirteen
+       cells, faults 3 of 3, spec 6 of 12, SIGNOFF FAIL on the enable row at
+       tt), then ``make check-matching`` and ``build/venv/bin/python
+       benches/twin_wiring.py --limit 2
+       build/signoff/integrator/netlists/integrator.spice``
+     - ace2775
+   * - Z
+     - ``make datasheet-samples CORES=3``, ``signoff sim
+       signoff/integrator.toml BENCH --samples 40 --corner tt -j 3`` for
+       supply, ac, distortion, enable and offset on run Y's extraction
+     - ace2775

@@ -30,14 +30,20 @@ M1 to the output (P1O, seven units) and, through an NMOS mirror, out of the
 other half's A. Each PMOS mirror diode is level-shifted by a wide PMOS device
 (F1, F2), which gives the loop's drains more headroom than a plain diode. A
 constant sink NK on each A is the only designed loss and sets the DC gain. C
-is a 56 um × 56 um ``cap_mim_m3_1`` on each half. VREF comes
-from a flipped voltage follower, and a start sequence holds every leg off while
-EN is low and releases the loops once VREF and the mirror gates are up.
+is four ``cap_mim_m3_1`` units of 28 um × 28 um on each half, the area of a
+56 um square. VREF comes from a flipped voltage follower, whose source PF
+carries six units of the PMOS bias current so that it stays damped under the
+capacitance that extraction adds on VREF, and whose diodes MD and MT are
+11.2 um long. A start sequence holds every leg off while EN is low and
+releases the loops once VREF and the mirror gates are up.
 
 The schematic ``blocks/integrator/integrator.spice`` is written by
 ``cerloom.sizing`` and gives every device size. The layout is drawn from it by
-the library's generators and router, in two halves mirrored about a vertical
-axis.
+the library's generators and router about a vertical axis: every group of both
+halves' devices straddles it with its halves mirrored, the twin groups stand
+as mirror images, C and CP are interleaved in strings parallel to it, and
+every twin net is routed as the mirror image of its twin. The two bias groups,
+which hold no twins, stand one on each side.
 
 2. Ports
 --------
@@ -245,8 +251,11 @@ point and as the mean over mismatch samples.
 6. Layout
 ---------
 
-The block is drawn as below, in two halves mirrored about a vertical axis.
-Its area is the area row of section 4.1.
+The block is drawn as below, about a vertical axis, with C and CP in the
+strings at the top corners and the two bias groups low on either side. Its
+area is the area row of section 4.1, which it misses: the groups and the
+strings beside the active area sum to more than the row before any gap or
+route (design review, section 12).
 
 .. figure:: integrator_layout.png
 

@@ -684,7 +684,10 @@ bounding box in sign-off grew from 28,174 um² at commit ``8fb1703`` to
 signoff/integrator.toml --only drc,lvs,pex``. With the strings and the
 floorplan above, the same run gives 32,453 um² at commit ``4abb698``, where
 ``make check-twins`` gives G2 and G2P 3.89 % apart and D4 and D4P 2.11 %, and
-every other pair within 1.5 %. Plain nets, VSS, VDD, IBIAS and VREF above all,
+every other pair within 1.5 %. With the VREF follower's longer diodes and the
+bias rows 1.5 um apart, the sign-off run at commit ``ace2775`` gives
+32,335 um², with D4 3.29 %, B 2.93 %, OUTN 2.32 % and KG2 2.18 % apart and
+every other pair within 2 %. Plain nets, VSS, VDD, IBIAS and VREF above all,
 run beside one twin and not the other there, since each bias group stands on
 one side; that miss stands in ``signoff/pending``.
 
@@ -692,8 +695,9 @@ one side; that miss stands in ``signoff/pending``.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the block's drawn figures, from ``make`` and ``signoff
-run signoff/integrator.toml`` at commit ``301c0f3``. The times are wall-clock
-seconds on the shared 8-core machine.
+run signoff/integrator.toml -j 4`` at commit ``ace2775`` (``make
+datasheet-signoff``). The times are wall-clock seconds on the shared 8-core
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -701,17 +705,20 @@ seconds on the shared 8-core machine.
    * - Figure
      - Value
    * - Area, the bounding box in sign-off
-     - 28,561 um², against 20,000 um²
+     - 32,335 um², against 20,000 um²
+   * - Floorplan routed, printed by ``make``
+     - the first, the smallest
    * - Time to draw, printed by ``make``
-     - 2.4 s
+     - 4.8 s
    * - Time to route, printed by ``make``
-     - 22.8 s
+     - 111.5 s
    * - drc, lvs, pex
      - pass
 
-The table below gives every row on the extracted block from ``signoff run
-signoff/integrator.toml`` at commit ``29c81f4``, which ended ``SIGNOFF OPEN``
-in about 19 min. The enable row gives ``enable.settle_us``.
+The table below gives every row on the extracted block from the same run,
+which ended ``SIGNOFF FAIL`` on the enable row at tt, in about 25 min. The
+enable row gives ``enable.settle_us``. The supply, offset and distortion
+benches start the block by EN before they measure (design review, section 12).
 
 .. list-table::
    :header-rows: 1
@@ -724,65 +731,65 @@ in about 19 min. The enable row gives ``enable.settle_us``.
      - fs
      - Limit
    * - Supply current, uA
-     - 0.864
-     - 0.866
-     - 0.910
-     - 0.912
-     - 0.833
+     - 0.889
+     - 0.895
+     - 0.936
+     - 0.944
+     - 0.852
      - ≤ 1
    * - Unity-gain frequency, kHz
-     - 88.6
-     - 103.3
-     - 78.1
-     - 98.0
-     - 85.2
+     - 86.8
+     - 100.8
+     - 77.5
+     - 96.0
+     - 83.6
      - 60 to 140
    * - DC gain, dB
      - 33.5
      - 32.4
-     - 35.0
+     - 35.4
      - 34.8
      - 32.4
      - ≥ 30
    * - THD, dB
-     - −47.2
-     - −43.5
-     - −42.8
-     - −46.5
-     - −47.0
+     - −46.8
+     - −43.1
+     - −42.3
+     - −46.1
+     - −46.8
      - ≤ −40
    * - Enable settling, us
-     - 58.8
-     - 51.8
-     - 42.8
-     - 52.1
-     - 49.8
+     - 50.2
+     - 41.1
+     - 32.8
+     - 36.9
+     - 41.0
      - ≤ 50
    * - Enable with the input held, us
-     - 58.0
-     - 51.5
-     - 42.3
-     - 51.8
-     - 49.7
+     - 41.6
+     - 40.8
+     - 33.7
+     - 36.9
+     - 40.9
      - ≤ 50
    * - Supply with EN low, nA
-     - 0.34
+     - 0.33
      - 0.12
-     - 116.6
-     - 0.45
+     - 114.5
+     - 0.44
      - 3.16
      - ≤ 50
    * - Crest headroom, mV
-     - 39.2
-     - −13.9
-     - −82.6
-     - 27.8
-     - 50.2
+     - 39.1
+     - −14.0
+     - −83.4
+     - 25.5
+     - 52.2
      - ≥ 0
 
-Over 40 mismatch samples at tt the supply ranges from 0.079 to 1.990 uA, 13
-over 1 uA, and the enable settling from 48.0 to 493.9 us, 39 over 50 us. The
-output offset's sigma is 800 % of I_b.
+Over 40 mismatch samples at tt, each started by EN, the supply ranges from
+0.814 to 1.499 uA, 19 over 1 uA, and the enable settling from 37.7 to
+468.0 us, 38 over 50 us. The output offset's sigma is 844 % of I_b.
 
 At commit ``a664c5f`` THD at ff read −35.6 dB after extraction, the one row of
 the specification that extraction cost. The junctions on G1, G2 and their
