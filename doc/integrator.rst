@@ -195,18 +195,17 @@ input-referred offset has no row.
    :end-before: .. end die
 
 Mismatch offsets the two halves, and the class-AB loops answer an offset by
-lifting the current of one half, so the supply, the unity-gain frequency and
-the enable settling of a sample grow with the magnitude of its output offset.
-The dies of the largest offset draw the most supply and cross unity gain far
-above the band. One sample of the run draws about a tenth of the nominal
-supply and keeps less than 20 dB of DC gain. It is sample 24, whose operating
-point needed the transient fallback, as stated below the table. In its run of
-the enable bench, a transient from EN low, its outputs end at 231 and 193 nA
-against the matched 231 nA (the means over 2.2 to 2.45 ms of ``enable.txt``
-in the runs of the table, sample 24 and tt), so the block runs there, and the operating point
-of the other three benches is another state of the block, which was not
-located. The THD row, which the block meets at every corner, is missed on most
-samples, and which of the mismatched devices set it is not located.
+lifting the current of one half, so the supply and the enable settling of a
+sample grow with the magnitude of its output offset, whose σ is 844 % of
+I_b. The supply, offset and distortion benches start each sample by EN and
+measure once it runs, since an operating point taken with EN high from the
+outset is not unique on every mismatched die (design review, section 12).
+The ac bench still linearises about the operating point, which the note below
+the table names where ngspice reached it only by its transient fallback. THD,
+met at every corner, is missed on 34 of the 40 samples, with a mean of
+−36.2 dB: a die whose offset drives one half towards cut-off distorts the
+crest. No row of the specification bounds THD on mismatched dies, and which
+of the mismatched devices set it is not located.
 
 .. figure:: integrator_mismatch.png
 
@@ -228,11 +227,11 @@ since the poles above the band lower the gain near the crossing.
    :end-before: .. end equation
 
 The test holds the equation within 15 % of the schematic's integrating region,
-and stands as a listed miss, with the equation 18.9 % above the schematic's
-103.9 kHz in ``build/venv/bin/python -m pytest tests/test_equation.py`` at
-commit ``53141e0``. The extracted block's region lies lower still, as the cerloom
-architecture (section 7) expects from the wiring capacitance that extraction
-adds to A.
+and stands as a listed miss, with the equation's 122.9 kHz 19.5 % above the
+schematic's 102.8 kHz in ``build/venv/bin/python -m pytest --runxfail
+tests/test_equation.py`` at commit ``2e8edf0``. The extracted block's region lies lower still, 27.4 %
+below the equation, as the cerloom architecture (section 7) expects from the
+wiring capacitance that extraction adds to A.
 
 5. Against the paper's filter
 -----------------------------

@@ -55,7 +55,7 @@ def test_m4_carries_less_than_its_bias_ratio(built):
 
 
 @pytest.mark.xfail(strict=True, reason="with M4's own current and M1's n from its operating point the equation "
-                                      "reads 123.5 kHz, 18.9 % above the integrating region's 103.9 kHz; the rest "
+                                      "reads 122.9 kHz, 19.5 % above the integrating region's 102.8 kHz; the rest "
                                       "of the gap is not located")
 def test_equation_within_15_percent_of_the_integrating_region(built):
     assert predicted_khz(built) == pytest.approx(built["region_khz"], rel=0.15)
