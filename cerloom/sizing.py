@@ -296,6 +296,34 @@ def write(path=SCHEMATIC, sizing=None):
 # -----------------------------------------------------------------------------
 # Weak-inversion relations
 # -----------------------------------------------------------------------------
+LOOP_PROBE = """
+.control
+op
+let m4_current = @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+let m1_current = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let m1_gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "m4_current = $&m4_current"
+echo "m1_current = $&m1_current"
+echo "m1_gm = $&m1_gm"
+{extra}.endc
+"""
+
+
+def loop_operating_point(folder, corner_name="tt", extra=""):
+    """(figures, corner) of M4's current and M1's current and gm, the committed sizing's schematic in the ac
+    bench's circuit at the corner; extra holds more control lines, run after the operating point."""
+    from . import spice
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / "integrator.spice"
+    schematic.write_text(schematic_text())
+    circuit = (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)[1].split(".control")[0]
+    corner = spice.corners()[corner_name]
+    probe = LOOP_PROBE.replace("{extra}", extra)
+    return spice.run("* loop operating point", f'.include "{schematic}"\n{circuit}{probe}', corner, folder), corner
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 

@@ -311,30 +311,11 @@ def integrating_region_khz(frequency, magnitude, below=1e5):
 # -----------------------------------------------------------------------------
 # Equation 18 on the schematic at tt
 # -----------------------------------------------------------------------------
-PROBE = """
-.control
-op
-let m4_current = @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1_current = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1_gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "m4_current = $&m4_current"
-echo "m1_current = $&m1_current"
-echo "m1_gm = $&m1_gm"
-.endc
-"""
-
-
 def equation_khz(folder):
     """omega_u / 2 pi of equation 18, with M4's own current and M1's n from the schematic's operating point at tt."""
-    from cerloom import devicedata, netlist, sizing, spice
+    from cerloom import devicedata, netlist, sizing
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    schematic = folder / "integrator.spice"
-    schematic.write_text(sizing.schematic_text())
-    circuit = (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)[1].split(".control")[0]
-    corner = spice.corners()[CORNER]
-    figures = spice.run("* operating point for equation 18", f'.include "{schematic}"\n{circuit}{PROBE}', corner, folder)
+    figures, corner = sizing.loop_operating_point(folder, CORNER)
     n = figures["m1_current"] / (figures["m1_gm"] * sizing.thermal_voltage(corner.temp))
     subcircuit = netlist.parse(sizing.schematic_text(), "integrator")
     gate = devicedata.load(CORNER)["nfet"]["gate_cap_per_um2"]

@@ -6,22 +6,11 @@ import math
 import numpy as np
 import pytest
 
-from cerloom import devicedata, netlist, sizing, spice
-from conftest import ROOT
+from cerloom import devicedata, netlist, sizing
 
-PROBE = """
-.control
-op
-let m4_current = @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1_current = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1_gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "m4_current = $&m4_current"
-echo "m1_current = $&m1_current"
-echo "m1_gm = $&m1_gm"
-ac dec 20 1 10meg
+EXTRA = """ac dec 20 1 10meg
 let ratio = i(vop) - i(von)
 wrdata response.txt mag(ratio)
-.endc
 """
 
 
@@ -29,11 +18,7 @@ wrdata response.txt mag(ratio)
 def built(tmp_path_factory):
     """M4's current, M1's slope factor and the integrating region of the committed schematic at tt."""
     folder = tmp_path_factory.mktemp("equation")
-    schematic = folder / "integrator.spice"
-    schematic.write_text(sizing.schematic_text())
-    circuit = (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)[1].split(".control")[0]
-    corner = spice.corners()["tt"]
-    figures = spice.run("* loop as built", f'.include "{schematic}"\n{circuit}{PROBE}', corner, folder)
+    figures, corner = sizing.loop_operating_point(folder, "tt", EXTRA)
     data = np.loadtxt(folder / "response.txt")
     frequency, magnitude = data[:, 0], data[:, 1]
     band = frequency < 1e5
