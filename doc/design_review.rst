@@ -1852,7 +1852,12 @@ and where each case stands.
        and 39.3 us at 1d61c4e. On the block as now drawn (run Y) enable_held
        is met at five corners and enable reads 50.2 us at tt, where the
        outputs ring after the release, and 41.1, 32.8, 36.9 and 41.0 us at
-       ss, ff, sf and fs: open, in ``signoff/pending``
+       ss, ff, sf and fs: open, in ``signoff/pending``. A screen on run Y's
+       extracted netlist at tt, with PF's width alone changed in the enable
+       run's ``cells.spice`` and the run repeated by ngspice and
+       ``benches/settle.py``, gave 50.2, 43.9 and 35.8 us for six, eight
+       and ten PB units; the block was not redrawn with more units, nor VREF's
+       level checked there
    * - With MD and MT of 11.2 um, the block's router found VLOW's pin in the
        bias group walled in between two long rows, on every floorplan.
      - The rows of a bias group stand 1.5 um apart instead of 1.0 um; the
