@@ -65,7 +65,7 @@ class Sizing:
     sink_l: float = 6.0         # follower sink of each B node, W = 0.42
     vref_comp_side: float = 32.0  # dominant pole of the VREF follower
     vref_comp_units: int = 2      # its equal square units, one on each side of the layout's axis
-    vref_source_units: int = 6    # PB currents in PF, the VREF follower's bias, which damps VREF's own pole
+    vref_source_units: int = 8    # PB currents in PF, the VREF follower's bias, which damps VREF's own pole
     vref_diode_l: float = 11.2  # MD; a longer diode lifts VREF, here by what PF's current takes off it
     startup_w: float = 3.0      # 2.0 nA sink on each integrating node, which sets the DC gain
     bias_switch_w: float = 4.2  # SB1, which passes IBIAS onto NB in weak inversion
