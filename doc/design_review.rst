@@ -1848,16 +1848,36 @@ and where each case stands.
        ``signoff/attempts/enable_held``.
      - ``enable`` and ``enable_held`` in sign-off;
        ``test_vref_follower_bias_counts_pb_units``
-     - met at five corners on the earlier floorplan, 36.0, 38.8, 25.7, 35.2
-       and 39.3 us at 1d61c4e. On the block as now drawn (run Y) enable_held
-       is met at five corners and enable reads 50.2 us at tt, where the
-       outputs ring after the release, and 41.1, 32.8, 36.9 and 41.0 us at
-       ss, ff, sf and fs: open, in ``signoff/pending``. A screen on run Y's
-       extracted netlist at tt, with PF's width alone changed in the enable
-       run's ``cells.spice`` and the run repeated by ngspice and
-       ``benches/settle.py``, gave 50.2, 43.9 and 35.8 us for six, eight
-       and ten PB units; the block was not redrawn with more units, nor VREF's
-       level checked there
+     - enable met at five corners: 36.0, 38.8, 25.7, 35.2 and 39.3 us on
+       the earlier floorplan at 1d61c4e; 50.2 us at tt on the block of run Y
+       with six units, where the outputs ring after the release; with eight
+       units (``vref_source_units = 8``) and the block redrawn, 35.7, 38.9,
+       32.1, 36.4 and 42.3 us (run AA). A screen (run AB) had taken eight
+       units over ten for the margins of THD at ff (−41.6 against −40.9 dB)
+       and supply at sf (0.956 against 0.968 uA). enable_held: open at ss,
+       next row
+   * - On the block redrawn with eight PB units in PF (run AA), enable_held
+       reads 80.0 us at ss, against 40.8 us on the block of run Y. The common
+       mode settles by 60 us; a differential residue, +2.0 % on OUTP and
+       −1.8 % on OUTN, then decays with the loop's leak, 1.0 % at 100 us. The
+       rows settle within 50 us only while the residue after the start stays
+       under 1 %.
+     - Studied on run AA's extracted netlist at ss, each change made in a copy
+       of the run folder and run by ngspice and ``benches/settle.py`` (run
+       AB): every wiring capacitance made equal between twin nets, 80.6 us;
+       every junction area set to zero, 36.0 us; the junction areas of each
+       twin pair of nets made equal, 37.4 us; of D1, D2 and XD alone, 37.5 us;
+       of D1, D2 or XD alone, 114.8, 70.4 and 78.2 us; PF's width at seven
+       units, 76.8 us; a switch pair from A to AP gated by START, 76.2 us.
+       The extracted junction areas of D1, D2 and XD differ from their twins'
+       by 0.925 um² each, at a row-end PMOS dummy whose source and drain are
+       both on the net. The drawn diffusion was not measured, so whether the
+       drawing or the extraction's share of it differs is not settled. The
+       residue sums several such differences, so a redraw that keeps every
+       device can move it either way.
+     - ``enable_held`` in sign-off; records in
+       ``signoff/attempts/enable_held``
+     - open, in ``signoff/pending``
    * - With MD and MT of 11.2 um, the block's router found VLOW's pin in the
        bias group walled in between two long rows, on every floorplan.
      - The rows of a bias group stand 1.5 um apart instead of 1.0 um; the
@@ -1874,14 +1894,21 @@ and where each case stands.
        groups, and each item placed lowest and then nearest the axis,
        32,453 um² (run X). The tiers gave 33,129 um² for the third's groups,
        and the bias groups in a band above every mirrored item 38,867 um².
-     - Open. The ringed groups, CF, C4 and the integrating strings sum to
-       20,936 um² (run X) before any gap or route, so no floorplan with C and
-       CP beside the active area, as the architecture's section 11 places
-       them, meets the row. The nine groups across the axis stack 154 um
-       tall. The row needs C and CP over the active area, with the groups
-       under the plates free of met3 and their routes on met1 and met2, or
-       smaller start-sequence and bias groups (2,500 um² of pair groups and
-       3,080 um² of bias groups).
+     - Out of reach at today's sizing. The ringed groups, CF, C4 and the
+       integrating strings sum to 21,545 um² (run AA's sizing) before any
+       gap or route, above the row, so no floorplan with C and CP beside the
+       active area, as the architecture's section 11 places them, meets it.
+       The ringed groups alone take 11,493 um², 3.9 times the 2,930 um² of
+       gate that they hold, of which 1,031 um² are dummies; the architecture
+       budgets about 4,000 um² for them. The bias groups fill 41 to 51 % of
+       their rings, since each device stands in a row of its own with its
+       dummies. The floorplans drawn fill 66 % of the block with items. With
+       C and CP over the active area, the ringed groups, CF and C4 alone at
+       that fill would take about 19,600 um², with every route under the
+       plates on met1 and met2; so the row needs smaller devices as well,
+       which the mismatch rows, already out of reach, would then miss by
+       more. The best figure drawn is 28,494 um² (run W), before every twin
+       was mirrored.
      - ``area`` in sign-off
      - open
    * - Over 40 mismatch samples on the extracted block one sample draws
@@ -2043,3 +2070,14 @@ from the project's root on the commit given, which holds the command's code.
        signoff/integrator.toml BENCH --samples 40 --corner tt -j 3`` for
        supply, ac, distortion, enable and offset on run Y's extraction
      - ace2775
+   * - AA
+     - ``signoff run signoff/integrator.toml -j 4`` (drc, lvs and pex pass on
+       thirteen cells, faults 3 of 3, spec 6 of 13)
+     - 9060355
+   * - AB
+     - Copies of run Y's and run AA's spec run folders under
+       ``build/signoff/integrator/spec``, with one change each to
+       ``cells.spice``, run by ``ngspice -b run.sp`` and then
+       ``benches/settle.py`` or ``benches/fft.py`` with ``SIGNOFF_DIR`` set to
+       the copy; the supply, headroom and ac decks print their figures
+     - ace2775, 9060355

@@ -32,7 +32,7 @@ other half's A. Each PMOS mirror diode is level-shifted by a wide PMOS device
 constant sink NK on each A is the only designed loss and sets the DC gain. C
 is four ``cap_mim_m3_1`` units of 28 um × 28 um on each half, the area of a
 56 um square. VREF comes from a flipped voltage follower, whose source PF
-carries six units of the PMOS bias current so that it stays damped under the
+carries eight units of the PMOS bias current so that it stays damped under the
 capacitance that extraction adds on VREF, and whose diodes MD and MT are
 11.2 um long. A start sequence holds every leg off while EN is low and
 releases the loops once VREF and the mirror gates are up.

@@ -45,7 +45,7 @@ def test_second_series_starts_at_the_first_revision():
     assert attempts.attempt(1, 2) == attempts.attempt(12, 1)
 
 
-@pytest.mark.xfail(strict=True, reason="after the second series the VREF follower took six PB units in PF and MD "
+@pytest.mark.xfail(strict=True, reason="after the second series the VREF follower took eight PB units in PF and MD "
                                        "of L = 11.2 um, so the committed sizing no longer equals the series' last")
 def test_last_attempt_is_the_committed_sizing_before_the_start_sequence():
     assert attempts.attempt(max(attempts.SECOND), 2) == replace(sizing.Sizing(), start="pullups")
