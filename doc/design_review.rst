@@ -1869,15 +1869,27 @@ and where each case stands.
        twin pair of nets made equal, 37.4 us; of D1, D2 and XD alone, 37.5 us;
        of D1, D2 or XD alone, 114.8, 70.4 and 78.2 us; PF's width at seven
        units, 76.8 us; a switch pair from A to AP gated by START, 76.2 us.
-       The extracted junction areas of D1, D2 and XD differ from their twins'
-       by 0.925 um² each, at a row-end PMOS dummy whose source and drain are
-       both on the net. The drawn diffusion was not measured, so whether the
-       drawing or the extraction's share of it differs is not settled. The
-       residue sums several such differences, so a redraw that keeps every
-       device can move it either way.
-     - ``enable_held`` in sign-off; records in
+       The drawing is mirror-symmetric there: diff, tap, poly, li1, met1,
+       nwell and the implants of the mirror and follower groups left of the
+       axis equal their mirror images right of it (klayout.db XOR, no area).
+       The extraction is not: sign-off's Magic script run on the flattened
+       block mirrored about the axis gives 40 devices, each with source and
+       drain on one net, other areas than the block itself does (run AB). In
+       the block's netlist a region of 33.7 um² on D1 sits on a row-end dummy
+       whose body is VDD, and the same region on D1P on a follower dummy
+       whose body is D1P. ``benches/twin_junctions.py`` counts each net's
+       junction area to another net: D1 43.1 against D1P 10.3 um², D2 16.9
+       against D2P 51.5 um². The row stays open with a 'tool:' reason, and
+       ``make check-junctions`` stands in: each corner's extracted
+       enable_held run, with every twin pair of device groups given the mean
+       of their junction areas, run again by ngspice and judged by
+       ``benches/settle.py`` against the row's limit: 38.7, 37.4, 23.9, 35.2
+       and 38.9 us at tt, ss, ff, sf and fs (run AC).
+     - ``enable_held`` in sign-off; ``make check-junctions``;
+       ``tests/test_twin_junctions.py``; records in
        ``signoff/attempts/enable_held``
-     - open, in ``signoff/pending``
+     - open, in ``signoff/pending`` with a 'tool:' reason; the stand-in
+       passes
    * - With MD and MT of 11.2 um, the block's router found VLOW's pin in the
        bias group walled in between two long rows, on every floorplan.
      - The rows of a bias group stand 1.5 um apart instead of 1.0 um; the
