@@ -2093,3 +2093,6 @@ from the project's root on the commit given, which holds the command's code.
        ``benches/settle.py`` or ``benches/fft.py`` with ``SIGNOFF_DIR`` set to
        the copy; the supply, headroom and ac decks print their figures
      - ace2775, 9060355
+   * - AC
+     - ``make -j 5 check-junctions`` on run AA's spec runs
+     - 4d8faa5
