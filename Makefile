@@ -16,7 +16,8 @@ DIE_BENCHES := supply ac distortion enable offset
 CORES       ?= 3
 NETLISTS    := build/signoff/integrator/netlists
 
-.PHONY: all install layouts devices schematic constraints check-matching check-twins check-junctions test pytest \
+.PHONY: all install layouts devices schematic constraints check-matching check-twins check-junctions judge-junctions \
+        test pytest \
         signoff pending \
         datasheet datasheet-runs datasheet-signoff datasheet-samples clean
 
@@ -112,34 +113,43 @@ check-twins:
 	exit $$status
 
 # The extraction hands twin nets unequal junction areas (signoff/pending, the enable_held row). This check stands
-# in for that row: each corner's extracted enable_held run, with the junction areas of every twin pair of devices
-# made equal by benches/twin_junctions.py, is run again by ngspice and judged against the row's own limit.
-HELD       := build/signoff/integrator/spec/enable_held
-JUNCTIONS  := build/junctions
+# in for the enable rows: each corner's extracted enable and enable_held run, with the junction areas of every twin
+# pair of devices made equal by benches/twin_junctions.py, is run again by ngspice and judged against its row's limit.
+SPEC         := build/signoff/integrator/spec
+JUNCTIONS    := build/junctions
 HELD_CORNERS := tt ss ff sf fs
-HELD_LIMIT  = $(shell $(PYTHON) -c 'import tomllib; print(next(row["max"] for row in tomllib.load(open("signoff/integrator.toml", "rb"))["spec"] if row["name"] == "enable_held"))')
+HELD_BENCHES := enable:enable_settling enable_held:enable_held
+HELD_RUNS    := $(foreach pair,$(HELD_BENCHES),$(foreach corner,$(HELD_CORNERS),$(word 1,$(subst :, ,$(pair)))/$(corner)))
 
-check-junctions: $(HELD_CORNERS:%=$(JUNCTIONS)/%/settle.txt)
-	@status=0; limit=$(HELD_LIMIT); \
-	for corner in $(HELD_CORNERS); do \
-		value=$$(sed -n 's/^settle_us = //p' $(JUNCTIONS)/$$corner/settle.txt); \
-		if [ -z "$$value" ]; then \
-			echo "check-junctions: $$corner: settle.py gave no settle_us"; status=1; \
-		elif awk -v v="$$value" -v l="$$limit" 'BEGIN { exit !(v <= l) }'; then \
-			echo "check-junctions: enable_held at $$corner, twin junctions equal: $$value us (at most $$limit)"; \
-		else \
-			echo "check-junctions: enable_held at $$corner, twin junctions equal: $$value us, more than $$limit"; status=1; \
-		fi; \
+check-junctions: $(HELD_RUNS:%=$(JUNCTIONS)/%/settle.txt)
+	@$(MAKE) --no-print-directory judge-junctions
+
+# Judges the figures that check-junctions left in $(JUNCTIONS); a figure missing or past its row's limit fails.
+judge-junctions:
+	@status=0; \
+	for pair in $(HELD_BENCHES); do \
+		bench=$${pair%%:*}; row=$${pair#*:}; \
+		limit=$$($(PYTHON) -c 'import sys, tomllib; print(next(row["max"] for path in sys.argv[2:] for row in tomllib.load(open(path, "rb")).get("spec", []) if row["name"] == sys.argv[1]))' $$row signoff/integrator.limits.toml signoff/integrator.toml) || { echo "check-junctions: no limit for $$row"; exit 1; }; \
+		for corner in $(HELD_CORNERS); do \
+			value=$$(sed -n 's/^settle_us = //p' $(JUNCTIONS)/$$bench/$$corner/settle.txt); \
+			if [ -z "$$value" ]; then \
+				echo "check-junctions: $$bench at $$corner: settle.py gave no settle_us"; status=1; \
+			elif awk -v v="$$value" -v l="$$limit" 'BEGIN { exit !(v <= l) }'; then \
+				echo "check-junctions: $$row at $$corner, twin junctions equal: $$value us (at most $$limit)"; \
+			else \
+				echo "check-junctions: $$row at $$corner, twin junctions equal: $$value us, more than $$limit"; status=1; \
+			fi; \
+		done; \
 	done; \
 	exit $$status
 
 $(JUNCTIONS)/%/settle.txt: FORCE
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@test -f $(HELD)/$*/run.sp -a -f $(HELD)/$*/cells.spice || { echo "check-junctions: no enable_held run at $* in $(HELD)"; exit 1; }
-	@cp $(HELD)/$*/run.sp $(@D)/
-	@$(PYTHON) benches/twin_junctions.py $(HELD)/$*/cells.spice --equal $(@D)/cells.spice > $(@D)/junctions.txt
-	@cd $(@D) && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1 || { echo "check-junctions: ngspice failed at $*"; exit 1; }
-	@SIGNOFF_DIR=$(@D) $(PYTHON) benches/settle.py > $@ || { echo "check-junctions: settle.py failed at $*"; exit 1; }
+	@test -f $(SPEC)/$*/run.sp -a -f $(SPEC)/$*/cells.spice || { echo "check-junctions: no run $* in $(SPEC)"; exit 1; }
+	@cp $(SPEC)/$*/run.sp $(@D)/
+	@$(PYTHON) benches/twin_junctions.py $(SPEC)/$*/cells.spice --equal $(@D)/cells.spice > $(@D)/junctions.txt
+	@cd $(@D) && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1 || { echo "check-junctions: ngspice failed on $*"; exit 1; }
+	@SIGNOFF_DIR=$(@D) $(PYTHON) benches/settle.py > $@ || { echo "check-junctions: settle.py failed on $*"; exit 1; }
 
 FORCE:
 

@@ -1880,11 +1880,12 @@ and where each case stands.
        whose body is D1P. ``benches/twin_junctions.py`` counts each net's
        junction area to another net: D1 43.1 against D1P 10.3 um², D2 16.9
        against D2P 51.5 um². The row stays open with a 'tool:' reason, and
-       ``make check-junctions`` stands in: each corner's extracted
-       enable_held run, with every twin pair of device groups given the mean
-       of their junction areas, run again by ngspice and judged by
-       ``benches/settle.py`` against the row's limit: 38.7, 37.4, 23.9, 35.2
-       and 38.9 us at tt, ss, ff, sf and fs (run AC).
+       ``make check-junctions`` stands in: each corner's extracted enable
+       and enable_held runs, with every twin pair of device groups given the
+       mean of their junction areas, run again by ngspice and judged by
+       ``benches/settle.py`` against each row's limit. enable_held read 38.7,
+       37.4, 23.9, 35.2 and 38.9 us at tt, ss, ff, sf and fs, and enable
+       39.8, 37.4, 23.7, 35.3 and 39.0 us (run AC).
      - ``enable_held`` in sign-off; ``make check-junctions``;
        ``tests/test_twin_junctions.py``; records in
        ``signoff/attempts/enable_held``

@@ -112,9 +112,44 @@ def test_a_missing_or_garbled_netlist_exits_one(tmp_path, text):
     assert done.stderr.startswith("twin_junctions:")
 
 
+def make(*words):
+    return subprocess.run(["make", "--no-print-directory", *words], cwd=ROOT, capture_output=True, text=True)
+
+
 def test_check_junctions_fails_without_the_enable_held_runs(tmp_path):
-    done = subprocess.run(["make", "--no-print-directory", "check-junctions", f"HELD={tmp_path}",
-                           f"JUNCTIONS={tmp_path / 'out'}", "HELD_CORNERS=tt"], cwd=ROOT, capture_output=True,
-                          text=True)
+    done = make("check-junctions", f"SPEC={tmp_path}", f"JUNCTIONS={tmp_path / 'out'}", "HELD_CORNERS=tt",
+                "HELD_BENCHES=enable_held:enable_held")
     assert done.returncode != 0
-    assert "no enable_held run at tt" in done.stdout + done.stderr
+    assert "no run enable_held/tt in" in done.stdout + done.stderr
+
+
+def judged(tmp_path, figures):
+    for (bench, corner), text in figures.items():
+        folder = tmp_path / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "settle.txt").write_text(text)
+    corners = sorted({corner for _, corner in figures})
+    return make("judge-junctions", f"JUNCTIONS={tmp_path}", f"HELD_CORNERS={' '.join(corners)}",
+                "HELD_BENCHES=enable:enable_settling enable_held:enable_held")
+
+
+def test_a_figure_at_the_row_limit_passes(tmp_path):
+    done = judged(tmp_path, {("enable", "tt"): "settle_us = 50.000\n", ("enable_held", "tt"): "settle_us = 12.5\n"})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "enable_settling at tt, twin junctions equal: 50.000 us (at most 50)" in done.stdout
+
+
+@pytest.mark.parametrize("late", ["enable", "enable_held"])
+def test_a_figure_just_past_the_row_limit_fails(tmp_path, late):
+    figures = {("enable", "ss"): "settle_us = 40.0\n", ("enable_held", "ss"): "settle_us = 40.0\n"}
+    figures[(late, "ss")] = "settle_us = 50.001\n"
+    done = judged(tmp_path, figures)
+    assert done.returncode != 0
+    assert "50.001 us, more than 50" in done.stdout
+
+
+def test_a_missing_figure_fails(tmp_path):
+    done = judged(tmp_path, {("enable", "ff"): "settle.py: window outside the run\n",
+                             ("enable_held", "ff"): "settle_us = 30.0\n"})
+    assert done.returncode != 0
+    assert "enable at ff: settle.py gave no settle_us" in done.stdout

@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell and the integrator into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell and the integrator, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell and of the integrator in the netlists that sign-off extracted (`make check-twins`, within 1 % for the gallery cell and 2 % for the integrator; the integrator's miss stands in `signoff/pending` and fails the target once that row is gone), then reruns each corner's extracted enable_held run with the junction areas of twin devices made equal and judges it against that row's limit (`make check-junctions`, which stands in while the extraction hands twin nets unequal junction areas), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
+`make` creates a Python environment in `build/venv`, installs the package with its pinned dependencies, draws every gallery cell and the integrator into `build/gds`, and measures the device data of each corner into `build/devices`. `make test` runs pytest, then the matching rule check on every matched gallery cell and the integrator, then `signoff run signoff/integrator.toml`, then compares the wiring capacitance of the twin nets of each routed gallery cell and of the integrator in the netlists that sign-off extracted (`make check-twins`, within 1 % for the gallery cell and 2 % for the integrator; the integrator's miss stands in `signoff/pending` and fails the target once that row is gone), then reruns each corner's extracted enable and enable_held runs with the junction areas of twin devices made equal and judges each against its row's limit (`make check-junctions`, which stands in while the extraction hands twin nets unequal junction areas), then prints `signoff/pending`, and fails when pytest, a check or sign-off fails.
 
 The datasheet `doc/integrator.rst` is drawn from recorded sign-off runs. On a committed tree, `make datasheet-runs` runs `signoff run signoff/integrator.toml` and a 40-sample `signoff sim` at tt of each of the benches `supply`, `ac`, `distortion`, `enable` and `offset` (about an hour on three cores), and leaves each run's command and commit in its folder. `make datasheet` then draws every PNG of the datasheet and writes its tables, naming those runs, and fails when a run or a waveform is missing or the GDS was drawn again after the run.
 
