@@ -2096,4 +2096,4 @@ from the project's root on the commit given, which holds the command's code.
      - ace2775, 9060355
    * - AC
      - ``make -j 5 check-junctions`` on run AA's spec runs
-     - 4d8faa5
+     - 297195c
