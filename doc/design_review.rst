@@ -1942,6 +1942,24 @@ and where each case stands.
        33.47 dB, agrees with the ac bench's 33.5 dB (run V).
      - ``supply_mismatch`` and ``output_offset`` in sign-off
      - studied; the supply row over 40 samples stays out of reach
+   * - With eight PB units in PF, ``test_dummies_leave_the_unity_gain``
+       fails at ss on the schematic: 126.5 kHz with the dummies against
+       114.7 kHz without. The ac bench holds EN high from the outset, and its
+       operating point there has the start latch at its midpoint (START
+       0.478 V, DONE 0.311 V), 1.191 uA and G1 at 0.120 V, while the same
+       schematic started by EN draws 0.896 uA with G1 at 0.135 V and DONE at
+       VDD; without dummies the operating point is the started one.
+     - Studied (run AB). On run AA's extracted block the ac bench's
+       operating point has DONE at VDD at all five corners, and its supply
+       equals the started supply bench's: 0.898162, 0.906020, 0.941158,
+       0.955695 and 0.859461 uA against 0.898161, 0.905516, 0.941611,
+       0.955693 and 0.859459 uA at tt, ss, ff, sf and fs, so the ac row's
+       figures are those of the started block. On the schematic at ss,
+       ``.option gminsteps=0`` led the operating point to the run state, and
+       a ``.nodeset`` of the latch did not; the bench was not changed, since
+       neither was tried at every corner.
+     - ``test_dummies_leave_the_unity_gain[ss]``, a listed miss
+     - open
 
 The block's figures after extraction at five corners, from ``signoff run
 signoff/integrator.toml`` at commit 29c81f4 (run T), are in the library guide,
