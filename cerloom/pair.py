@@ -306,11 +306,7 @@ def arrange(layout, name, devices, rows, fingers=2, outer="s", dummies=1, rail=N
 
     jumpers = plan_jumpers(row_list, orders, rail, pairs)
     for net, x in jumpers.items():
-        top, bottom = row_list[0].track_y(orders[0].index(net)), row_list[1].track_y(orders[1].index(net))
-        for yc in (top, bottom):
-            canvas.square("via2", x, yc, VIA2)
-        end = VIA2 / 2 + rule("via2.5")
-        canvas.rect("met3", x - JUMPER / 2, bottom - end, x + JUMPER / 2, top + end)
+        draw_jumper(canvas, x, row_list[0].track_y(orders[0].index(net)), row_list[1].track_y(orders[1].index(net)))
 
     # guard ring, with the rail tracks tied to its left side
     left, bottom, right, top = canvas.bbox()
@@ -489,11 +485,7 @@ def mirrored_group(canvas, rows, devices, sets, form, fingers, rail, ring, group
     if tapped:
         channel_tap(canvas, rows, kind)
     for key, x in jumpers.items():
-        top, bottom = rows[0].track_y(indices[0][key]), rows[1].track_y(indices[1][key])
-        for yc in (top, bottom):
-            canvas.square("via2", x, yc, VIA2)
-        end = VIA2 / 2 + rule("via2.5")
-        canvas.rect("met3", x - JUMPER / 2, bottom - end, x + JUMPER / 2, top + end)
+        draw_jumper(canvas, x, rows[0].track_y(indices[0][key]), rows[1].track_y(indices[1][key]))
 
     # tracks, with the rail's tied to the ring's left side
     low, bottom, high, top = canvas.bbox()
@@ -647,6 +639,14 @@ def balance(orders, pairs):
                 placed.append(net)
         balanced.append(placed)
     return balanced
+
+
+def draw_jumper(canvas, x, top, bottom):
+    """A met3 jumper at x from the track at bottom to the track at top, with a via2 onto each."""
+    for yc in (top, bottom):
+        canvas.square("via2", x, yc, VIA2)
+    end = VIA2 / 2 + rule("via2.5")
+    canvas.rect("met3", x - JUMPER / 2, bottom - end, x + JUMPER / 2, top + end)
 
 
 def plan_jumpers(rows, orders, rail, pairs=()):

@@ -357,19 +357,25 @@ def test_boxes_keep_the_gap_and_fail_a_grid_step_closer(plate, gap):
 # -----------------------------------------------------------------------------
 # Floorplans handed to the router in turn
 # -----------------------------------------------------------------------------
-def test_a_floorplan_that_does_not_route_gives_way_to_the_next(tmp_path, monkeypatch):
+def stub_join(monkeypatch, module, failures, message):
+    """Stands in for the block's router: the first failures calls raise RouteError(message); [box of each call]."""
     from cerloom import route
 
-    module = layout_module()
     calls = []
 
     def join(top, pins):
         calls.append(top.cell.dbbox())
-        if len(calls) == 1:
-            raise route.RouteError("net X: pin X.A is walled in")
+        if len(calls) <= failures:
+            raise route.RouteError(message)
         return None, []
 
     monkeypatch.setattr(module, "join", join)
+    return calls
+
+
+def test_a_floorplan_that_does_not_route_gives_way_to_the_next(tmp_path, monkeypatch):
+    module = layout_module()
+    calls = stub_join(monkeypatch, module, 1, "net X: pin X.A is walled in")
     path, area, _, _, twins, missed = module.build(tmp_path)
     assert missed == [(1, "net X: pin X.A is walled in")]
     assert path.is_file() and len(calls) == 2
@@ -381,11 +387,7 @@ def test_no_floorplan_routing_fails_naming_each(tmp_path, monkeypatch):
 
     module = layout_module()
     monkeypatch.setattr(module, "FLOORPLANS", 2)
-
-    def join(top, pins):
-        raise route.RouteError("net X: walled in")
-
-    monkeypatch.setattr(module, "join", join)
+    stub_join(monkeypatch, module, 2, "net X: walled in")
     with pytest.raises(route.RouteError, match="floorplan 1: net X: walled in; floorplan 2: net X: walled in"):
         module.build(tmp_path)
 

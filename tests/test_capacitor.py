@@ -40,19 +40,24 @@ def drawn(tmp_path_factory, schematic):
 # -----------------------------------------------------------------------------
 # Unit value
 # -----------------------------------------------------------------------------
+def simulated_ff(words, folder):
+    """Capacitance in fF of one capacitor instance, given as its model and parameters, from an AC run at tt."""
+    body = (f"VDRIVE top 0 DC 0 AC 1\n"
+            f"XUNITS top 0 {words}\n"
+            f".control\nac lin 1 {FREQUENCY} {FREQUENCY}\n"
+            f"let total_ff = abs(imag(i(vdrive))) / (2 * pi * {FREQUENCY}) * 1e15\n"
+            f"echo total_ff = $&total_ff\n.endc\n")
+    return spice.run("* MIM units", body, spice.corners()["tt"], folder)["total_ff"]
+
+
 def test_unit_matches_area_and_perimeter_figure(schematic, tmp_path):
     params = schematic.instances["CA"].params
     w, l = params["w"], params["l"]
-    body = (f"VDRIVE top 0 DC 0 AC 1\n"
-            f"XUNIT top 0 sky130_fd_pr__cap_mim_m3_1 W={w} L={l}\n"
-            f".control\nac lin 1 {FREQUENCY} {FREQUENCY}\n"
-            f"let unit_ff = abs(imag(i(vdrive))) / (2 * pi * {FREQUENCY}) * 1e15\n"
-            f"echo unit_ff = $&unit_ff\n.endc\n")
-    figures = spice.run("* MIM unit", body, spice.corners()["tt"], tmp_path)
+    found = simulated_ff(f"sky130_fd_pr__cap_mim_m3_1 W={w} L={l}", tmp_path)
 
     # 2 fF/um2 of area and 0.15 fF/um of perimeter, the kit's 0.15 um growth of W and L
     expected = 2.0 * w * l + 0.15 * 2 * (w + l)
-    assert figures["unit_ff"] == pytest.approx(expected, rel=0.05)
+    assert found == pytest.approx(expected, rel=0.05)
 
 
 # -----------------------------------------------------------------------------
@@ -140,14 +145,8 @@ def test_integrator_capacitor_line_simulates_every_unit(name, tmp_path):
     instance = netlist.read(ROOT / "blocks" / "integrator" / "integrator.spice", "integrator").instances[name]
     line = next(line for line in (ROOT / "blocks" / "integrator" / "integrator.spice").read_text().splitlines()
                 if line.startswith(f"X{name} "))
-    words = line.split()
-    body = (f"VDRIVE top 0 DC 0 AC 1\n"
-            f"XUNITS top 0 {' '.join(words[3:])}\n"
-            f".control\nac lin 1 {FREQUENCY} {FREQUENCY}\n"
-            f"let total_pf = abs(imag(i(vdrive))) / (2 * pi * {FREQUENCY}) * 1e12\n"
-            f"echo total_pf = $&total_pf\n.endc\n")
-    figures = spice.run("* MIM units", body, spice.corners()["tt"], tmp_path)
+    found = simulated_ff(" ".join(line.split()[3:]), tmp_path)
     w, l, units = instance.params["w"], instance.params["l"], instance.params["m"]
     assert units > 1
-    expected = units * (2.0 * w * l + 0.15 * 2 * (w + l)) * 1e-3
-    assert figures["total_pf"] == pytest.approx(expected, rel=0.02)
+    expected = units * (2.0 * w * l + 0.15 * 2 * (w + l))
+    assert found == pytest.approx(expected, rel=0.02)
