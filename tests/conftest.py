@@ -28,6 +28,14 @@ def new_layout():
     return layout
 
 
+def bench_module(name):
+    """benches/NAME.py loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def gallery_module(name):
     spec = importlib.util.spec_from_file_location(f"gallery_{name}", ROOT / "cells" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)

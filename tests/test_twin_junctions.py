@@ -1,18 +1,15 @@
 # =============================================================================
 # test_twin_junctions.py  Junction areas of twin nets
 # =============================================================================
-import importlib.util
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_module
 
 SCRIPT = ROOT / "benches" / "twin_junctions.py"
-_spec = importlib.util.spec_from_file_location("twin_junctions", SCRIPT)
-twin_junctions = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(twin_junctions)
+twin_junctions = bench_module("twin_junctions")
 
 # D1's dummy carries a region of 4 um2 that D1P's dummy does not; F1 and F1P have their nets as bodies.
 NETLIST = """* pair, extracted

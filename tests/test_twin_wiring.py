@@ -1,18 +1,15 @@
 # =============================================================================
 # test_twin_wiring.py  Wiring capacitance of twin nets
 # =============================================================================
-import importlib.util
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_module
 
 SCRIPT = ROOT / "benches" / "twin_wiring.py"
-_spec = importlib.util.spec_from_file_location("twin_wiring", SCRIPT)
-twin_wiring = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(twin_wiring)
+twin_wiring = bench_module("twin_wiring")
 
 NETLIST = """* pair, extracted
 .subckt pair G1 G1P D1 D1P VSS
