@@ -160,6 +160,17 @@ must stay saturated at a static input of ±I_b/2.
    :start-after: .. begin corners
    :end-before: .. end corners
 
+Both enable rows hang on the differential state that the start leaves. The
+common mode settles in about 40 us, and a differential residue then decays
+with the loop's leak, whose time constant, the DC gain over the unity-gain
+frequency, is about 80 us, so the rows are met only while the residue stays
+under 1 %. The extraction hands twin nets of the mirror-symmetric drawing
+unequal junction areas, D1 and D2 above all (design review, section 12), and
+that alone leaves a residue of 2 % at some corner. So ``make check-junctions``
+stands in for the enable rows: it reruns each corner's extracted enable runs
+with the junction areas of twin devices made equal and judges them against the
+same limits. Its figures are printed by ``make test``.
+
 The response below is the differential current gain at tt, with the unity-gain
 crossing marked. The grey curves are the 40 mismatch samples of section 4.2.
 
