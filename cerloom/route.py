@@ -161,12 +161,17 @@ class Costs:
     """A via in um of met3, and each layer's step as a multiple of a step on met3.
 
     met1 and met2 cost more than met3 and met4, whose sheet resistance is
-    lower, so long runs go up; li1 is for short stubs.
+    lower, so long runs go up; li1 is for short stubs. uneven is added, as a
+    multiple of a step on met3, to each step of a twin that ends within
+    BESIDE of a plain net's route on its own layer where the mirror image of
+    the step's end is not, or the other way round, so that the twin and its
+    image pass the same plain routes wherever they can.
     """
 
     via: float = 2.0
     wrong_way: float = 4.0
     layer: tuple = (20.0, 1.5, 1.5, 1.0, 1.0)
+    uneven: float = 0.0
 
 
 @dataclass
@@ -430,12 +435,14 @@ REPAIRS = 4              # searches of one net while its Region check fails
 REACH = 20000            # nodes flooded from each pin to find the walled-in one
 CROSSOVER_ROWS = 160     # met3 rows on each side of the twins' pins tried for their crossover
 CROSSOVER_TRIES = 6      # crossovers that fit, tried in turn while the pins cannot reach one
+BESIDE = 1.5             # reach of a plain route on its layer within which a twin's step may cost Costs.uneven
 
 
 class _Unroutable(Exception):
-    def __init__(self, net, pin):
+    def __init__(self, net, pin, message=None):
         super().__init__(net)
         self.net, self.pin = net, pin
+        self.message = message or f"net {net}: pin {pin.label} is walled in; no route reaches it"
 
 
 class Router:
@@ -627,8 +634,11 @@ class Router:
     # -------------------------------------------------------------------------
     # Search
     # -------------------------------------------------------------------------
-    def _search(self, net, maps, sources, targets):
-        """Weighted A* from any source node to any target node of {node: goal}: (node path or None, nodes taken)."""
+    def _search(self, net, maps, sources, targets, extra=None):
+        """Weighted A* from any source node to any target node of {node: goal}: (node path or None, nodes taken).
+
+        extra, if given, holds a cost in dbu added to each step into a node.
+        """
         grid = self.grid
         nx, size, p = grid.nx, grid.size, self.pitch
         costs = self.costs
@@ -687,7 +697,7 @@ class Router:
             for table, delta, cost in moves[n // size]:
                 if table[n]:
                     m = n + delta
-                    gm = gn + cost
+                    gm = gn + cost if extra is None else gn + cost + extra[m]
                     if m not in closed and gm < g.get(m, gm + 1):
                         g[m], parent[m] = gm, n
                         hm = estimate(m)
@@ -840,11 +850,11 @@ class Router:
     # -------------------------------------------------------------------------
     # Nets
     # -------------------------------------------------------------------------
-    def _connect(self, net, pins, maps, extra=(), start=None):
+    def _connect(self, net, pins, maps, extra=(), start=None, surcharge=None):
         """A tree over pins and over any one node of extra: a Route; raises _Unroutable.
 
         start is (pin, node ids) of a tree that stands before the first pin,
-        such as a crossover.
+        such as a crossover, and surcharge is the extra cost of _search.
         """
         route = Route(net)
         access = []
@@ -864,7 +874,7 @@ class Router:
             for goal in goals:
                 for n in (extra if goal == "extra" else access[goal]):
                     targets.setdefault(n, goal)
-            path, count = self._search(net, maps, tree, targets)
+            path, count = self._search(net, maps, tree, targets, surcharge)
             route.searched += count
             if path is None:
                 candidates = [(root, list(tree))] + [(pins[goal], access[goal]) for goal in goals if goal != "extra"]
@@ -901,6 +911,26 @@ class Router:
             for piece in pieces:
                 for layer, boxes in piece.shapes.items():
                     counts.metal(layer, _array(boxes), dbu(rule(SPACE[layer]) + self.keep))
+
+    def _uneven(self, routed):
+        """Costs.uneven in dbu, as a list over node ids, on each node within BESIDE of a plain net's route on the
+        node's layer whose mirror image is not, or the other way round; None without the cost or a plain route."""
+        if not self.costs.uneven:
+            return None
+        grid = self.grid
+        reach = dbu(BESIDE)
+        cost = int(round(self.costs.uneven * self.pitch * self.costs.layer[LAYERS.index("met3")]))
+        found, any_route = [], False
+        for layer in LAYERS:
+            boxes = [_array(piece.shapes[layer]) for net, pieces in routed.items() if net not in self.twins
+                     for piece in pieces if piece.shapes.get(layer)]
+            near = np.zeros((grid.ny, grid.nx), np.int32)
+            if boxes:
+                any_route = True
+                _paint(near, *grid.spans(np.concatenate(boxes), reach, reach), 1)
+            near = near > 0
+            found.append((near ^ near[:, ::-1]).astype(np.int64).ravel() * cost)
+        return np.concatenate(found).tolist() if any_route else None
 
     def _route_symmetric(self, counts, routed, net):
         """A net that is its own mirror image: its left pins joined to the axis, and that route's mirror image."""
@@ -946,7 +976,8 @@ class Router:
             theirs = self._without(counts, right, routed)
             self._block(mine, [fault for name, fault in faults if name == left])
             self._block(mine, [fault for name, fault in faults if name == right], True)
-            route = self._connect(left, self.pins[left], self._maps(mine, theirs, band=True))
+            route = self._connect(left, self.pins[left], self._maps(mine, theirs, band=True),
+                                  surcharge=self._uneven(routed))
             return [(left, route), (right, route.mirrored(right, axis))]
 
         return self._repaired(routed, build)
@@ -1032,8 +1063,10 @@ class Router:
                     break
         if failed is not None:
             raise failed
-        raise RouteError(f"twins {one} and {other}: no met3 row within {CROSSOVER_ROWS} of their pins holds "
-                         f"their crossover")
+
+        # routed earlier in the order, the pair may find a row free
+        raise _Unroutable(lower, lefts[lower][0], f"twins {one} and {other}: no met3 row within {CROSSOVER_ROWS} "
+                                                  f"of their pins holds their crossover")
 
     def _in_channel(self, row):
         """True if the band of a crossover on row, and a track beyond it, holds no drawn li1, met1 or met2: a
@@ -1064,7 +1097,7 @@ class Router:
                 x, y = terminals[net]
                 terminal = Pin(net, "met3", x * tech.DBU, y * tech.DBU, f"crossover of {net}")
                 part = self._connect(net, lefts[net], self._maps(mine, theirs, band=True),
-                                     start=(terminal, [grid.node("met3", x, y)]))
+                                     start=(terminal, [grid.node("met3", x, y)]), surcharge=self._uneven(trial))
                 image = part.mirrored(twin, axis)
                 parts[net] = part
                 trial[net].append(part)
@@ -1093,8 +1126,7 @@ class Router:
                 routed = self._route_all(units)
             except _Unroutable as failed:
                 if attempt >= retries:
-                    raise RouteError(f"net {failed.net}: pin {failed.pin.label} is walled in; no route reaches "
-                                     f"it") from None
+                    raise RouteError(failed.message) from None
                 attempt += 1
                 unit = next(unit for unit in units if failed.net in unit[1])
                 units = [unit] + [other for other in units if other is not unit]

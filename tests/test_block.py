@@ -404,3 +404,31 @@ def test_group_whose_halves_are_not_twins_is_drawn_whole():
     drawing.dbu = 0.005
     cell, pins = layout_module().draw_group(drawing, loop, found)
     assert {"A", "AP", "INN", "INP"} <= {net for net, *_ in pins}
+
+
+def test_supplies_route_first_and_twins_pass_them_alike(monkeypatch):
+    import klayout.db as db
+
+    from cerloom import tech
+    from cerloom.device import Canvas
+
+    module = layout_module()
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = Canvas(layout, "top")
+    pins = []
+    for net, x, y in (("A", -4, 0), ("A", -4, 6), ("AP", 4, 0), ("AP", 4, 6), ("N", -8, 0), ("N", 8, 0),
+                      ("VSS", -8, 6), ("VSS", 8, 6), ("VDD", -8, 9), ("VDD", 8, 9)):
+        top.rect("met2", x - 0.15, y - 0.5, x + 0.15, y + 0.5)
+        pins.append((net, x, y, "met2", f"{net} at {x}"))
+    found = {}
+
+    def capture(cell, router_pins, order, **options):
+        found.update(order=order, **options)
+        return None
+
+    monkeypatch.setattr(module.route, "route", capture)
+    _, twins = module.join(top, pins)
+    assert twins == [("A", "AP")]
+    assert found["order"] == ["VDD", "VSS", "A", "AP", "N"]
+    assert found["costs"].uneven == module.UNEVEN > 0 and found["keep"] == module.KEEP

@@ -507,3 +507,36 @@ def test_a_route_beside_its_own_wide_plate_keeps_the_wide_spacing(x, free):
     router = route.Router(top.cell, pins)
     maps = router._maps(router._without(router.base, "N", {}))
     assert bool(maps["node"][router.grid.node("met4", route.dbu(x), route.dbu(0.0))]) is free
+
+
+# -----------------------------------------------------------------------------
+# Twins beside plain routes, and a crossover with no free row
+# -----------------------------------------------------------------------------
+def uneven_cell():
+    """Twins from (-4, 0) to (-4, 8) and their images, and a plain net N whose met2 run lies 1.5 um left of A's."""
+    top, pins = twin_cell([(-4, 0), (-4, 8)])
+    for y in (0, 8):
+        stub(top, "met2", -5.5, y)
+        pins.append(Pin("N", "met2", -5.5, y))
+    return top, pins
+
+
+@pytest.mark.parametrize("uneven, beside", [(0.0, True), (4.0, False)])
+def test_a_twin_leaves_a_plain_route_that_its_image_lacks(uneven, beside):
+    # N is routed first; A's straight met2 run lies within BESIDE of N's, and its image has no such neighbour
+    top, pins = uneven_cell()
+    routes = route.route(top.cell, pins, ["N", "A", "AP"], twins=[("A", "AP")], axis=0.0, draw=False,
+                         costs=route.Costs(uneven=uneven))
+    one, other = routes.nets["A"], routes.nets["AP"]
+    assert one.length == other.length
+    assert ("met2" in one.length) is beside
+    for layer in LAYERS:
+        assert (mirror(one.region(layer)) ^ other.region(layer)).is_empty()
+
+
+def test_twins_with_no_free_crossover_row_fail_naming_both():
+    # a met4 wall along the axis takes every crossover, on every attempt of the order
+    top, pins = twin_cell([(-9, 0), (9, 5)])
+    top.rect("met4", -0.5, -20.0, 0.5, 25.0)
+    with pytest.raises(RouteError, match="twins A and AP: no met3 row"):
+        route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0, draw=False, retries=1)

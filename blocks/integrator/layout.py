@@ -506,14 +506,18 @@ def mirrored_pairs(top, router_pins, pairs):
 
 
 KEEP = 0.5               # added to a plain net's spacing from a twin's route, um
+UNEVEN = 0.75            # added to a twin's step beside a plain route that its image lacks, in met3 steps
+SUPPLIES = ("VDD", "VSS")
 
 
 def join(top, pins):
     """Route every net of pins with cerloom.route, twins whose pins are mirror images in the mirror mode.
 
     Twins with a pin in a group that is not mirrored about the axis keep
-    plain routes. The twins go first, so that the crossovers of those that
-    cross the axis find free rows beside the centre groups.
+    plain routes. The supplies go first and the twins next, so that the
+    crossovers of those that cross the axis find free rows beside the centre
+    groups. A twin's step beside a supply's route that its image lacks costs
+    UNEVEN more, and the plain nets after the twins keep KEEP from them.
     """
     # The loop's met3 jumpers sit beside the nets' own pins, and the router's default of four repair
     # searches a net is too few there.
@@ -521,9 +525,10 @@ def join(top, pins):
     nets = {pin.net for pin in router_pins}
     twins = mirrored_pairs(top, router_pins, twin_nets(nets))
     paired = {net for pair in twins for net in pair}
-    order = sorted(nets, key=lambda net: (net not in paired, -sum(pin.net == net for pin in router_pins), net))
+    order = sorted(nets, key=lambda net: (SUPPLIES.index(net) if net in SUPPLIES else len(SUPPLIES), net not in paired,
+                                          -sum(pin.net == net for pin in router_pins), net))
     return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS,
-                       keep=KEEP), twins
+                       keep=KEEP, costs=route.Costs(uneven=UNEVEN)), twins
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
