@@ -435,7 +435,7 @@ REPAIRS = 4              # searches of one net while its Region check fails
 REACH = 20000            # nodes flooded from each pin to find the walled-in one
 CROSSOVER_ROWS = 160     # met3 rows on each side of the twins' pins tried for their crossover
 CROSSOVER_TRIES = 6      # crossovers that fit, tried in turn while the pins cannot reach one
-BESIDE = 1.5             # reach of a plain route on its layer within which a twin's step may cost Costs.uneven
+BESIDE = 2.5             # reach of a plain route on its layer within which a twin's step may cost Costs.uneven
 
 
 class _Unroutable(Exception):
