@@ -165,13 +165,17 @@ class Costs:
     multiple of a step on met3, to each step of a twin that ends within
     BESIDE of a plain net's route on its own layer where the mirror image of
     the step's end is not, or the other way round, so that the twin and its
-    image pass the same plain routes wherever they can.
+    image pass the same plain routes wherever they can. beside_twin is added
+    in the same way to each step of a plain net that ends within SHADOW of a
+    twin's route on any layer, so that a plain net routed after the twins
+    passes over, under and beside one of them as little as it can.
     """
 
     via: float = 2.0
     wrong_way: float = 4.0
     layer: tuple = (20.0, 1.5, 1.5, 1.0, 1.0)
     uneven: float = 0.0
+    beside_twin: float = 0.0
 
 
 @dataclass
@@ -435,6 +439,7 @@ REPAIRS = 4              # searches of one net while its Region check fails
 REACH = 20000            # nodes flooded from each pin to find the walled-in one
 CROSSOVER_ROWS = 160     # met3 rows on each side of the twins' pins tried for their crossover
 CROSSOVER_TRIES = 6      # crossovers that fit, tried in turn while the pins cannot reach one
+SHADOW = 1.0             # reach of a twin's route on every layer within which a plain net's step costs beside_twin
 BESIDE = 2.5             # reach of a plain route on its layer within which a twin's step may cost Costs.uneven
 
 
@@ -897,7 +902,7 @@ class Router:
             mine = self._without(counts, net, routed)
             self._keep_off(mine, routed)
             self._block(mine, [fault for _, fault in faults])
-            return [(net, self._connect(net, self.pins[net], self._maps(mine)))]
+            return [(net, self._connect(net, self.pins[net], self._maps(mine), surcharge=self._shadow(routed)))]
 
         return self._repaired(routed, build)
 
@@ -911,6 +916,22 @@ class Router:
             for piece in pieces:
                 for layer, boxes in piece.shapes.items():
                     counts.metal(layer, _array(boxes), dbu(rule(SPACE[layer]) + self.keep))
+
+    def _shadow(self, routed):
+        """Costs.beside_twin in dbu, as a list over node ids, on every node within SHADOW of a twin's route on any
+        layer; None without the cost or a twin routed."""
+        if not self.costs.beside_twin:
+            return None
+        boxes = [_array(shapes) for net, pieces in routed.items() if net in self.twins for piece in pieces
+                 for shapes in piece.shapes.values() if shapes]
+        if not boxes:
+            return None
+        grid = self.grid
+        near = np.zeros((grid.ny, grid.nx), np.int32)
+        reach = dbu(SHADOW)
+        _paint(near, *grid.spans(np.concatenate(boxes), reach, reach), 1)
+        cost = int(round(self.costs.beside_twin * self.pitch * self.costs.layer[LAYERS.index("met3")]))
+        return np.tile((near > 0).astype(np.int64).ravel() * cost, len(LAYERS)).tolist()
 
     def _uneven(self, routed):
         """Costs.uneven in dbu, as a list over node ids, on each node within BESIDE of a plain net's route on the

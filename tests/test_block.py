@@ -432,3 +432,4 @@ def test_supplies_route_first_and_twins_pass_them_alike(monkeypatch):
     assert twins == [("A", "AP")]
     assert found["order"] == ["VDD", "VSS", "A", "AP", "N"]
     assert found["costs"].uneven == module.UNEVEN > 0 and found["keep"] == module.KEEP
+    assert found["costs"].beside_twin == module.BESIDE_TWIN > 0

@@ -540,3 +540,19 @@ def test_twins_with_no_free_crossover_row_fail_naming_both():
     top.rect("met4", -0.5, -20.0, 0.5, 25.0)
     with pytest.raises(RouteError, match="twins A and AP: no met3 row"):
         route.route(top.cell, pins, twins=[("A", "AP")], axis=0.0, draw=False, retries=1)
+
+
+@pytest.mark.parametrize("cost, crosses", [(0.0, True), (8.0, False)])
+def test_a_plain_net_after_the_twins_goes_round_a_twin_at_its_cost(cost, crosses):
+    # N's straight met2 run from (-5, 2.5) to (-5, -2.5) crosses under A's short route between (-6, 0) and (-4, 0)
+    top, pins = twin_cell([(-6, 0), (-4, 0)])
+    for y in (2.5, -2.5):
+        stub(top, "met2", -5, y)
+        pins.append(Pin("N", "met2", -5, y))
+    routes = route.route(top.cell, pins, ["A", "AP", "N"], twins=[("A", "AP")], axis=0.0, draw=False, keep=0.5,
+                         costs=route.Costs(beside_twin=cost))
+    twin = db.Region()
+    for layer in LAYERS:
+        twin += routes.nets["A"].region(layer)
+    near = twin.sized(route.dbu(route.SHADOW))
+    assert any(not (routes.nets["N"].region(layer) & near).is_empty() for layer in LAYERS) is crosses

@@ -507,6 +507,7 @@ def mirrored_pairs(top, router_pins, pairs):
 
 KEEP = 0.5               # added to a plain net's spacing from a twin's route, um
 UNEVEN = 0.75            # added to a twin's step beside a plain route that its image lacks, in met3 steps
+BESIDE_TWIN = 1.0        # added to a plain net's step over, under or beside a twin's route, in met3 steps
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -517,7 +518,8 @@ def join(top, pins):
     plain routes. The supplies go first and the twins next, so that the
     crossovers of those that cross the axis find free rows beside the centre
     groups. A twin's step beside a supply's route that its image lacks costs
-    UNEVEN more, and the plain nets after the twins keep KEEP from them.
+    UNEVEN more, and the plain nets after the twins keep KEEP from them and
+    pay BESIDE_TWIN for each step near them.
     """
     # The loop's met3 jumpers sit beside the nets' own pins, and the router's default of four repair
     # searches a net is too few there.
@@ -528,7 +530,7 @@ def join(top, pins):
     order = sorted(nets, key=lambda net: (SUPPLIES.index(net) if net in SUPPLIES else len(SUPPLIES), net not in paired,
                                           -sum(pin.net == net for pin in router_pins), net))
     return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS,
-                       keep=KEEP, costs=route.Costs(uneven=UNEVEN)), twins
+                       keep=KEEP, costs=route.Costs(uneven=UNEVEN, beside_twin=BESIDE_TWIN)), twins
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
