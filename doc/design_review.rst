@@ -1820,7 +1820,35 @@ and where each case stands.
        is the smaller one, where D4 reads 3.29 %, B 2.93 %, OUTN 2.32 % and
        KG2 2.18 % (run Y).
      - ``make check-twins`` (``benches/twin_wiring.py --limit 2``)
-     - open, in ``signoff/pending``
+     - superseded by the next three rows
+   * - At 9060355, D4, B, G1 and KG2 read 2.99, 2.63, 2.04 and 2.18 %. The
+       router's retries had moved VDD and VSS ahead of the twins, so the
+       twins ran beside long supply runs on one side only (VDD on met4 at
+       x ≈ −25 um beside B, and at x ≈ −27 um beside G1; VSS at y = 58 um
+       beside D4), where the keep of plain nets from twins never acts; and
+       NS ran over KG2's metal in the centre group and not over KG2P's.
+     - The supplies are routed first and the twins next. A twin's step within
+       2.5 um of a plain route on its own layer, where the step's mirror image
+       has none, or the other way round, costs 0.75 steps of met3 more
+       (``Costs.uneven``).
+     - ``test_a_twin_leaves_a_plain_route_that_its_image_lacks``,
+       ``test_supplies_route_first_and_twins_pass_them_alike``; ``make
+       check-twins``
+     - fixed
+   * - With that cost alone, OUTN and OUTP read 2.36 %: PB and EN ran over
+       one output only.
+     - A plain net routed after the twins pays one step of met3 more for each
+       step within 1.0 um of a twin's route on any layer
+       (``Costs.beside_twin``).
+     - ``test_a_plain_net_after_the_twins_goes_round_a_twin_at_its_cost``;
+       ``make check-twins``
+     - fixed
+   * - A twin pair whose crossover found no free met3 row stopped the whole
+       routing, with no retry.
+     - The pair is moved to the front of the order and retried, as a walled-in
+       net is, with the same message when the retries run out.
+     - ``test_twins_with_no_free_crossover_row_fail_naming_both``
+     - fixed
    * - Finding 13: ``doubled_w`` after extraction.
      - Planted on M2P with W and fingers doubled, the block redrawn, and
        judged on the extracted unity-gain row. On the extracted netlist of
