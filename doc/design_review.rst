@@ -1843,6 +1843,17 @@ and where each case stands.
      - ``test_a_plain_net_after_the_twins_goes_round_a_twin_at_its_cost``;
        ``make check-twins``
      - fixed
+   * - With the twins' costs, the ``missing_guard_ring`` fault's block, whose
+       cross-copy group has no ring, routed on none of the six floorplans
+       (DF walled in, or no crossover row for INN and INP), so the fault's
+       command failed before the matching check ran (run AD).
+     - The block's router retries the whole order ten times instead of three,
+       each time with the net that failed moved first. The fault's block then
+       routes on the first floorplan in 217 s and the matching check prints
+       ``copy: guard ring missing``; the block itself draws the same GDS
+       (klayout.db XOR, no area).
+     - the ``missing_guard_ring`` fault in sign-off
+     - fixed
    * - A twin pair whose crossover found no free met3 row stopped the whole
        routing, with no retry.
      - The pair is moved to the front of the order and retried, as a walled-in
@@ -2143,3 +2154,16 @@ from the project's root on the commit given, which holds the command's code.
    * - AC
      - ``make -j 5 check-junctions`` on run AA's spec runs
      - 297195c
+   * - AD
+     - ``make datasheet-signoff CORES=4``, which runs ``signoff run
+       signoff/integrator.toml -j 4`` (drc, lvs and pex pass on thirteen
+       cells, spec 6 of 12, faults 2 of 3, SIGNOFF FAIL on the
+       ``missing_guard_ring`` fault), then ``make -j 4 check-junctions`` and
+       ``build/venv/bin/python benches/twin_wiring.py --limit 2
+       build/signoff/integrator/netlists/integrator.spice``
+     - 5c484fb
+   * - AE
+     - ``make datasheet-samples CORES=3``, ``signoff sim
+       signoff/integrator.toml BENCH --samples 40 --corner tt -j 3`` for
+       supply, ac, distortion, enable and offset on run AD's extraction
+     - 5c484fb

@@ -39,6 +39,7 @@ PORT_PAD = 0.60          # met3 port pad
 PORT_ROOM = 3.0          # port row above the highest item
 ROUTE_PITCH = 1.0        # placements keep every cell's own 0.5 um tracks on the router's met3 rows
 REPAIRS = 16             # repair searches of one net in the router
+RETRIES = 10             # routings of the whole order after the first, each with the net that failed moved first
 WIDTH_STEP = 2.0         # block widths tried by the packer
 HALF_STEPS = 60          # half widths tried by the floorplan, WIDTH_STEP / 2 apart
 FLOORPLANS = 6           # floorplans handed to the router in turn, the smallest first, until one routes
@@ -530,7 +531,7 @@ def join(top, pins):
     order = sorted(nets, key=lambda net: (SUPPLIES.index(net) if net in SUPPLIES else len(SUPPLIES), net not in paired,
                                           -sum(pin.net == net for pin in router_pins), net))
     return route.route(top.cell, router_pins, order, twins=twins, axis=0.0 if twins else None, repairs=REPAIRS,
-                       keep=KEEP, costs=route.Costs(uneven=UNEVEN, beside_twin=BESIDE_TWIN)), twins
+                       keep=KEEP, costs=route.Costs(uneven=UNEVEN, beside_twin=BESIDE_TWIN), retries=RETRIES), twins
 
 
 def build(folder, schematic_path=SCHEMATIC, ring=True, routed=True):
