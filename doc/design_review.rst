@@ -1833,7 +1833,8 @@ and where each case stands.
        (``Costs.uneven``).
      - ``test_a_twin_leaves_a_plain_route_that_its_image_lacks``,
        ``test_supplies_route_first_and_twins_pass_them_alike``; ``make
-       check-twins``
+       check-twins``: on run AD's extraction D4 and D4P are 1.22 % apart, M1S
+       0.80 %, KG1 0.76 %, OUTN 0.65 %, and every other pair within 0.6 %
      - fixed
    * - With that cost alone, OUTN and OUTP read 2.36 %: PB and EN ran over
        one output only.
@@ -1891,7 +1892,8 @@ and where each case stands.
        the earlier floorplan at 1d61c4e; 50.2 us at tt on the block of run Y
        with six units, where the outputs ring after the release; with eight
        units (``vref_source_units = 8``) and the block redrawn, 35.7, 38.9,
-       32.1, 36.4 and 42.3 us (run AA). A screen (run AB) had taken eight
+       32.1, 36.4 and 42.3 us (run AA), and with the twins' routes of the next
+       rows 35.0, 39.3, 32.3, 43.7 and 39.1 us (run AD). A screen (run AB) had taken eight
        units over ten for the margins of THD at ff (−41.6 against −40.9 dB)
        and supply at sf (0.956 against 0.968 uA). enable_held: open at ss,
        next row
@@ -1924,7 +1926,10 @@ and where each case stands.
        mean of their junction areas, run again by ngspice and judged by
        ``benches/settle.py`` against each row's limit. enable_held read 38.7,
        37.4, 23.9, 35.2 and 38.9 us at tt, ss, ff, sf and fs, and enable
-       39.8, 37.4, 23.7, 35.3 and 39.0 us (run AC).
+       39.8, 37.4, 23.7, 35.3 and 39.0 us (run AC). With the twins' routes of
+       run AD, enable_held reads 34.3, 77.2, 32.6, 32.3 and 39.0 us in
+       sign-off, and the stand-in 37.5, 37.3, 23.6, 32.2 and 37.9 us, and
+       38.8, 37.3, 23.4, 32.2 and 37.9 us for enable.
      - ``enable_held`` in sign-off; ``make check-junctions``;
        ``tests/test_twin_junctions.py``; records in
        ``signoff/attempts/enable_held``

@@ -688,16 +688,20 @@ every other pair within 1.5 %. With the VREF follower's longer diodes and the
 bias rows 1.5 um apart, the sign-off run at commit ``ace2775`` gives
 32,335 um², with D4 3.29 %, B 2.93 %, OUTN 2.32 % and KG2 2.18 % apart and
 every other pair within 2 %. Plain nets, VSS, VDD, IBIAS and VREF above all,
-run beside one twin and not the other there, since each bias group stands on
-one side; that miss stands in ``signoff/pending``.
+ran beside one twin and not the other there. With the supplies routed first, a
+twin's step beside a plain route that its mirror image lacks costing more, and
+a plain net's step near a twin costing more (design review, section 12), the
+sign-off run at commit ``5c484fb`` gives the same area, with D4 and D4P
+1.22 % apart, M1S 0.80 %, KG1 0.76 %, OUTN 0.65 %, and every other pair within
+0.6 %.
 
 7.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the block's drawn figures, from ``make`` and ``signoff
-run signoff/integrator.toml -j 4`` at commit ``ace2775`` (``make
-datasheet-signoff``). The times are wall-clock seconds on the shared 8-core
-machine.
+run signoff/integrator.toml -j 4`` at commit ``5c484fb`` (``make
+datasheet-signoff``, run AD of the design review). The times are wall-clock
+seconds on the shared 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -709,16 +713,23 @@ machine.
    * - Floorplan routed, printed by ``make``
      - the first, the smallest
    * - Time to draw, printed by ``make``
-     - 4.8 s
+     - 3.0 s
    * - Time to route, printed by ``make``
-     - 111.5 s
+     - 137.4 s
    * - drc, lvs, pex
      - pass
 
-The table below gives every row on the extracted block from the same run,
-which ended ``SIGNOFF FAIL`` on the enable row at tt, in about 25 min. The
-enable row gives ``enable.settle_us``. The supply, offset and distortion
-benches start the block by EN before they measure (design review, section 12).
+The table below gives every row on the extracted block from the same run, in
+about 29 min of its spec checks. The enable row gives ``enable.settle_us``. The
+supply, offset and distortion benches start the block by EN before they
+measure (design review, section 12). The enable row with the input held misses
+at ss, where the extraction's unequal junction areas on twin nets leave a
+differential residue after the start; ``make check-junctions``, the same runs
+with each twin pair of devices given the mean junction areas, reads 37.5,
+37.3, 23.6, 32.2 and 37.9 us for it and 38.8, 37.3, 23.4, 32.2 and 37.9 us
+for the enable row. That run's faults passed 2 of 3: the
+``missing_guard_ring`` fault's block did not route, which commit ``8e9966f``
+mends with more retries of the router, leaving the block's GDS unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -731,46 +742,46 @@ benches start the block by EN before they measure (design review, section 12).
      - fs
      - Limit
    * - Supply current, uA
-     - 0.889
-     - 0.895
-     - 0.936
-     - 0.944
-     - 0.852
+     - 0.898
+     - 0.906
+     - 0.942
+     - 0.956
+     - 0.859
      - ≤ 1
    * - Unity-gain frequency, kHz
-     - 86.8
-     - 100.8
-     - 77.5
-     - 96.0
-     - 83.6
+     - 88.4
+     - 103.0
+     - 78.0
+     - 97.7
+     - 85.0
      - 60 to 140
    * - DC gain, dB
      - 33.5
-     - 32.4
-     - 35.4
+     - 32.5
+     - 35.3
      - 34.8
-     - 32.4
+     - 32.5
      - ≥ 30
    * - THD, dB
-     - −46.8
-     - −43.1
-     - −42.3
+     - −46.9
+     - −42.9
+     - −41.3
      - −46.1
-     - −46.8
+     - −46.9
      - ≤ −40
    * - Enable settling, us
-     - 50.2
-     - 41.1
-     - 32.8
-     - 36.9
-     - 41.0
+     - 35.0
+     - 39.3
+     - 32.3
+     - 43.7
+     - 39.1
      - ≤ 50
    * - Enable with the input held, us
-     - 41.6
-     - 40.8
-     - 33.7
-     - 36.9
-     - 40.9
+     - 34.3
+     - 77.2
+     - 32.6
+     - 32.3
+     - 39.0
      - ≤ 50
    * - Supply with EN low, nA
      - 0.33
@@ -780,16 +791,16 @@ benches start the block by EN before they measure (design review, section 12).
      - 3.16
      - ≤ 50
    * - Crest headroom, mV
-     - 39.1
-     - −14.0
-     - −83.4
-     - 25.5
-     - 52.2
+     - 34.3
+     - −14.5
+     - −82.6
+     - 20.1
+     - 47.9
      - ≥ 0
 
 Over 40 mismatch samples at tt, each started by EN, the supply ranges from
-0.814 to 1.499 uA, 19 over 1 uA, and the enable settling from 37.7 to
-468.0 us, 38 over 50 us. The output offset's sigma is 844 % of I_b.
+0.814 to 2.322 uA, 23 over 1 uA, and the enable settling from 33.3 to
+458.6 us, 39 over 50 us. The output offset's sigma is 967 % of I_b.
 
 At commit ``a664c5f`` THD at ff read −35.6 dB after extraction, the one row of
 the specification that extraction cost. The junctions on G1, G2 and their
