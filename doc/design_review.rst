@@ -1892,11 +1892,11 @@ and where each case stands.
        the earlier floorplan at 1d61c4e; 50.2 us at tt on the block of run Y
        with six units, where the outputs ring after the release; with eight
        units (``vref_source_units = 8``) and the block redrawn, 35.7, 38.9,
-       32.1, 36.4 and 42.3 us (run AA), and with the twins' routes of the next
-       rows 35.0, 39.3, 32.3, 43.7 and 39.1 us (run AD). A screen (run AB) had taken eight
-       units over ten for the margins of THD at ff (−41.6 against −40.9 dB)
-       and supply at sf (0.956 against 0.968 uA). enable_held: open at ss,
-       next row
+       32.1, 36.4 and 42.3 us (run AA), and with the twins' routes of the
+       rows above 35.0, 39.3, 32.3, 43.7 and 39.1 us (run AD). A screen (run
+       AB) had taken eight units over ten for the margins of THD at ff
+       (−41.6 against −40.9 dB) and supply at sf (0.956 against 0.968 uA).
+       enable_held: open at ss, next row
    * - On the block redrawn with eight PB units in PF (run AA), enable_held
        reads 80.0 us at ss, against 40.8 us on the block of run Y. The common
        mode settles by 60 us; a differential residue, +2.0 % on OUTP and
