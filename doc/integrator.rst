@@ -207,14 +207,14 @@ input-referred offset has no row.
 
 Mismatch offsets the two halves, and the class-AB loops answer an offset by
 lifting the current of one half, so the supply and the enable settling of a
-sample grow with the magnitude of its output offset, whose σ is 844 % of
+sample grow with the magnitude of its output offset, whose σ is 967 % of
 I_b. The supply, offset and distortion benches start each sample by EN and
 measure once it runs, since an operating point taken with EN high from the
 outset is not unique on every mismatched die (design review, section 12).
 The ac bench still linearises about the operating point, which the note below
 the table names where ngspice reached it only by its transient fallback. THD,
-met at every corner, is missed on 34 of the 40 samples, with a mean of
-−36.2 dB: a die whose offset drives one half towards cut-off distorts the
+met at every corner, is missed on 32 of the 40 samples, with a mean of
+−36.7 dB: a die whose offset drives one half towards cut-off distorts the
 crest. No row of the specification bounds THD on mismatched dies, and which
 of the mismatched devices set it is not located.
 
@@ -240,9 +240,10 @@ since the poles above the band lower the gain near the crossing.
 The test holds the equation within 15 % of the schematic's integrating region,
 and stands as a listed miss, with the equation's 122.9 kHz 19.5 % above the
 schematic's 102.8 kHz in ``build/venv/bin/python -m pytest --runxfail
-tests/test_equation.py`` at commit ``2e8edf0``. The extracted block's region lies lower still, 27.4 %
-below the equation, as the cerloom architecture (section 7) expects from the
-wiring capacitance that extraction adds to A.
+tests/test_equation.py`` at commit ``2e8edf0``. The extracted block's region
+lies lower still, with the equation 26.0 % above it, as the cerloom
+architecture (section 7) expects from the wiring capacitance that extraction
+adds to A.
 
 5. Against the paper's filter
 -----------------------------
