@@ -23,7 +23,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twin_wiring import WiringError, pairs  # noqa: E402
+from twin_wiring import WiringError, pairs, twins  # noqa: E402
 
 JUNCTION = ("ad", "pd", "as", "ps")
 
@@ -67,19 +67,6 @@ def twin_map(nets):
     for one, other in pairs(nets):
         mapping[one], mapping[other] = other, one
     return mapping
-
-
-def table(areas):
-    """[(net, twin, area, twin's area, difference in % of the smaller)], greatest difference first."""
-    rows = []
-    for net, twin in pairs(areas):
-        one, other = areas[net], areas[twin]
-        smaller = min(one, other)
-        difference = abs(one - other) / smaller * 100 if smaller > 0 else (0.0 if one == other else float("inf"))
-        rows.append((net, twin, one, other, difference))
-    if not rows:
-        raise JunctionError("no net with junction area has a twin")
-    return sorted(rows, key=lambda row: (-row[4], row[0]))
 
 
 def equal(text, name="netlist"):
@@ -139,7 +126,7 @@ def main(argv=None):
             text = arguments.netlist.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise JunctionError(f"{arguments.netlist}: cannot read the netlist ({error})") from None
-        rows = table(junctions(devices(text, arguments.netlist)))
+        rows = twins(junctions(devices(text, arguments.netlist)))
         if arguments.equal:
             written, changed = equal(text, arguments.netlist)
             arguments.equal.write_text(written)

@@ -69,11 +69,14 @@ def pairs(names):
 
 
 def twins(capacitance):
-    """[(net, twin, C of net, C of twin, difference in % of the smaller)], greatest difference first."""
+    """[(net, twin, C of net, C of twin, difference in % of the smaller)], greatest difference first; a pair whose
+    smaller value is zero differs by 0 % if both are zero, else by infinity."""
     rows = []
     for net, twin in pairs(capacitance):
         one, other = capacitance[net], capacitance[twin]
-        rows.append((net, twin, one, other, abs(one - other) / min(one, other) * 100))
+        smaller = min(one, other)
+        difference = abs(one - other) / smaller * 100 if smaller > 0 else (0.0 if one == other else float("inf"))
+        rows.append((net, twin, one, other, difference))
     if not rows:
         raise WiringError("no net has a twin NAMEP among " + ", ".join(sorted(capacitance)))
     return sorted(rows, key=lambda row: (-row[4], row[0]))

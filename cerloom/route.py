@@ -917,6 +917,18 @@ class Router:
                 for layer, boxes in piece.shapes.items():
                     counts.metal(layer, _array(boxes), dbu(rule(SPACE[layer]) + self.keep))
 
+    def _near(self, boxes, reach):
+        """Grid columns and rows, as booleans, within reach (dbu) of any of boxes; all False without boxes."""
+        grid = self.grid
+        near = np.zeros((grid.ny, grid.nx), np.int32)
+        if boxes:
+            _paint(near, *grid.spans(np.concatenate(boxes), reach, reach), 1)
+        return near > 0
+
+    def _steps(self, factor):
+        """factor steps of met3, in dbu."""
+        return int(round(factor * self.pitch * self.costs.layer[LAYERS.index("met3")]))
+
     def _shadow(self, routed):
         """Costs.beside_twin in dbu, as a list over node ids, on every node within SHADOW of a twin's route on any
         layer; None without the cost or a twin routed."""
@@ -926,30 +938,21 @@ class Router:
                  for shapes in piece.shapes.values() if shapes]
         if not boxes:
             return None
-        grid = self.grid
-        near = np.zeros((grid.ny, grid.nx), np.int32)
-        reach = dbu(SHADOW)
-        _paint(near, *grid.spans(np.concatenate(boxes), reach, reach), 1)
-        cost = int(round(self.costs.beside_twin * self.pitch * self.costs.layer[LAYERS.index("met3")]))
-        return np.tile((near > 0).astype(np.int64).ravel() * cost, len(LAYERS)).tolist()
+        near = self._near(boxes, dbu(SHADOW))
+        return np.tile(near.astype(np.int64).ravel() * self._steps(self.costs.beside_twin), len(LAYERS)).tolist()
 
     def _uneven(self, routed):
         """Costs.uneven in dbu, as a list over node ids, on each node within BESIDE of a plain net's route on the
         node's layer whose mirror image is not, or the other way round; None without the cost or a plain route."""
         if not self.costs.uneven:
             return None
-        grid = self.grid
-        reach = dbu(BESIDE)
-        cost = int(round(self.costs.uneven * self.pitch * self.costs.layer[LAYERS.index("met3")]))
+        cost = self._steps(self.costs.uneven)
         found, any_route = [], False
         for layer in LAYERS:
             boxes = [_array(piece.shapes[layer]) for net, pieces in routed.items() if net not in self.twins
                      for piece in pieces if piece.shapes.get(layer)]
-            near = np.zeros((grid.ny, grid.nx), np.int32)
-            if boxes:
-                any_route = True
-                _paint(near, *grid.spans(np.concatenate(boxes), reach, reach), 1)
-            near = near > 0
+            any_route = any_route or bool(boxes)
+            near = self._near(boxes, dbu(BESIDE))
             found.append((near ^ near[:, ::-1]).astype(np.int64).ravel() * cost)
         return np.concatenate(found).tolist() if any_route else None
 

@@ -34,11 +34,17 @@ def test_a_junction_counts_only_where_the_body_is_another_net():
     assert areas["g1"] == pytest.approx(3.0) and areas["g1p"] == pytest.approx(3.0)
 
 
+def test_a_pair_of_zero_areas_agrees_and_one_zero_differs_without_end():
+    table = twin_junctions.twins({"d1": 0.0, "d1p": 0.0, "g1": 0.0, "g1p": 1.0})
+    assert table[0][:2] == ("g1", "g1p") and table[0][4] == float("inf")
+    assert table[1][:2] == ("d1", "d1p") and table[1][4] == 0.0
+
+
 def test_the_table_puts_the_greatest_difference_first():
-    table = twin_junctions.table({"d1": 5.0, "d1p": 2.0, "g1": 3.0, "g1p": 3.3})
+    table = twin_junctions.twins({"d1": 5.0, "d1p": 2.0, "g1": 3.0, "g1p": 3.3})
     assert [row[0] for row in table] == ["d1", "g1"]
     assert table[0][4] == pytest.approx(150.0)
-    swapped = twin_junctions.table({"d1": 2.0, "d1p": 5.0, "g1": 3.3, "g1p": 3.0})
+    swapped = twin_junctions.twins({"d1": 2.0, "d1p": 5.0, "g1": 3.3, "g1p": 3.0})
     assert [row[0] for row in swapped] == ["d1", "g1"]
     assert swapped[0][4] == pytest.approx(150.0) and swapped[1][4] == pytest.approx(10.0)
 

@@ -509,7 +509,7 @@ def mirrored_pairs(top, router_pins, pairs):
 KEEP = 0.5               # added to a plain net's spacing from a twin's route, um
 UNEVEN = 0.75            # added to a twin's step beside a plain route that its image lacks, in met3 steps
 BESIDE_TWIN = 1.0        # added to a plain net's step over, under or beside a twin's route, in met3 steps
-SUPPLIES = ("VDD", "VSS")
+SUPPLIES = tuple(sorted(set(block.RAIL.values())))   # the rails of cerloom.block, VDD then VSS
 
 
 def join(top, pins):
