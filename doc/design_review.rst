@@ -2004,6 +2004,12 @@ and where each case stands.
        neither was tried at every corner.
      - ``test_dummies_leave_the_unity_gain[ss]``, a listed miss
      - open
+   * - The datasheet named neither the input sources' capacitance, which
+       lowers the unity-gain frequency and lengthens enable settling, nor the
+       zero differential input of its supply figures.
+     - Datasheet sections 2, 3 and 5 name both.
+     - documents only
+     - fixed
 
 The block's figures after extraction at five corners, from ``signoff run
 signoff/integrator.toml`` at commit 29c81f4 (run T), are in the library guide,

@@ -77,7 +77,8 @@ stated.
      - output
      - output currents i_out+ and i_out−, positive out of the block
 
-The supply current is the block's own VDD current. IBIAS and the input
+The supply current is the block's own VDD current at zero differential input,
+and the class-AB loops draw more while a signal flows. IBIAS and the input
 currents come from the chip's reference and front end, and are not counted in
 it.
 
@@ -103,6 +104,12 @@ table below states.
      - held at VDD/2 by 0 V ammeters
    * - EN
      - VDD, except in the enable benches
+   * - INP, INN sources
+     - ideal current sources, no capacitance
+
+Capacitance on INP and INN lowers the unity-gain frequency and lengthens the
+enable settling, and picofarads on each input take the unity-gain frequency
+below its row at ff.
 
 The corners are listed below. The first three are those of the specification,
 and the kit's skewed corners sf and fs are added by the project.
@@ -250,10 +257,11 @@ adds to A.
 
 Section 6 of the modulator paper gives 630 nW for its current-mode low-pass
 filter at 0.8 V, measured on a 0.18 um prototype without its current
-references. The block's own supply current, which leaves out IBIAS and the
-input currents in the same way, gives the power below. The paper's figure is that of one
-measured die, while the block's are simulated after extraction, at the nominal
-point and as the mean over mismatch samples.
+references. The block's own supply current at zero differential input, which
+leaves out IBIAS and the input currents in the same way, gives the power below.
+The paper's figure is that of one measured die, while the block's are
+simulated after extraction, at the nominal point and as the mean over mismatch
+samples.
 
 .. include:: integrator_figures.inc
    :start-after: .. begin paper

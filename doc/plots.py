@@ -627,12 +627,13 @@ def _generate(signoff, out, gds, equation):
              "the same run's ``ac.txt``"]])))
     paper_nw = PAPER_FILTER_W * 1e9
     block_nw, die_nw = supply * vdd * 1e3, found["current_ua"]["mean"] * vdd * 1e3
+    at_rest = f"{CORNER}, zero differential input"
     parts.append(_part("paper", _list_table(["Filter", "Supply, V", "Power, nW", "Against the paper", "Source"], [
         ["Low-pass filter of the paper", f"{PAPER_VDD:g}", f"{paper_nw:.0f}", "",
          "measured on the 0.18 um prototype (Section 6)"],
-        [f"This block at {CORNER}", f"{vdd:g}", f"{block_nw:.0f}", _share(block_nw, paper_nw),
+        [f"This block at {at_rest}", f"{vdd:g}", f"{block_nw:.0f}", _share(block_nw, paper_nw),
          f"supply row at {CORNER}, {main_run}"],
-        [f"This block, mean of {found['current_ua']['count']} mismatch samples at {CORNER}", f"{vdd:g}",
+        [f"This block, mean of {found['current_ua']['count']} mismatch samples at {at_rest}", f"{vdd:g}",
          f"{die_nw:.0f}", _share(die_nw, paper_nw), f"``{runs['supply']['command']}`` at commit "
          f"``{runs['supply']['commit']}``"]])))
     tables = draft / "integrator_figures.inc"
