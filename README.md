@@ -17,6 +17,17 @@ The datasheet `doc/integrator.rst` is drawn from recorded sign-off runs. On a co
 
 The matching check (`python -m cerloom.rules GDS SCHEMATIC CONSTRAINTS`) reads a GDS, the schematic's subcircuit named as the GDS's top cell, and the matching constraints. Each `[[group]]` gives `name`, `devices`, `ring`, `form` (`common_centroid` or `interdigitated`) and, where the group holds more than one matched set, `matched`. A top-level `exempt` list names the schematic's dummies. From the geometry alone it judges each group's ring, the dummies at every row end, the devices' centroids, the gates' orientation, the balance of source-left and drain-left fingers, and metal drawn over one matched device and not its twin, and prints one line for each fault.
 
+## CI time
+
+CI must end within 60 minutes on a machine that may have only two cores, so `.ci/run` is held to 110 CPU-minutes in all. The table below gives the CPU time (user and system, every child process included, from `/usr/bin/time -v`) of each run at commit cfa6d76 on the 8-core development machine, each run alone.
+
+| Run | CPU time | Wall time |
+| --- | --- | --- |
+| `signoff run signoff/integrator.toml`, after `make` | 109.5 CPU-minutes | 21 min 43 s |
+| `bash .ci/run` on a clean clone with an empty HOME | 115.3 CPU-minutes | 28 min 1 s |
+
+The whole run is over its budget. Summed from the file times of each spec run folder of that CI run, the 45 enable runs take 35 CPU-minutes, the five headroom runs 23, the 40 offset runs 15 and the 45 supply runs 10. In the compatibility mode in which sign-off runs ngspice (hsa), the headroom bench's DC sweep fails to converge directly at nearly every point and falls back to gmin and source stepping. The same decks run by `ngspice -b` without that mode took 7 s at tt and 17 s at ss, against 346 s and 513 s in that CI run, and gave margins within 0.21 mV of sign-off's.
+
 ## Tools
 
 The project needs the tools below on `PATH`, and `PDK_ROOT` naming the folder that holds sky130A.
